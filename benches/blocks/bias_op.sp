@@ -1,0 +1,81 @@
+* bias and gate_bias operating point in both modes
+.param vdd=1.2
+.include build/netlist/bias.spice
+.include build/netlist/gate_bias.spice
+.include build/netlist/core_lb.spice
+.include build/netlist/core_hb.spice
+.include spice/ind5.spice
+
+vsupply vdd 0 {vdd}
+vbias vdd vdd_bias 0
+vgate vdd vdd_gate 0
+vtank vdd ct 0
+
+* reference and logic drive
+iref 0 iref 50u
+rref iref 0 1meg
+ven en_src 0 {vdd}
+vmode mode_src 0 0
+ren en_src en 1k
+rmode mode_src mode 1k
+
+xbias vdd_bias 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on bias
+xgate vdd_gate 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
+vlb_meter lb_vss 0 0
+vhb_meter hb_vss 0 0
+xlb p1 p2 vg_lb vb_lb tail_lb lb_vss core_lb
+xhb p3 p4 vg_hb vb_hb tail_hb hb_vss core_hb
+xind p1 p2 p3 p4 ct 0 ind5
+
+* buffer and divider tails as loads on their lines
+xbuf_tail vdd vb_buf 0 0 sg13_lv_nmos w=250u l=0.5u ng=50 m=1
+xdiv_tail1 vdd vb_div 0 0 sg13_lv_nmos w=200u l=0.5u ng=40 m=1
+xdiv_tail2 vdd vb_div 0 0 sg13_lv_nmos w=200u l=0.5u ng=40 m=1
+
+.control
+op
+let lb_head = v(tail_lb) - @n.xlb.xm3.nsg13_lv_nmos[vdss]
+let hb_head = v(tail_hb) - @n.xhb.xm3.nsg13_lv_nmos[vdss]
+let lb_ma = i(vlb_meter)*1e3
+let hb_ma = i(vhb_meter)*1e3
+let bias_ua = i(vbias)*1e6
+let gate_ua = i(vgate)*1e6
+let buf_ma = @n.xbuf_tail.nsg13_lv_nmos[ids]*1e3
+let div_ma = 2*@n.xdiv_tail1.nsg13_lv_nmos[ids]*1e3
+echo "mode0_vb_lb = $&v(vb_lb)"
+echo "mode0_vb_hb = $&v(vb_hb)"
+echo "mode0_vg_lb = $&v(vg_lb)"
+echo "mode0_vg_hb = $&v(vg_hb)"
+echo "mode0_tail_lb = $&v(tail_lb)"
+echo "mode0_lb_headroom = $&lb_head"
+echo "mode0_lb_ma = $&lb_ma"
+echo "mode0_hb_ma = $&hb_ma"
+echo "mode0_buf_ma = $&buf_ma"
+echo "mode0_div_ma = $&div_ma"
+echo "mode0_bias_ua = $&bias_ua"
+echo "mode0_gate_bias_ua = $&gate_ua"
+echo "mode0_hb_on = $&v(hb_on)"
+echo "vmid = $&v(vmid)"
+echo "vvar = $&v(vvar)"
+echo "vbp = $&v(vbp)"
+echo "iref_v = $&v(iref)"
+alter vmode dc = $&v(vdd)
+op
+let lb_head = v(tail_lb) - @n.xlb.xm3.nsg13_lv_nmos[vdss]
+let hb_head = v(tail_hb) - @n.xhb.xm3.nsg13_lv_nmos[vdss]
+let lb_ma = i(vlb_meter)*1e3
+let hb_ma = i(vhb_meter)*1e3
+let bias_ua = i(vbias)*1e6
+let gate_ua = i(vgate)*1e6
+echo "mode1_vb_lb = $&v(vb_lb)"
+echo "mode1_vb_hb = $&v(vb_hb)"
+echo "mode1_vg_lb = $&v(vg_lb)"
+echo "mode1_vg_hb = $&v(vg_hb)"
+echo "mode1_tail_hb = $&v(tail_hb)"
+echo "mode1_hb_headroom = $&hb_head"
+echo "mode1_lb_ma = $&lb_ma"
+echo "mode1_hb_ma = $&hb_ma"
+echo "mode1_bias_ua = $&bias_ua"
+echo "mode1_gate_bias_ua = $&gate_ua"
+echo "mode1_hb_on = $&v(hb_on)"
+.endc

@@ -1,0 +1,89 @@
+* loaded small-signal loop gain of core_lb and core_hb at their lowest codes
+.param vdd=1.2
+.include build/netlist/bias.spice
+.include build/netlist/gate_bias.spice
+.include build/netlist/core_lb.spice
+.include build/netlist/core_hb.spice
+.include spice/ind5.spice
+.include benches/blocks/core_standin.spice
+
+vsupply vdd 0 {vdd}
+iref 0 iref 50u
+rref iref 0 1meg
+ven en_src 0 {vdd}
+vmode mode_src 0 0
+ren en_src en 1k
+rmode mode_src mode 1k
+xbias vdd 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on bias
+
+* the cores under test and the loads get their own gate bias and tail caps
+xgate_core vdd 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
+xgate_load vdd 0 vbp hb_on vg_lb_load vg_hb_load tail_lb_load tail_hb_load vmid_load vvar_load gate_bias
+
+* cores driven at their ports, loop broken between the drain current and the tank
+vlb_core_p lb_core_p 0 dc {vdd} ac 0.5
+vlb_core_n lb_core_n 0 dc {vdd} ac 0.5 180
+xlb_core lb_core_p lb_core_n vg_lb vb_lb tail_lb 0 core_lb
+vhb_core_p hb_core_p 0 dc {vdd} ac 0.5
+vhb_core_n hb_core_n 0 dc {vdd} ac 0.5 180
+xhb_core hb_core_p hb_core_n vg_hb vb_hb tail_hb 0 core_hb
+
+* low-band load: lb 15, hb 7, vtune 0.2 V, core_hb off
+vlb_load_p lb_p1 0 dc {vdd} ac 0.5
+vlb_load_n lb_p2 0 dc {vdd} ac 0.5 180
+xlb_ind lb_p1 lb_p2 lb_p3 lb_p4 vdd 0 ind5
+xlb_rest lb_p1 lb_p2 lb_p3 lb_p4 0 core_standin lb=15 hb=7 cvar=0.68p
+xlb_other lb_p3 lb_p4 vg_hb_load vb_hb tail_hb_load 0 core_hb
+
+* high-band load: hb 7, lb 0, vtune 0.2 V, core_lb off
+vhb_load_p hb_p3 0 dc {vdd} ac 0.5
+vhb_load_n hb_p4 0 dc {vdd} ac 0.5 180
+xhb_ind hb_p1 hb_p2 hb_p3 hb_p4 vdd 0 ind5
+xhb_rest hb_p1 hb_p2 hb_p3 hb_p4 0 core_standin lb=0 hb=7 cvar=0.68p
+xhb_other hb_p1 hb_p2 vg_lb_load vb_lb tail_lb_load 0 core_lb
+
+.control
+set wr_singlescale
+let lb_gain = -1
+let lb_f_ghz = -1
+let hb_gain = -1
+let hb_f_ghz = -1
+op
+set supply = "$&v(vdd)"
+
+* mode 0: core_lb on
+ac lin 401 2g 6g
+let ycore = (i(vlb_core_n) - i(vlb_core_p))/2
+let yload = (i(vlb_load_n) - i(vlb_load_p))/2
+let btotal = imag(ycore) + imag(yload)
+let gain = -real(ycore)/real(yload)
+meas ac f_lb when btotal=0 rise=1
+meas ac g_lb find gain at=f_lb
+let gl = real(yload)
+let gc = real(ycore)
+meas ac gl_lb find gl at=f_lb
+meas ac gc_lb find gc at=f_lb
+let lb_gain = g_lb
+let lb_f_ghz = f_lb/1e9
+
+* mode 1: core_hb on
+alter vmode dc = $supply
+ac lin 401 3g 7g
+let ycore = (i(vhb_core_n) - i(vhb_core_p))/2
+let yload = (i(vhb_load_n) - i(vhb_load_p))/2
+let btotal = imag(ycore) + imag(yload)
+let gain = -real(ycore)/real(yload)
+meas ac f_hb when btotal=0 rise=1
+meas ac g_hb find gain at=f_hb
+let gl = real(yload)
+let gc = real(ycore)
+meas ac gl_hb find gl at=f_hb
+meas ac gc_hb find gc at=f_hb
+let hb_gain = g_hb
+let hb_f_ghz = f_hb/1e9
+
+echo "lb_gain = $&lb_gain"
+echo "lb_f_ghz = $&lb_f_ghz"
+echo "hb_gain = $&hb_gain"
+echo "hb_f_ghz = $&hb_f_ghz"
+.endc

@@ -1,0 +1,32 @@
+* tidetank start-up: en edge to 0.4 V differential peak at each mode's lowest code
+.include spice/tidetank.spice
+.include build/noise/kick.spice
+.include benches/pins.spice
+.param vdd=1.2
+.options method=gear reltol=1e-4
+.save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(en)
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam ton=1n
+alterparam vt=0.2
+
+alterparam mode=0
+alterparam lbcode=15
+alterparam hbcode=7
+reset
+tran 1p 50n 0 2p
+let vtank = v(xdut.p1) - v(xdut.p2)
+let ven = v(en)
+wrdata startup_lb.txt vtank ven
+
+alterparam mode=1
+alterparam lbcode=0
+alterparam hbcode=7
+reset
+tran 1p 50n 0 2p
+let vtank = v(xdut.p3) - v(xdut.p4)
+let ven = v(en)
+wrdata startup_hb.txt vtank ven
+.endc

@@ -1,0 +1,205 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {reference and gate_bias mirror} -20 -160 0 0 0.3 0.3 {}
+T {en and mode decode} -20 200 0 0 0.3 0.3 {}
+T {tail gate lines, each with its own diode so that it settles within a few ns of en} -20 880 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -120 0 0 {name=p3 lab=iref}
+C {ipin.sym} -600 -80 0 0 {name=p4 lab=en}
+C {ipin.sym} -600 -40 0 0 {name=p5 lab=mode}
+C {opin.sym} -500 -200 0 0 {name=p6 lab=vb_lb}
+C {opin.sym} -500 -160 0 0 {name=p7 lab=vb_hb}
+C {opin.sym} -500 -120 0 0 {name=p8 lab=vb_buf}
+C {opin.sym} -500 -80 0 0 {name=p9 lab=vb_div}
+C {opin.sym} -500 -40 0 0 {name=p10 lab=vbp}
+C {opin.sym} -500 0 0 0 {name=p11 lab=hb_on}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit cell of every tail, 50 uA} -40 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half unit, 25 uA} 160 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 180 0 0 1 {name=l6 lab=iref}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for a small drop, gate_bias legs copy it} 360 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 380 0 0 1 {name=l10 lab=vbp}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l13 lab=en_b}
+C {lab_pin.sym} -20 300 0 1 {name=l14 lab=en}
+C {lab_pin.sym} 20 270 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 20 300 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum inverters} -40 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 470 0 0 {name=l17 lab=en_b}
+C {lab_pin.sym} -20 500 0 1 {name=l18 lab=en}
+C {lab_pin.sym} 20 530 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 500 0 0 {name=l20 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 330 0 0 {name=l21 lab=mode_b}
+C {lab_pin.sym} 180 300 0 1 {name=l22 lab=mode}
+C {lab_pin.sym} 220 270 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 220 300 0 0 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l25 lab=mode_b}
+C {lab_pin.sym} 180 500 0 1 {name=l26 lab=mode}
+C {lab_pin.sym} 220 530 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 220 500 0 0 {name=l28 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=l29 lab=hb_on_b}
+C {lab_pin.sym} 380 300 0 1 {name=l30 lab=en}
+C {lab_pin.sym} 420 270 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 0 {name=l33 lab=hb_on_b}
+C {lab_pin.sym} 580 300 0 1 {name=l34 lab=mode}
+C {lab_pin.sym} 620 270 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked pair at twice the width} 360 750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 470 0 0 {name=l37 lab=hb_on_b}
+C {lab_pin.sym} 380 500 0 1 {name=l38 lab=en}
+C {lab_pin.sym} 420 530 0 0 {name=l39 lab=hb_stack}
+C {lab_pin.sym} 420 500 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l41 lab=hb_stack}
+C {lab_pin.sym} 380 700 0 1 {name=l42 lab=mode}
+C {lab_pin.sym} 420 730 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 420 700 0 0 {name=l44 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 330 0 0 {name=l45 lab=hb_on}
+C {lab_pin.sym} 780 300 0 1 {name=l46 lab=hb_on_b}
+C {lab_pin.sym} 820 270 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 820 300 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l49 lab=hb_on}
+C {lab_pin.sym} 780 500 0 1 {name=l50 lab=hb_on_b}
+C {lab_pin.sym} 820 530 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=l52 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 0 {name=l53 lab=lb_on_b}
+C {lab_pin.sym} 980 300 0 1 {name=l54 lab=en}
+C {lab_pin.sym} 1020 270 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1020 300 0 0 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l57 lab=lb_on_b}
+C {lab_pin.sym} 1180 300 0 1 {name=l58 lab=mode_b}
+C {lab_pin.sym} 1220 270 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1220 300 0 0 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l61 lab=lb_on_b}
+C {lab_pin.sym} 980 500 0 1 {name=l62 lab=en}
+C {lab_pin.sym} 1020 530 0 0 {name=l63 lab=lb_stack}
+C {lab_pin.sym} 1020 500 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 0 {name=l65 lab=lb_stack}
+C {lab_pin.sym} 980 700 0 1 {name=l66 lab=mode_b}
+C {lab_pin.sym} 1020 730 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1020 700 0 0 {name=l68 lab=vss}
+
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core_lb line, 100 uA into a two-unit diode, tail 35 times (four times the 25 uA vbp diode)} -40 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 970 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} -20 1000 0 1 {name=l86 lab=vbp}
+C {lab_pin.sym} 20 1030 0 0 {name=l87 lab=src_lb}
+C {lab_pin.sym} 20 1000 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the line current when off} 160 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 970 0 0 {name=l89 lab=src_lb}
+C {lab_pin.sym} 180 1000 0 1 {name=l90 lab=lb_on_b}
+C {lab_pin.sym} 220 1030 0 0 {name=l91 lab=vb_lb}
+C {lab_pin.sym} 220 1000 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M24 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core_lb line, 100 uA into a two-unit diode, tail 35 times} -40 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 0 {name=l93 lab=vb_lb}
+C {lab_pin.sym} -20 1200 0 1 {name=l94 lab=vb_lb}
+C {lab_pin.sym} 20 1230 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the line to vss when off} 160 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=vb_lb}
+C {lab_pin.sym} 180 1200 0 1 {name=l98 lab=lb_on_b}
+C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 780 1000 0 1 {name=l102 lab=vbp}
+C {lab_pin.sym} 820 1030 0 0 {name=l103 lab=src_hb}
+C {lab_pin.sym} 820 1000 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l105 lab=src_hb}
+C {lab_pin.sym} 980 1000 0 1 {name=l106 lab=hb_on_b}
+C {lab_pin.sym} 1020 1030 0 0 {name=l107 lab=vb_hb}
+C {lab_pin.sym} 1020 1000 0 0 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=M28 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core_hb line} 760 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1170 0 0 {name=l109 lab=vb_hb}
+C {lab_pin.sym} 780 1200 0 1 {name=l110 lab=vb_hb}
+C {lab_pin.sym} 820 1230 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l113 lab=vb_hb}
+C {lab_pin.sym} 980 1200 0 1 {name=l114 lab=hb_on_b}
+C {lab_pin.sym} 1020 1230 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1020 1200 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=M30 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 1580 1000 0 1 {name=l118 lab=vbp}
+C {lab_pin.sym} 1620 1030 0 0 {name=l119 lab=src_buf}
+C {lab_pin.sym} 1620 1000 0 0 {name=l120 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=M31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 0 {name=l121 lab=src_buf}
+C {lab_pin.sym} 1780 1000 0 1 {name=l122 lab=en_b}
+C {lab_pin.sym} 1820 1030 0 0 {name=l123 lab=vb_buf}
+C {lab_pin.sym} 1820 1000 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M32 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {buffer line} 1560 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1170 0 0 {name=l125 lab=vb_buf}
+C {lab_pin.sym} 1580 1200 0 1 {name=l126 lab=vb_buf}
+C {lab_pin.sym} 1620 1230 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l129 lab=vb_buf}
+C {lab_pin.sym} 1780 1200 0 1 {name=l130 lab=en_b}
+C {lab_pin.sym} 1820 1230 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1820 1200 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=M34 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 2380 1000 0 1 {name=l134 lab=vbp}
+C {lab_pin.sym} 2420 1030 0 0 {name=l135 lab=src_div}
+C {lab_pin.sym} 2420 1000 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=M35 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 0 {name=l137 lab=src_div}
+C {lab_pin.sym} 2580 1000 0 1 {name=l138 lab=en_b}
+C {lab_pin.sym} 2620 1030 0 0 {name=l139 lab=vb_div}
+C {lab_pin.sym} 2620 1000 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=M36 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {divider line} 2360 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 1170 0 0 {name=l141 lab=vb_div}
+C {lab_pin.sym} 2380 1200 0 1 {name=l142 lab=vb_div}
+C {lab_pin.sym} 2420 1230 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 2420 1200 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 0 {name=l145 lab=vb_div}
+C {lab_pin.sym} 2580 1200 0 1 {name=l146 lab=en_b}
+C {lab_pin.sym} 2620 1230 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 2620 1200 0 0 {name=l148 lab=vss}

@@ -1,0 +1,119 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {class-C gate bias, replica source at the tail voltage} -20 -160 0 0 0.3 0.3 {}
+T {mid-rail and varactor references} 780 -160 0 0 0.3 0.3 {}
+T {tail and bias decoupling} -20 680 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -120 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -600 -80 0 0 {name=p4 lab=hb_on}
+C {opin.sym} -500 -200 0 0 {name=p5 lab=vg_lb}
+C {opin.sym} -500 -160 0 0 {name=p6 lab=vg_hb}
+C {iopin.sym} -500 -120 0 0 {name=p7 lab=tail_lb}
+C {iopin.sym} -500 -80 0 0 {name=p8 lab=tail_hb}
+C {opin.sym} -500 -40 0 0 {name=p9 lab=vmid}
+C {opin.sym} -500 0 0 0 {name=p10 lab=vvar}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 uA, copy of the vbp diode} -40 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vg_lb}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12.5 uA lifts vg_lb about 0.2 V in mode 1} 160 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 30 0 0 {name=l5 lab=lift}
+C {lab_pin.sym} 180 0 0 1 {name=l6 lab=vbp}
+C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l9 lab=vg_lb}
+C {lab_pin.sym} 380 0 0 1 {name=l10 lab=hb_on_b}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=lift}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 uA} 560 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 30 0 0 {name=l13 lab=vg_hb}
+C {lab_pin.sym} 580 0 0 1 {name=l14 lab=vbp}
+C {lab_pin.sym} 620 -30 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA} 760 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 30 0 0 {name=l17 lab=vvar}
+C {lab_pin.sym} 780 0 0 1 {name=l18 lab=vbp}
+C {lab_pin.sym} 820 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M6 l=0.13u w=0.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core_lb pair density at 25 uA} -40 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 270 0 0 {name=l21 lab=vg_lb}
+C {lab_pin.sym} -20 300 0 1 {name=l22 lab=vg_lb}
+C {lab_pin.sym} 20 330 0 0 {name=l23 lab=rep_lb}
+C {lab_pin.sym} 20 300 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {core_hb pair density at 25 uA} 560 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 270 0 0 {name=l25 lab=vg_hb}
+C {lab_pin.sym} 580 300 0 1 {name=l26 lab=vg_hb}
+C {lab_pin.sym} 620 330 0 0 {name=l27 lab=rep_hb}
+C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
+
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=R1 w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets the start-up tail voltage} 40 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 470 0 0 {name=l29 lab=rep_lb}
+C {lab_pin.sym} 20 530 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/rppd.sym} 620 500 0 0 {name=R2 w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 470 0 0 {name=l31 lab=rep_hb}
+C {lab_pin.sym} 620 530 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/rppd.sym} 820 500 0 0 {name=R3 w=0.5e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.9 V at 20 uA, change l to move vvar} 840 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 470 0 0 {name=l33 lab=vvar}
+C {lab_pin.sym} 820 530 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1000 330 0 0 {name=l36 lab=vmid}
+C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {30 uA divider} 1020 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 470 0 0 {name=l37 lab=vmid}
+C {lab_pin.sym} 1000 530 0 0 {name=l38 lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l39 lab=hb_on_b}
+C {lab_pin.sym} 1180 0 0 1 {name=l40 lab=hb_on}
+C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l43 lab=hb_on_b}
+C {lab_pin.sym} 1180 200 0 1 {name=l44 lab=hb_on}
+C {lab_pin.sym} 1220 230 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l46 lab=vss}
+
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {3 pF each, holds the tail over a cycle} -40 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 770 0 0 {name=l47 lab=tail_lb}
+C {lab_pin.sym} 0 830 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=C2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 770 0 0 {name=l49 lab=tail_lb}
+C {lab_pin.sym} 100 830 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=C3 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l51 lab=tail_hb}
+C {lab_pin.sym} 300 830 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C4 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l53 lab=tail_hb}
+C {lab_pin.sym} 400 830 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C5 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {0.6 pF} 560 850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 770 0 0 {name=l55 lab=vg_lb}
+C {lab_pin.sym} 600 830 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=C6 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 770 0 0 {name=l57 lab=vg_hb}
+C {lab_pin.sym} 700 830 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l59 lab=vvar}
+C {lab_pin.sym} 800 830 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 770 0 0 {name=l61 lab=vmid}
+C {lab_pin.sym} 900 830 0 0 {name=l62 lab=vss}

@@ -8,7 +8,7 @@ CELLS := core_lb core_hb bank_lb bank_hb varactor gate_bias bias buffer latch
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist noise test pytest signoff sim clean
+.PHONY: all netlist noise test pytest signoff sim repeat dead clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -53,3 +53,18 @@ build/spice/.spiceinit:
 
 clean:
 	rm -rf build
+
+# R6: a repeated start-up gives the same figures, and a tank with its tails
+# disabled gives failing figures rather than stale ones
+repeat: all
+	for run in first second; do \
+	  SEED=3 tools/spicerun ss_cold benches/startup.sp build/run/repeat-$$run >/dev/null; \
+	  $(PYTHON) -m tidetank.post startup build/run/repeat-$$run > build/run/repeat-$$run.txt; done
+	cat build/run/repeat-first.txt
+	cmp build/run/repeat-first.txt build/run/repeat-second.txt && echo "repeat: identical figures"
+
+dead: all
+	@mkdir -p build/run
+	printf '* ends with every tail disabled\n.include benches/ends.sp\n.param enable=0\n' > build/run/ends_dead.sp
+	tools/spicerun tt build/run/ends_dead.sp build/run/ends-dead >/dev/null
+	$(PYTHON) -m tidetank.post ends build/run/ends-dead

@@ -1,13 +1,13 @@
 * tidetank with its pins driven as in a transceiver: logic through 1 kohm with
 * 50 ps edges, iref 50 uA with 1 Mohm, div_p/div_n loaded by a latch input
-.param mode=0 lbcode=8 hbcode=7 vt=0.55 ton=0.1n
+.param mode=0 lbcode=8 hbcode=7 vt=0.55 ton=0.1n enable=1
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 vvdd vdd 0 {vdd}
 iref 0 iref 50u
 rref iref 0 1meg
 
-ven en_s 0 pulse(0 {vdd} {ton} 50p 50p 1 2)
+ven en_s 0 pulse(0 {vdd*enable} {ton} 50p 50p 1 2)
 ren en_s en 1k
 vmode mode_s 0 {vdd*mode}
 rmode mode_s mode 1k

@@ -39,6 +39,12 @@ def test_short_record_is_not_settled():
     assert measure.settled(time, signal, cycles=10) is None
 
 
+def test_dead_tank_is_not_settled():
+    time = np.arange(0, 10e-9, STEP)
+    residue = 1e-6 * np.random.default_rng(5).normal(size=time.shape)
+    assert measure.settled(time, residue, cycles=10) is None
+
+
 def test_coarse_sampling_is_refused():
     time = np.arange(0, 5e-9, 100e-12)
     with pytest.raises(ValueError):

@@ -90,6 +90,16 @@ def test_startup_from_the_enable_edge(tmp_path):
         write(tmp_path / f"startup_{mode}.txt", {"time": time, "vtank": tank, "ven": enable})
     figures = post.startup(tmp_path)
     assert figures["lb_ns"] == pytest.approx(np.log(400), abs=0.15)
+    assert figures["lb_end_v"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_startup_that_never_reaches_the_level_fails(tmp_path):
+    time = np.arange(0, 30e-9, STEP)
+    enable = np.where(time > 2e-9, 1.2, 0.0)
+    tank = 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    for mode in ("lb", "hb"):
+        write(tmp_path / f"startup_{mode}.txt", {"time": time, "vtank": tank, "ven": enable})
+    assert post.startup(tmp_path)["hb_ns"] == 999.0
 
 
 def test_divider_figures(tmp_path):

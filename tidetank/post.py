@@ -120,6 +120,8 @@ def startup(folder, threshold=0.4, cycles=10):
             figures[f"{mode}_ns"] = FAILING["ns"]
         else:
             figures[f"{mode}_ns"] = (reached - edge[0]) * 1e9
+        # the last peak, an analog figure that shows each mismatch sample apart
+        figures[f"{mode}_end_v"] = float(abs(tank_volts[time >= time[-1] - 1e-9]).max())
     return figures
 
 

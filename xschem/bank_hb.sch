@@ -22,7 +22,7 @@ C {lab_pin.sym} -300 250 0 0 {name=l4 lab=vss}
 T {bit 2, four units} 700 -120 0 0 0.3 0.3 {}
 T {unit of 0.33 pF at p3, one step referred to p1} 660 60 0 0 0.2 0.2 {}
 T {on/off ratio 10 first, then q} 860 160 0 0 0.2 0.2 {}
-T {bottom plate to substrate, 5% of the unit} 1060 60 0 0 0.2 0.2 {}
+T {metal5 plate to substrate, 7 aF/um2 and 53 aF/um of edge} 1060 60 0 0 0.2 0.2 {}
 T {10 kohm hold, short for low body capacitance; a pmos from vmid sets the off level and draws no current from vmid} 660 460 0 0 0.2 0.2 {}
 T {pulls the hold node to vss when on} 1000 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CP2[3:0] model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
@@ -31,15 +31,15 @@ C {lab_pin.sym} 700 30 0 0 {name=l28 lab=sp2}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CN2[3:0] model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 0 {name=l29 lab=n}
 C {lab_pin.sym} 700 230 0 0 {name=l30 lab=sn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2[3:0] l=0.13u w=28u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2[3:0] l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l31 lab=sp2}
 C {lab_pin.sym} 920 130 0 0 {name=l32 lab=sn2}
 C {lab_pin.sym} 880 100 0 0 {name=l33 lab=b2}
 C {lab_pin.sym} 920 100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CBP2[3:0] model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CBP2[3:0] model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l35 lab=sp2}
 C {lab_pin.sym} 1100 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CBN2[3:0] model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CBN2[3:0] model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 0 {name=l37 lab=sn2}
 C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
 C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RP2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -67,15 +67,15 @@ C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=sp1}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN1[1:0] model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l51 lab=n}
 C {lab_pin.sym} 1400 230 0 0 {name=l52 lab=sn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M1[1:0] l=0.13u w=28u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M1[1:0] l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l53 lab=sp1}
 C {lab_pin.sym} 1620 130 0 0 {name=l54 lab=sn1}
 C {lab_pin.sym} 1580 100 0 0 {name=l55 lab=b1}
 C {lab_pin.sym} 1620 100 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CBP1[1:0] model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CBP1[1:0] model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l57 lab=sp1}
 C {lab_pin.sym} 1800 30 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=CBN1[1:0] model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=CBN1[1:0] model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 0 {name=l59 lab=sn1}
 C {lab_pin.sym} 1800 230 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RP1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -103,15 +103,15 @@ C {lab_pin.sym} 2100 30 0 0 {name=l72 lab=sp0}
 C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CN0 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 0 {name=l73 lab=n}
 C {lab_pin.sym} 2100 230 0 0 {name=l74 lab=sn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M0 l=0.13u w=28u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M0 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 0 {name=l75 lab=sp0}
 C {lab_pin.sym} 2320 130 0 0 {name=l76 lab=sn0}
 C {lab_pin.sym} 2280 100 0 0 {name=l77 lab=b0}
 C {lab_pin.sym} 2320 100 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CBP0 model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CBP0 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l79 lab=sp0}
 C {lab_pin.sym} 2500 30 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CBN0 model=cparasitic C=16f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CBN0 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2500 170 0 0 {name=l81 lab=sn0}
 C {lab_pin.sym} 2500 230 0 0 {name=l82 lab=vss}
 C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RP0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

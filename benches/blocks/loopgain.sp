@@ -5,7 +5,13 @@
 .include build/netlist/core_lb.spice
 .include build/netlist/core_hb.spice
 .include spice/ind5.spice
-.include benches/blocks/core_standin.spice
+.include spice/tank.spice
+.include spice/div2.spice
+.include build/netlist/bank_lb.spice
+.include build/netlist/bank_hb.spice
+.include build/netlist/varactor.spice
+.include build/netlist/buffer.spice
+.include build/netlist/latch.spice
 
 vsupply vdd 0 {vdd}
 iref 0 iref 50u
@@ -28,18 +34,21 @@ vhb_core_p hb_core_p 0 dc {vdd} ac 0.5
 vhb_core_n hb_core_n 0 dc {vdd} ac 0.5 180
 xhb_core hb_core_p hb_core_n vg_hb vb_hb tail_hb 0 core_hb
 
-* low-band load: lb 15, hb 7, vtune 0.2 V, core_hb off
+* low-band load: the tank at lb 15, hb 7, vtune 0.2 V, buffer and divider, core_hb off
 vlb_load_p lb_p1 0 dc {vdd} ac 0.5
 vlb_load_n lb_p2 0 dc {vdd} ac 0.5 180
-xlb_ind lb_p1 lb_p2 lb_p3 lb_p4 vdd 0 ind5
-xlb_rest lb_p1 lb_p2 lb_p3 lb_p4 0 core_standin lb=15 hb=7 cvar=0.68p
+vtune vtune 0 0.2
+xlb_tank lb_p1 lb_p2 lb_p3 lb_p4 vdd vdd vdd vdd vdd vdd vdd vtune vmid_load vvar_load vdd 0 tank
+xlb_buffer lb_p3 lb_p4 lb_clock_p lb_clock_n vb_buf vdd 0 buffer
+xlb_div lb_clock_p lb_clock_n lb_div_p lb_div_n vb_div vdd 0 div2
 xlb_other lb_p3 lb_p4 vg_hb_load vb_hb tail_hb_load 0 core_hb
 
-* high-band load: hb 7, lb 0, vtune 0.2 V, core_lb off
+* high-band load: the tank at hb 7, lb 0, vtune 0.2 V, buffer and divider, core_lb off
 vhb_load_p hb_p3 0 dc {vdd} ac 0.5
 vhb_load_n hb_p4 0 dc {vdd} ac 0.5 180
-xhb_ind hb_p1 hb_p2 hb_p3 hb_p4 vdd 0 ind5
-xhb_rest hb_p1 hb_p2 hb_p3 hb_p4 0 core_standin lb=0 hb=7 cvar=0.68p
+xhb_tank hb_p1 hb_p2 hb_p3 hb_p4 0 0 0 0 vdd vdd vdd vtune vmid_load vvar_load vdd 0 tank
+xhb_buffer hb_p3 hb_p4 hb_clock_p hb_clock_n vb_buf vdd 0 buffer
+xhb_div hb_clock_p hb_clock_n hb_div_p hb_div_n vb_div vdd 0 div2
 xhb_other hb_p1 hb_p2 vg_lb_load vb_lb tail_lb_load 0 core_lb
 
 .control

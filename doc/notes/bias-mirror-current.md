@@ -1,7 +1,7 @@
-# bias mirror current at the tail voltage
+# bias mirror current and line settling
 
-The reference is a 5 um by 0.5 um sg13_lv_nmos diode carrying the 50 uA of iref. Each tail is a whole number of 5 um fingers of the same length (70 for core_lb, 140 for core_hb). The reference sits at 0.44 V at tt while the core tails sit near 0.37 V, so channel-length modulation at 0.5 um gives 3.36 mA and 6.73 mA at the operating point instead of 3.5 mA and 7 mA. At ss_cold the tails carry 3.07 mA and 6.16 mA.
+The reference is a 5 um by 0.5 um sg13_lv_nmos diode carrying the 50 uA of iref. Each tail is a whole number of 5 um fingers of the same length. The reference sits at 0.44 V at tt while the core tails sit near 0.37 V, so channel-length modulation at 0.5 um gives about 4% less current at the operating point than the width ratio. The ratios were kept.
 
-The ratios were kept. The currents follow the tail voltage, which the gate bias sets (see gate_bias-headroom.md).
+The first bias switched every tail gate line from the reference node through a transmission gate. In the first whole-IP run the lines reached only 0.02 V 3 ns after en and 0.29 V after 10 ns, and no core oscillated within 30 ns. About 6 pF of tail gate hung on the reference node, which iref alone charges at 8 mV/ns.
 
-The tail gate lines are switched from the reference node through transmission gates. When a line is enabled, its gate capacitance (about 1 pF on vb_lb and 2 pF on vb_hb) is charged from iref alone until the reference diode turns on again, which takes several nanoseconds. This has not yet been simulated against the start-up limit.
+Each line now has its own diode, 10 um by 0.5 um, fed with 100 uA from a pmos copy of vbp through a pmos switch, and is pulled to vss when off. The current density is that of the reference, so the tail ratios stay as they were in units of 5 um. A line reaches its level in about 10 ns at tt, and start-up at tt is 18 ns (low band) and 24 ns (high band) from the en edge (startup bench, tt). The lines add 300 uA in either mode.

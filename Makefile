@@ -68,3 +68,7 @@ dead: all
 	printf '* ends with every tail disabled\n.include benches/ends.sp\n.param enable=0\n' > build/run/ends_dead.sp
 	tools/spicerun tt build/run/ends_dead.sp build/run/ends-dead >/dev/null
 	$(PYTHON) -m tidetank.post ends build/run/ends-dead
+
+# datasheet curve from the waveforms of make sim
+doc/function_tt.png: tools/plot_function.py build/run/function-tt/function_lb.txt
+	PYTHONPATH=. $(PYTHON) tools/plot_function.py build/run/function-tt

@@ -17,7 +17,7 @@ iref 0 iref 50u
 rref iref 0 1meg
 ven en_s 0 {vdd}
 ren en_s en 1k
-xbias vdd_bias 0 iref en en vb_lb vb_hb vb_buffer vb_divider vbp hb_on bias
+xbias vdd_bias 0 iref en en vb_lb vb_hb vb_buffer vb_divider vbp hb_on 0 0 0 0 0 0 0 bias
 
 * tank drive, 150 ohm per side around vdd
 vsourcep sourcep 0 sin({vdd} 0.25 {fin})

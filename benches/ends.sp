@@ -50,7 +50,7 @@ foreach end 1 2 3 4
     alterparam vt=0.9
   end
   reset
-  tran 1p 40n 0 2p
+  tran 1p 60n 0 2p
 
   if $end < 3
     let vtank = v(xdut.p1) - v(xdut.p2)

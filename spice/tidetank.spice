@@ -14,7 +14,7 @@
 .include build/netlist/latch.spice
 
 .subckt tidetank vdd vss en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref div_p div_n
-xbias vdd vss iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on bias
+xbias vdd vss iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on lb3 lb2 lb1 lb0 hb2 hb1 hb0 bias
 xvco p1 p2 p3 p4 lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune vb_lb vb_hb vbp hb_on vdd vss vco
 xbuf p3 p4 ck_p ck_n vb_buf vdd vss buffer
 xdiv ck_p ck_n div_p div_n vb_div vdd vss div2

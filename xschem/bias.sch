@@ -18,6 +18,13 @@ C {opin.sym} -500 -120 0 0 {name=p8 lab=vb_buf}
 C {opin.sym} -500 -80 0 0 {name=p9 lab=vb_div}
 C {opin.sym} -500 -40 0 0 {name=p10 lab=vbp}
 C {opin.sym} -500 0 0 0 {name=p11 lab=hb_on}
+C {ipin.sym} -400 -200 0 0 {name=p12 lab=lb3}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=lb2}
+C {ipin.sym} -400 -120 0 0 {name=p14 lab=lb1}
+C {ipin.sym} -400 -80 0 0 {name=p15 lab=lb0}
+C {ipin.sym} -400 -40 0 0 {name=p16 lab=hb2}
+C {ipin.sym} -400 0 0 0 {name=p17 lab=hb1}
+C {ipin.sym} -400 40 0 0 {name=p18 lab=hb0}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {unit cell of every tail, 50 uA} -40 50 0 0 0.2 0.2 {}
@@ -116,8 +123,8 @@ C {lab_pin.sym} 1020 730 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1020 700 0 0 {name=l68 lab=vss}
 
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {core_lb line, 100 uA into a two-unit diode, tail 35 times (four times the 25 uA vbp diode)} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core_lb line base, 80 uA at lb 0 (1.25 uA/um of the vbp diode)} -40 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 970 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 1000 0 1 {name=l86 lab=vbp}
 C {lab_pin.sym} 20 1030 0 0 {name=l87 lab=src_lb}
@@ -140,7 +147,8 @@ C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=vb_lb}
 C {lab_pin.sym} 180 1200 0 1 {name=l98 lab=lb_on_b}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core_hb line base, 62.5 uA at hb 0} 760 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 780 1000 0 1 {name=l102 lab=vbp}
 C {lab_pin.sym} 820 1030 0 0 {name=l103 lab=src_hb}
@@ -203,3 +211,148 @@ C {lab_pin.sym} 2620 1170 0 0 {name=l145 lab=vb_div}
 C {lab_pin.sym} 2580 1200 0 1 {name=l146 lab=en_b}
 C {lab_pin.sym} 2620 1230 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2620 1200 0 0 {name=l148 lab=vss}
+
+T {tail legs stepped by the bank bits, so the swing stays near 0.6 to 0.9 V over the codes (R1)} -20 1380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M38 l=0.5u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} -20 1500 0 1 {name=l150 lab=vbp}
+C {lab_pin.sym} 20 1530 0 0 {name=l151 lab=leg_lb3}
+C {lab_pin.sym} 20 1500 0 0 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l153 lab=leg_lb3}
+C {lab_pin.sym} 180 1500 0 1 {name=l154 lab=lb3_b}
+C {lab_pin.sym} 220 1530 0 0 {name=l155 lab=src_lb}
+C {lab_pin.sym} 220 1500 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit inverter} -40 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1770 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} -20 1800 0 1 {name=l158 lab=lb3}
+C {lab_pin.sym} 20 1830 0 0 {name=l159 lab=lb3_b}
+C {lab_pin.sym} 20 1800 0 0 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 0 {name=l161 lab=lb3_b}
+C {lab_pin.sym} 180 1800 0 1 {name=l162 lab=lb3}
+C {lab_pin.sym} 220 1830 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 220 1800 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=M42 l=0.5u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 580 1500 0 1 {name=l166 lab=vbp}
+C {lab_pin.sym} 620 1530 0 0 {name=l167 lab=leg_lb2}
+C {lab_pin.sym} 620 1500 0 0 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l169 lab=leg_lb2}
+C {lab_pin.sym} 780 1500 0 1 {name=l170 lab=lb2_b}
+C {lab_pin.sym} 820 1530 0 0 {name=l171 lab=src_lb}
+C {lab_pin.sym} 820 1500 0 0 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 580 1800 0 1 {name=l174 lab=lb2}
+C {lab_pin.sym} 620 1830 0 0 {name=l175 lab=lb2_b}
+C {lab_pin.sym} 620 1800 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 0 {name=l177 lab=lb2_b}
+C {lab_pin.sym} 780 1800 0 1 {name=l178 lab=lb2}
+C {lab_pin.sym} 820 1830 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 820 1800 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M46 l=0.5u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 1180 1500 0 1 {name=l182 lab=vbp}
+C {lab_pin.sym} 1220 1530 0 0 {name=l183 lab=leg_lb1}
+C {lab_pin.sym} 1220 1500 0 0 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 0 {name=l185 lab=leg_lb1}
+C {lab_pin.sym} 1380 1500 0 1 {name=l186 lab=lb1_b}
+C {lab_pin.sym} 1420 1530 0 0 {name=l187 lab=src_lb}
+C {lab_pin.sym} 1420 1500 0 0 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1180 1800 0 1 {name=l190 lab=lb1}
+C {lab_pin.sym} 1220 1830 0 0 {name=l191 lab=lb1_b}
+C {lab_pin.sym} 1220 1800 0 0 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 0 {name=l193 lab=lb1_b}
+C {lab_pin.sym} 1380 1800 0 1 {name=l194 lab=lb1}
+C {lab_pin.sym} 1420 1830 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 1420 1800 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=M50 l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.33 uA a code step, 100 uA at lb 15: core_lb 4.4 to 5.5 mA} 1760 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1470 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 1780 1500 0 1 {name=l198 lab=vbp}
+C {lab_pin.sym} 1820 1530 0 0 {name=l199 lab=leg_lb0}
+C {lab_pin.sym} 1820 1500 0 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 0 {name=l201 lab=leg_lb0}
+C {lab_pin.sym} 1980 1500 0 1 {name=l202 lab=lb0_b}
+C {lab_pin.sym} 2020 1530 0 0 {name=l203 lab=src_lb}
+C {lab_pin.sym} 2020 1500 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 1780 1800 0 1 {name=l206 lab=lb0}
+C {lab_pin.sym} 1820 1830 0 0 {name=l207 lab=lb0_b}
+C {lab_pin.sym} 1820 1800 0 0 {name=l208 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 0 {name=l209 lab=lb0_b}
+C {lab_pin.sym} 1980 1800 0 1 {name=l210 lab=lb0}
+C {lab_pin.sym} 2020 1830 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 2020 1800 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M54 l=0.5u w=17.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 2380 1500 0 1 {name=l214 lab=vbp}
+C {lab_pin.sym} 2420 1530 0 0 {name=l215 lab=leg_hb2}
+C {lab_pin.sym} 2420 1500 0 0 {name=l216 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1470 0 0 {name=l217 lab=leg_hb2}
+C {lab_pin.sym} 2580 1500 0 1 {name=l218 lab=hb2_b}
+C {lab_pin.sym} 2620 1530 0 0 {name=l219 lab=src_hb}
+C {lab_pin.sym} 2620 1500 0 0 {name=l220 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 2380 1800 0 1 {name=l222 lab=hb2}
+C {lab_pin.sym} 2420 1830 0 0 {name=l223 lab=hb2_b}
+C {lab_pin.sym} 2420 1800 0 0 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=M57 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1770 0 0 {name=l225 lab=hb2_b}
+C {lab_pin.sym} 2580 1800 0 1 {name=l226 lab=hb2}
+C {lab_pin.sym} 2620 1830 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 2620 1800 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=M58 l=0.5u w=8.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1470 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 2980 1500 0 1 {name=l230 lab=vbp}
+C {lab_pin.sym} 3020 1530 0 0 {name=l231 lab=leg_hb1}
+C {lab_pin.sym} 3020 1500 0 0 {name=l232 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1500 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1470 0 0 {name=l233 lab=leg_hb1}
+C {lab_pin.sym} 3180 1500 0 1 {name=l234 lab=hb1_b}
+C {lab_pin.sym} 3220 1530 0 0 {name=l235 lab=src_hb}
+C {lab_pin.sym} 3220 1500 0 0 {name=l236 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1800 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 2980 1800 0 1 {name=l238 lab=hb1}
+C {lab_pin.sym} 3020 1830 0 0 {name=l239 lab=hb1_b}
+C {lab_pin.sym} 3020 1800 0 0 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1770 0 0 {name=l241 lab=hb1_b}
+C {lab_pin.sym} 3180 1800 0 1 {name=l242 lab=hb1}
+C {lab_pin.sym} 3220 1830 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 3220 1800 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5.36 uA a code step, 100 uA at hb 7: core_hb 5.3 to 8.5 mA} 3560 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 1470 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 3580 1500 0 1 {name=l246 lab=vbp}
+C {lab_pin.sym} 3620 1530 0 0 {name=l247 lab=leg_hb0}
+C {lab_pin.sym} 3620 1500 0 0 {name=l248 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1500 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 1470 0 0 {name=l249 lab=leg_hb0}
+C {lab_pin.sym} 3780 1500 0 1 {name=l250 lab=hb0_b}
+C {lab_pin.sym} 3820 1530 0 0 {name=l251 lab=src_hb}
+C {lab_pin.sym} 3820 1500 0 0 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1800 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1770 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 3580 1800 0 1 {name=l254 lab=hb0}
+C {lab_pin.sym} 3620 1830 0 0 {name=l255 lab=hb0_b}
+C {lab_pin.sym} 3620 1800 0 0 {name=l256 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1800 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 1770 0 0 {name=l257 lab=hb0_b}
+C {lab_pin.sym} 3780 1800 0 1 {name=l258 lab=hb0}
+C {lab_pin.sym} 3820 1830 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 3820 1800 0 0 {name=l260 lab=vss}

@@ -40,8 +40,8 @@ C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=vss 
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=vg}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=gn}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=700u ng=140 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {140 reference cells, 7 mA} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=850u ng=170 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {170 reference cells, 8.5 mA for swing at hb 7 at the slow corners} -40 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}

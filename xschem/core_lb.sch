@@ -40,8 +40,8 @@ C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=vss 
 C {lab_pin.sym} 1000 -30 0 0 {name=l15 lab=vg}
 C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=gn}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {90 reference cells, 4.5 mA for swing on the low-q low codes} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=550u ng=110 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {110 reference cells, 5.5 mA for swing on the low-q low codes} -40 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}

@@ -19,7 +19,7 @@ vmode mode_src 0 0
 ren en_src en 1k
 rmode mode_src mode 1k
 
-xbias vdd_bias 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on bias
+xbias vdd_bias 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias bias
 xgate vdd_gate 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
 vlb_meter lb_vss 0 0
 vhb_meter hb_vss 0 0

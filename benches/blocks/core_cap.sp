@@ -12,7 +12,7 @@ ven en_src 0 {vdd}
 vmode mode_src 0 0
 ren en_src en 1k
 rmode mode_src mode 1k
-xbias vdd 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on bias
+xbias vdd 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on vdd vdd vdd vdd vdd vdd vdd bias
 xgate vdd 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
 
 * drains held at the centre-tap voltage, differential drive

@@ -1,0 +1,79 @@
+# tidetank
+
+tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local-oscillator path of a multi-band transceiver, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). One 5-port tapped inductor carries both modes. Its outer three-turn path (p1, p2) is driven by a class-C core for the low band and its inner two-turn path (p3, p4) by a second class-C core for the high band. A mode is chosen by enabling the tail of one core, so no switch touches the inductor. A 4-bit bank on the outer ports, a 3-bit bank on the inner ports and one MOS varactor tune the frequency, and a CML buffer on the inner ports drives the divider. The target is gapless coverage from 3.2 to 6.4 GHz at every corner.
+
+```
+            vdd -- ct
+        +----------- ind5 (lumped 5-port model) -----------+
+        p1, p2 (outer path)                  p3, p4 (inner path)
+          |                                        |
+ core_lb -+- bank_lb (4 bit)        varactor ------+- bank_hb (3 bit)
+ (class-C)|                                        +- core_hb (class-C)
+          |                                        |
+ gate_bias (replica gate bias, tail caps, vmid, vvar)
+                                                   +- buffer -- div2 -- div_p, div_n
+ bias (iref mirror, en and mode decode) -- tails of core_lb, core_hb, buffer, div2
+```
+
+## Results
+
+These figures come from `signoff run signoff/tidetank.toml`, simulated on the schematic with estimated wire loads (cap_cpara) and the kit's junction areas. No layout has been drawn yet, so no figure comes from an extracted layout, although several rows of the specification are to be judged there.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.05 GHz | 3.17 GHz at ff_cold, unsettled at ss_hot | pending |
+| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.49 GHz | 6.43 GHz at ss_hot | met |
+| band_overlap | at least 1 MHz | 303 MHz | 269 MHz at ss_cold, unsettled at ss_hot | pending |
+| swing_lb_low, lb 15 | at least 0.5 V | 0.67 V | 0.42 V at ss_cold, unsettled at ss_hot | pending |
+| swing_lb_high, lb 0 | at least 0.5 V | 0.81 V | 0.53 V at ss_cold | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.54 V | 0.34 V at ss_cold, unsettled at ss_hot | pending |
+| swing_hb_high, hb 0 | at least 0.5 V | 1.01 V | 0.86 V at ss_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 21 to 26 ns in 8 samples, 4 settle below 0.4 V | pending |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | settles at 0.38 V in every sample | pending |
+| divider_ratio, ss_hot | 2 | | 2.000 | met |
+| divider_swing, ss_hot | at least 0.3 V | | 0.309 V | met |
+| function_lb_tt, function_hb_tt | 2 | 2.000, 2.000 | | met |
+| function_lb, function_hb | 2 | 2.000 | unsettled (lb) and 1.68 (hb) at ss_hot | pending |
+| power | at most 20 mW | 16.28 mW | | met |
+| device_voltage (own row, ff_cold) | at most 1.5 V | 1.45 V | 1.66 V at ff_cold | pending |
+| top_divides (own row, hb 0) | 2 | 2.000 | 2.000 at every corner | met |
+| code overlap, phase noise, model agreement | | | | model not built |
+
+The slow corners lack loop gain at the lowest code of each mode (1.13 and 1.07 at ss_hot against 1.6, block bench `benches/blocks/loopgain.sp`), and the high-band top has little margin, because the capacitor banks trade Q for their on/off ratio of 10. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the specification, and its last line is the verdict: only `SIGNOFF PASS` is signed off, while `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+```
+bash .ci/run     # installs the Python packages, builds the netlists, runs the tests and signoff
+make sim         # the whole IP at typical in both modes, with its figures
+```
+
+`make test` is what `.ci/run` calls. `tools/spicerun CORNER DECK` runs any deck at one corner by hand.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| en | input | 1 enables the selected core, the buffer and the divider |
+| mode | input | 0 low band (core_lb), 1 high band (core_hb) |
+| lb3..lb0 | input | low-band bank bits, lb3 the MSB; held at 0 in mode 1 |
+| hb2..hb0 | input | high-band bank bits; held at 7 in mode 0 |
+| vtune | input | varactor control, 0.2 to 0.9 V |
+| iref | input | 50 uA into the pin |
+| div_p, div_n | output | CML divider output at half the tank frequency |
+
+Logic pins switch between vss and vdd. The testbenches drive them through 1 kohm with 50 ps edges, feed iref from a current source with 1 Mohm in parallel, and load div_p, div_n with a latch input.
+
+## Layout of the sources
+
+| path | content |
+|---|---|
+| xschem/ | leaf cells: core_lb, core_hb, bank_lb, bank_hb, varactor, gate_bias, bias, buffer, latch |
+| spice/ | ind5 (the lumped inductor model), div2, tank, vco and tidetank |
+| benches/ | the sign-off decks (ends, function, startup, divider) and block benches in benches/blocks/ |
+| tidetank/ | waveform measurement and the seeded start-up noise |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, budget, run records and design notes |

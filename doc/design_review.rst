@@ -26,11 +26,12 @@ First review
      - high
      - Off switch nodes held near vdd/2 from vmid (a pmos in each bit, so the
        reference carries no current), on switch nodes at vss. A disabled core
-       keeps its gate bias and loses only its tail. Tail legs stepped by the
-       bank bits come later.
+       keeps its gate bias and loses only its tail. Each core's tail line has
+       legs in bias switched by its bank bits: core_lb 4.4 to 5.5 mA over
+       lb 0 to 15, core_hb 5.3 to 8.5 mA over hb 0 to 7.
      - ``ends`` prints the largest gate, drain or source voltage of every core,
        tail, switch and varactor device over all four ends, held to 1.5 V at
-       ff_cold by the project row ``device_voltage``. Stepped tails: later.
+       ff_cold by the project row ``device_voltage``.
    * - R2
      - n cannot exceed 0.66, and the n² referral is optimistic, so the
        high-band top falls short.
@@ -50,8 +51,9 @@ First review
      - Loop gain set at ss_cold is too low at ss_hot, where gm is lowest.
      - high
      - Loop gain of at least 1.6 at ss_hot at each mode's lowest code.
-     - Block bench ``benches/blocks/loopgain.sp``; the low-code swing rows at
-       ss_hot.
+     - Block bench ``benches/blocks/loopgain.sp``: 1.29 (core_lb) and 1.19
+       (core_hb) at ss_hot, still short of 1.6; the low-code swing rows at
+       ss_hot stand in ``signoff/pending``.
    * - R5
      - core_hb at 5.5 mA gives too little swing at p3 at hb 7.
      - high

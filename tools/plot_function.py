@@ -17,7 +17,7 @@ for axis, mode, title in zip(axes, ("lb", "hb"), ("mode 0, lb 8, hb 7", "mode 1,
     keep = time >= time[-1] - 2e-9
     axis.plot(time[keep] * 1e9, data["vtank"][keep], label="tank, active core ports")
     axis.plot(time[keep] * 1e9, data["vdiv"][keep], label="div_p - div_n")
-    axis.set_title(f"{title}, vtune 0.55 V, tt (schematic, make sim)", fontsize=9)
+    axis.set_title(f"{title}, vtune 0.55 V, tt (schematic, function bench)", fontsize=9)
     axis.set_ylabel("V")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")

@@ -6,7 +6,7 @@ S {}
 E {}
 T {reference and gate_bias mirror} -20 -160 0 0 0.3 0.3 {}
 T {en and mode decode} -20 200 0 0 0.3 0.3 {}
-T {tail gate lines, each with its own diode so that it settles within a few ns of en} -20 880 0 0 0.3 0.3 {}
+T {tail gate lines, each with its own diode so that it settles soon after en} -20 880 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -120 0 0 {name=p3 lab=iref}

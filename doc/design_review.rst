@@ -118,9 +118,10 @@ Second review
      - In the high band the outer ports carry 1/n of the p3 swing, so the
        disabled core_lb sees more gate-drain voltage than the active core.
      - high
-     - gate_bias raises vg_lb in mode 1 (hb_on). ``ends`` judges every core
+     - gate_bias raises vg_lb in mode 1 (hb_on), and core_hb's tail steps
+       down with its code, so hb 0 swings less. ``ends`` judges every core
        device in both modes.
-     - ``device_voltage`` at ff_cold. Still open: listed with its figure.
+     - ``device_voltage`` at ff_cold: 1.41 V in the sign-off run.
    * - 3
      - The divider bench had no drive level, and no run divides at the top
        of the band.

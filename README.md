@@ -21,25 +21,25 @@ These figures come from `signoff run signoff/tidetank.toml`, simulated on the sc
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.05 GHz | 3.17 GHz at ff_cold, unsettled at ss_hot | pending |
-| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.49 GHz | 6.43 GHz at ss_hot | met |
-| band_overlap | at least 1 MHz | 303 MHz | 269 MHz at ss_cold, unsettled at ss_hot | pending |
-| swing_lb_low, lb 15 | at least 0.5 V | 0.67 V | 0.42 V at ss_cold, unsettled at ss_hot | pending |
-| swing_lb_high, lb 0 | at least 0.5 V | 0.81 V | 0.53 V at ss_cold | met |
-| swing_hb_low, hb 7 | at least 0.5 V | 0.54 V | 0.34 V at ss_cold, unsettled at ss_hot | pending |
-| swing_hb_high, hb 0 | at least 0.5 V | 1.01 V | 0.86 V at ss_cold | met |
-| startup_lb, ss_cold, 12 samples | at most 40 ns | | 21 to 26 ns in 8 samples, 4 settle below 0.4 V | pending |
-| startup_hb, ss_cold, 12 samples | at most 40 ns | | settles at 0.38 V in every sample | pending |
+| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.05 GHz | 3.17 GHz at ff_cold | met |
+| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.60 GHz | 6.54 GHz at ss_hot | met |
+| band_overlap | at least 1 MHz | 310 MHz | 269 MHz at ss_cold | met |
+| swing_lb_low, lb 15 | at least 0.5 V | 0.84 V | 0.52 V at ss_hot | met |
+| swing_lb_high, lb 0 | at least 0.5 V | 0.81 V | 0.52 V at ss_cold | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.66 V | 0.40 V at ss_hot | pending |
+| swing_hb_high, hb 0 | at least 0.5 V | 0.85 V | 0.73 V at ss_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 17.6 to 22.0 ns | met |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | 26.8 to 35.9 ns in 11 samples, one settles at 0.38 V | pending |
 | divider_ratio, ss_hot | 2 | | 2.000 | met |
 | divider_swing, ss_hot | at least 0.3 V | | 0.309 V | met |
 | function_lb_tt, function_hb_tt | 2 | 2.000, 2.000 | | met |
-| function_lb, function_hb | 2 | 2.000 | unsettled (lb) and 1.68 (hb) at ss_hot | pending |
-| power | at most 20 mW | 16.28 mW | | met |
-| device_voltage (own row, ff_cold) | at most 1.5 V | 1.45 V | 1.66 V at ff_cold | pending |
+| function_lb, function_hb | 2 | 2.000, 2.000 | 1.22 (lb 8) and unsettled (hb 4) at ss_hot | pending |
+| power | at most 20 mW | 17.54 mW | | met |
+| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.41 V at ff_cold | met |
 | top_divides (own row, hb 0) | 2 | 2.000 | 2.000 at every corner | met |
 | code overlap, phase noise, model agreement | | | | model not built |
 
-The slow corners lack loop gain at the lowest code of each mode (1.13 and 1.07 at ss_hot against 1.6, block bench `benches/blocks/loopgain.sp`), and the high-band top has little margin, because the capacitor banks trade Q for their on/off ratio of 10. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+The slow corners lack loop gain at the lowest code of each mode (1.29 for core_lb and 1.19 for core_hb at ss_hot against 1.6, block bench `benches/blocks/loopgain.sp`), because the capacitor banks trade Q for their on/off ratio of 10, and the high band at hb 7 runs out of tail headroom under its class-C gate bias at 1.08 V. Each core's tail steps with its own bank code, so the high codes keep their swing and device voltage down. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
 
 ## Running it
 

@@ -8,14 +8,14 @@ Measured by the block bench `benches/blocks/currents.sp` at tt, averaged from 20
 
 | block | allowance | mode 0 | mode 1 |
 |---|---|---|---|
-| core_lb | 3.5 mA | 4.48 mA | off |
-| core_hb | 7.0 mA at hb 7 | off | 6.90 mA |
-| buffer | 2.5 mA | 2.39 mA | 2.43 mA |
+| core_lb | 3.5 mA | 5.03 mA | off |
+| core_hb | 7.0 mA at hb 7 | off | 6.88 mA |
+| buffer | 2.5 mA | 2.40 mA | 2.43 mA |
 | div2 | 4.0 mA | 3.87 mA | 3.85 mA |
-| bias, gate_bias and the buffer's bias divider | 0.4 mA | 0.48 mA | 0.47 mA |
-| total | 13.9 mA | 11.21 mA | 13.65 mA |
+| bias, gate_bias and the buffer's bias divider | 0.4 mA | 0.47 mA | 0.45 mA |
+| total | 13.9 mA | 11.78 mA | 13.62 mA |
 
-core_lb was raised from 3.5 mA to 4.5 mA for swing at its low codes (see doc/notes/core_lb-swing.md). Mode 0 still draws less than mode 1. The bias lines cost 0.3 mA more than the plan because each tail line now has its own diode (doc/notes/bias-mirror-current.md). The power row is judged by the `function` bench, which also runs the codes of the largest tail current: 16.28 mW at tt in the sign-off run, against the specification's 20 mW.
+Each core's tail steps with its own bank code: core_lb runs from 4.4 mA at lb 0 to 5.5 mA at lb 15, and core_hb from 5.3 mA at hb 0 to 8.5 mA at hb 7, above the plan's 7 mA because hb 7 is short of swing at the slow corners (doc/notes/slow-corner-gain.md). Mode 0 still draws less than mode 1. The bias lines cost about 0.3 mA more than the plan because each tail line has its own diode (doc/notes/bias-mirror-current.md). The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1): 17.54 mW at tt in the sign-off run, against the specification's 20 mW.
 
 ## Capacitance at the high-band top
 
@@ -23,13 +23,13 @@ Measured by the block bench `benches/blocks/cmin.sp` at tt: mode 1, hb 0, lb 0, 
 
 | contributor | allowance | measured |
 |---|---|---|
-| cores (off core_lb 204 fF, on core_hb 334 fF at p3) | 200 fF | 323 fF |
+| cores (off core_lb 204 fF, on core_hb 331 fF at p3) | 200 fF | 321 fF |
 | switched units off (bank_lb 148 fF, bank_hb 211 fF at p3) | 300 fF | 223 fF |
 | varactor at vtune 0.9 V (216 fF at p3) | 90 fF | 76 fF |
 | ports, buffer input and wiring (buffer 76 fF at p3) | 70 fF | 65 fF |
-| C_min | 650 fF | 687 fF |
+| C_min | 650 fF | 686 fF |
 
-The cores exceed their allowance by 123 fF, partly paid by the banks, which came in 77 fF under theirs. C_min is 37 fF over the ladder, and the n² estimate of the top is 6.80 GHz, against 7.0 GHz planned. The transient on the `ends` bench gives 6.49 GHz at tt and 6.43 GHz at ss_hot, lower than the small-signal estimate because the class-C pair and the varactor add capacitance at full swing. The high-band top is met at every corner on the schematic, with little margin left for the drawn and extracted core.
+The cores exceed their allowance by 121 fF, partly paid by the banks, which came in 77 fF under theirs. C_min is 36 fF over the ladder, and the n² estimate of the top is 6.80 GHz, against 7.0 GHz planned. The transient on the `ends` bench gives 6.60 GHz at tt and 6.54 GHz at ss_hot, lower than the small-signal estimate because the class-C pair and the varactor add capacitance at full swing. The high-band top is met at every corner on the schematic, with 2% left for the drawn and extracted core against the plan's 8%.
 
 ## Frequency plan
 
@@ -38,7 +38,5 @@ From the `ends` bench of the sign-off run, schematic with estimated wire loads.
 | setting | plan at tt | tt | worst corner |
 |---|---|---|---|
 | lb 15, hb 7, vtune 0.2 V (low-band bottom) | 3.0 GHz | 3.05 GHz | 3.17 GHz at ff_cold |
-| hb 0, lb 0, vtune 0.9 V (high-band top) | 7.0 GHz | 6.49 GHz | 6.43 GHz at ss_hot |
-| low-band top less high-band bottom | about 200 MHz | 303 MHz | 269 MHz at ss_cold |
-
-At ss_hot the lowest codes of both modes do not settle within the run, so the low-band bottom and the overlap are unmeasured there.
+| hb 0, lb 0, vtune 0.9 V (high-band top) | 7.0 GHz | 6.60 GHz | 6.54 GHz at ss_hot |
+| low-band top less high-band bottom | about 200 MHz | 310 MHz | 269 MHz at ss_cold |

@@ -17,7 +17,7 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff run signoff/tidetank.toml`, simulated on the schematic with estimated wire loads (cap_cpara) and the kit's junction areas. No layout has been drawn yet, so no figure comes from an extracted layout, although several rows of the specification are to be judged there.
+These figures come from `signoff run signoff/tidetank.toml` on this revision (the run that CI repeats), simulated on the schematic with estimated wire loads (cap_cpara) and the junction areas that the kit's device models compute from each width and finger count. No layout has been drawn yet, so no figure comes from an extracted layout, although several rows of the specification are to be judged there.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -40,6 +40,10 @@ These figures come from `signoff run signoff/tidetank.toml`, simulated on the sc
 | code overlap, phase noise, model agreement | | | | model not built |
 
 The slow corners lack loop gain at the lowest code of each mode (1.29 for core_lb and 1.19 for core_hb at ss_hot against 1.6, block bench `benches/blocks/loopgain.sp`), because the capacitor banks trade Q for their on/off ratio of 10, and the high band at hb 7 runs out of tail headroom under its class-C gate bias at 1.08 V. Each core's tail steps with its own bank code, so the high codes keep their swing and device voltage down. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+
+![Tank and divider waveforms at tt in both modes](doc/function_tt.png)
+
+The plot shows the last 2 ns of the `function` bench at tt (schematic with estimated wire loads), drawn by `tools/plot_function.py`.
 
 ## Running it
 

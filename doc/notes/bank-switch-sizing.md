@@ -37,3 +37,16 @@ Bank Q misses the allowance of 10 at 6 GHz at every corner. An on/off ratio of 1
 The first cut used 9 um switches and 20 kohm hold resistors (l = 38 um). The lsb unit then reached a ratio of only 9.5 at tt, because its own hold network adds body capacitance that the larger bits share among more units. Shorter hold resistors (10 kohm, l = 20 um) and a 7.5 um switch brought the lsb to 10.07 at ss_hot, its worst corner.
 
 The hold resistors load an off unit. With 10 kohm the off-state Q of bank_lb is 18 at tt and 6 GHz, which is above the on-state Q and was accepted.
+
+## Resize with the kit's plate estimate
+
+The 5% plate estimate was about twice what the kit's Magic extraction rules give for a metal5 plate over substrate (7 aF/um2 of area and 53 aF/um of edge): 2.5 fF for the 8.9 um low-band unit and 5 fF for the 14.8 um high-band unit. With those values the switches were widened to 13 um (ng 6) and 48 um (ng 12). Widths of 16 um and 56 um were tried first and took the ratio below 10 at tt and ff_cold (9.6 and 9.0), so they were backed off.
+
+| figure (benches/blocks/bank.sp, 6 GHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ratio_lb | 11.34 | 11.62 | 10.74 |
+| q_lb_6g | 8.76 | 5.31 | 12.17 |
+| ratio_hb | 10.68 | 11.11 | 10.05 |
+| q_hb_6g | 12.15 | 7.42 | 16.72 |
+
+The plate estimate is still an estimate until the banks are drawn and extracted.

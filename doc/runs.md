@@ -20,7 +20,7 @@ User CPU time from `/usr/bin/time`, one run of each bench at the corner given.
 | blocks/varactor_cv | tt | ac sweeps over vtune | 0.2 s |
 | blocks/ind5_q | tt | one ac sweep | 0.1 s |
 
-A whole sign-off run therefore takes about 4 x 236 + 4 x 153 + 12 x 92 + 8 s, or 45 CPU minutes, before the planted fault reruns `function` at tt. One whole `signoff run signoff/tidetank.toml` of this design took 57.5 CPU minutes and 11.1 minutes of wall time on 8 cores (`time`, fault included). The CI run prints its own wall time at its end.
+A whole sign-off run therefore takes about 4 x 236 + 4 x 153 + 12 x 92 + 8 s, or 45 CPU minutes, before the planted fault reruns `function` at tt. One whole `signoff run signoff/tidetank.toml` of this design took 57.5 CPU minutes and 11.1 minutes of wall time on 8 cores (`time`, fault included). A whole `.ci/run` on a clean clone with an empty HOME took 624 s of wall time on 8 cores (its own last line).
 
 ## Repeatable start and failing figures
 

@@ -81,3 +81,12 @@ def test_largest_difference_picks_the_worst_device_in_any_order():
     assert measure.largest_difference(waves, [["a", "b"], ["c", "d"]]) == pytest.approx(1.2)
     assert measure.largest_difference(waves, [["c", "d"], ["a", "b"]]) == pytest.approx(1.2)
     assert measure.largest_difference(waves, [["d", "c"]]) == pytest.approx(0.8)
+
+
+def test_average_weights_uneven_steps():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 2.0])
+    signal = np.array([1.0, 1.0, 3.0, 1.0, 1.0])
+    assert measure.average(time, signal) == pytest.approx((2.0 + 0.2) / 2.0)
+    assert signal.mean() != pytest.approx(measure.average(time, signal))
+    with pytest.raises(ValueError):
+        measure.average(time[:1], signal[:1])

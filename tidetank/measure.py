@@ -56,6 +56,13 @@ def settled(time, signal, cycles=10, tolerance=0.01, floor=0.01):
     return 2 * cycles / (stop - start), late, (start, stop)
 
 
+def average(time, signal):
+    """Time average over the record, which ngspice samples at uneven steps."""
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise ValueError("too short a record to average")
+    return float(np.sum((signal[1:] + signal[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0]))
+
+
 def ratio(time, fast, slow):
     """Cycles of fast per cycle of slow, over the whole cycles of slow in the record."""
     slow_edges = crossings(time, slow)

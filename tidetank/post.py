@@ -45,7 +45,7 @@ def divide(data, span):
 
 def power(data, span):
     time, supply = measure.window(data["time"], waves.column(data, "pvdd"), start=span[0], stop=span[1])
-    return float(abs(supply.mean())) * 1e3
+    return abs(measure.average(time, supply)) * 1e3
 
 
 def stress(data, span):

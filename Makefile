@@ -16,10 +16,13 @@ all: netlist build/spice/.spiceinit noise
 
 noise: build/noise/kick.spice
 
-# start-up kick: white noise scaled to the tank's own noise current at typical
-build/noise/kick.spice: benches/blocks/kick_noise.sp tidetank/noise.py $(NETLISTS) $(wildcard spice/*.spice)
-	tools/spicerun tt benches/blocks/kick_noise.sp build/noise/run
-	$(PYTHON) -m tidetank.noise build/noise/run/run.log $@ --seed 1
+# start-up kick: white noise scaled to the tank's own noise current at typical,
+# lasting as long as the longest oscillating transient (tests/test_noise.py holds it there)
+KICK_DURATION := 160e-9
+
+build/noise/kick.spice: benches/blocks/kick_noise.sp tidetank/noise.py $(NETLISTS) $(wildcard spice/*.spice) Makefile
+	signoff sim signoff/tidetank.toml kick --corner tt --out build/noise/density -j 1
+	$(PYTHON) -m tidetank.noise build/noise/density/spec/kick/tt/run.log $@ --seed 1 --duration $(KICK_DURATION)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -32,8 +35,7 @@ test: all pytest signoff
 
 # whole IP at typical in both modes
 sim: all
-	tools/spicerun tt benches/function.sp build/run/function-tt
-	$(PYTHON) -m tidetank.post function build/run/function-tt
+	signoff sim signoff/tidetank.toml function --corner tt --out build/run/function -j 1
 
 netlist: $(NETLISTS)
 
@@ -55,20 +57,87 @@ clean:
 	rm -rf build
 
 # R6: a repeated start-up gives the same figures, and a tank with its tails
-# disabled gives failing figures rather than stale ones
+# disabled gives failing figures rather than stale ones. Both run on the
+# schematic, which tests the same measurement several times faster than the
+# extracted core. signoff sim exits 1 when a row is missed, so each target
+# reads the figures that the post step wrote and fails when a run left none.
+REPEAT := build/run/repeat
+
 repeat: all
+	@mkdir -p build/run
 	for run in first second; do \
-	  SEED=3 tools/spicerun ss_cold benches/startup.sp build/run/repeat-$$run >/dev/null; \
-	  $(PYTHON) -m tidetank.post startup build/run/repeat-$$run > build/run/repeat-$$run.txt; done
-	cat build/run/repeat-first.txt
-	cmp build/run/repeat-first.txt build/run/repeat-second.txt && echo "repeat: identical figures"
+	  signoff sim signoff/tidetank.toml startup --corner ss_cold --samples 2 --seed 3 --schematic \
+	    --out $(REPEAT)-$$run -j 1 > $(REPEAT)-$$run.log; \
+	  cat $(REPEAT)-$$run/spec/startup/ss_cold_sample_*/post.log > $(REPEAT)-$$run.txt || exit 1; \
+	  [ $$(grep -c '^hb_end_v = ' $(REPEAT)-$$run.txt) = 2 ] || { cat $(REPEAT)-$$run.log; exit 1; }; done
+	cat $(REPEAT)-first.txt
+	cmp $(REPEAT)-first.txt $(REPEAT)-second.txt && echo "repeat: identical figures"
+
+DEAD := build/run/dead/spec/ends/tt_enable_0.0/post.log
 
 dead: all
-	@mkdir -p build/run
-	printf '* ends with every tail disabled\n.include benches/ends.sp\n.param enable=0\n' > build/run/ends_dead.sp
-	tools/spicerun tt build/run/ends_dead.sp build/run/ends-dead >/dev/null
-	$(PYTHON) -m tidetank.post ends build/run/ends-dead
+	-signoff sim signoff/tidetank.toml ends --corner tt --at enable=0 --schematic --out build/run/dead -j 1
+	grep -qx 'device_max_v = 99' $(DEAD)
+	grep -qx 'junction_max_v = 99' $(DEAD)
+	! grep -E '^[a-z_]+_(swing_v|ratio|tail_v) = [^0]' $(DEAD)
+	@echo "dead: every figure at its failing value"
 
 # datasheet curve from the waveforms of make sim
-doc/function_tt.png: tools/plot_function.py build/run/function-tt/function_lb.txt
-	PYTHONPATH=. $(PYTHON) tools/plot_function.py build/run/function-tt
+doc/function_tt.png: tools/plot_function.py build/run/function/spec/function/tt/function_lb.txt
+	PYTHONPATH=. $(PYTHON) tools/plot_function.py build/run/function/spec/function/tt
+
+# tank core layout: one Magic script per cell, written as GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := core_lb core_hb bank_lb bank_hb varactor
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: layout
+all: layout
+layout: $(LAYOUTS)
+
+# the start-up kick is scaled from the tank, which the sign-off simulates from these layouts
+build/noise/kick.spice: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+doc/layout.png: tools/plot_layout.py $(LAYOUTS)
+	$(PYTHON_EXE) tools/plot_layout.py $@ $(LAYOUTS)
+
+# divider sweep, outside CI: buffer and div2 from a drive that grows over 20 ns, at
+# the p3 level of each mode (0.3 V below 4.6 GHz in mode 0, 0.5 V in mode 1), at the
+# slowest and the fastest latch. Fails unless every point divides by exactly 2.
+SWEEP := build/run/divider-sweep
+
+.PHONY: divider-sweep
+divider-sweep: all
+	@rm -rf $(SWEEP) && mkdir -p $(SWEEP)
+	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold -j 2 --out $(SWEEP)/mode0 \
+	  --at fin=2.9e9,3.4e9,4.0e9,4.6e9 --at drive=0.32 > $(SWEEP)/mode0.log
+	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold -j 2 --out $(SWEEP)/mode1 \
+	  --at fin=4.3e9,4.6e9,5.2e9,5.8e9,6.4e9,6.7e9 --at drive=0.54 > $(SWEEP)/mode1.log
+	@awk -F' = ' 'FNR == 1 { if (run) row(); run = FILENAME; sub(/\/post.log$$/, "", run); sub(/.*\//, "", run); \
+	    delete value } { value[$$1] = $$2 } \
+	  function row() { ratio = ("ratio" in value) ? value["ratio"] : "none"; \
+	    good = (ratio != "none" && ratio >= 1.999 && ratio <= 2.001); bad += !good; count++; \
+	    printf "%-42s %8s %8s %8s %8s %s\n", run, value["drive_v"], value["clock_v"], ratio, value["swing_v"], good ? "" : "MISS" } \
+	  BEGIN { printf "%-42s %8s %8s %8s %8s\n", "run", "drive_v", "clock_v", "ratio", "swing_v" } \
+	  END { if (run) row(); printf "%d points, %d missed\n", count, bad; exit (bad > 0 || count != 20) }' \
+	  $(SWEEP)/mode*/spec/divider/*/post.log > $(SWEEP)/table.txt; status=$$?; cat $(SWEEP)/table.txt; exit $$status
+
+# tank core simulated from merged extraction: Magic's fingers of one device become
+# one kit instance with m copies, which ngspice runs several times faster
+MERGED := $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+.PHONY: merged
+all: merged
+merged: $(MERGED)
+build/noise/kick.spice: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/tankcore.toml tidetank/merge.py
+	@mkdir -p build/merged/magic
+	signoff extract signoff/tankcore.toml $* --to build/merged/magic --out build/merged/log/$* -j 1
+	$(PYTHON) -m tidetank.merge build/merged/magic/$*.spice $@

@@ -16,7 +16,7 @@ alterparam lbcode=8
 alterparam hbcode=7
 alterparam vt=0.55
 reset
-tran 1p 40n 0 2p
+tran 1p 70n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let vdiv = v(div_p) - v(div_n)
 let pvdd = v(vdd) * i(vvdd)
@@ -26,7 +26,7 @@ alterparam mode=1
 alterparam lbcode=0
 alterparam hbcode=4
 reset
-tran 1p 40n 0 2p
+tran 1p 70n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let vdiv = v(div_p) - v(div_n)
 let pvdd = v(vdd) * i(vvdd)
@@ -37,7 +37,7 @@ alterparam mode=0
 alterparam lbcode=15
 alterparam hbcode=7
 reset
-tran 1p 40n 0 2p
+tran 1p 70n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let pvdd = v(vdd) * i(vvdd)
 wrdata power_lb.txt vtank pvdd
@@ -46,7 +46,7 @@ alterparam mode=1
 alterparam lbcode=0
 alterparam hbcode=7
 reset
-tran 1p 40n 0 2p
+tran 1p 70n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let pvdd = v(vdd) * i(vvdd)
 wrdata power_hb.txt vtank pvdd

@@ -16,7 +16,7 @@ alterparam mode=0
 alterparam lbcode=15
 alterparam hbcode=7
 reset
-tran 1p 50n 0 2p
+tran 1p 60n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let ven = v(en)
 wrdata startup_lb.txt vtank ven
@@ -25,7 +25,7 @@ alterparam mode=1
 alterparam lbcode=0
 alterparam hbcode=7
 reset
-tran 1p 50n 0 2p
+tran 1p 60n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let ven = v(en)
 wrdata startup_hb.txt vtank ven

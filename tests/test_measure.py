@@ -75,12 +75,15 @@ def test_first_reach_of_a_growing_tone():
     assert measure.first_reach(time, signal * 0.1, 0.4) is None
 
 
-def test_largest_difference_picks_the_worst_device_in_any_order():
+def test_largest_between_picks_the_worst_pair_in_any_order():
     time = np.linspace(0, 1, 5)
     waves = {"a": np.zeros(5), "b": time * 1.2, "c": np.full(5, 0.3), "d": -time * 0.5}
-    assert measure.largest_difference(waves, [["a", "b"], ["c", "d"]]) == pytest.approx(1.2)
-    assert measure.largest_difference(waves, [["c", "d"], ["a", "b"]]) == pytest.approx(1.2)
-    assert measure.largest_difference(waves, [["d", "c"]]) == pytest.approx(0.8)
+    assert measure.largest_between(waves, [("a", "b"), ("c", "d")]) == pytest.approx(1.2)
+    assert measure.largest_between(waves, [("c", "d"), ("a", "b")]) == pytest.approx(1.2)
+    assert measure.largest_between(waves, [("d", "c")]) == pytest.approx(0.8)
+    assert measure.largest_between(waves, [("b", "d")]) == pytest.approx(1.7)
+    with pytest.raises(ValueError):
+        measure.largest_between(waves, [])
 
 
 def test_average_weights_uneven_steps():
@@ -90,3 +93,46 @@ def test_average_weights_uneven_steps():
     assert signal.mean() != pytest.approx(measure.average(time, signal))
     with pytest.raises(ValueError):
         measure.average(time[:1], signal[:1])
+
+
+def test_conducting_fraction_of_a_half_sine():
+    time, signal = sine(4e9, 2e-3, 5e-9)
+    # above 10% of the peak for (pi - 2 asin 0.1) of every 2 pi
+    expected = (np.pi - 2 * np.arcsin(0.1)) / (2 * np.pi)
+    assert measure.conducting_fraction(time, np.maximum(signal, 0)) == pytest.approx(expected, abs=2e-3)
+    assert expected == pytest.approx(0.468, abs=1e-3)
+
+
+def test_conducting_fraction_of_class_c_pulses():
+    # pulses cos(x) - cos(a) over |x| < a, a = 0.4 pi; above 10% of the peak where cos x > cos a + 0.1 (1 - cos a)
+    time, signal = sine(3e9, 1.0, 6e-9, phase=np.pi / 2)
+    angle = 0.4 * np.pi
+    current = 1e-3 * np.maximum(signal - np.cos(angle), 0)
+    level = np.cos(angle) + 0.1 * (1 - np.cos(angle))
+    expected = np.arccos(level) / np.pi
+    assert measure.conducting_fraction(time, current) == pytest.approx(expected, abs=2e-3)
+    assert measure.conducting_fraction(time, current, share=0.5) < expected - 0.1
+
+
+def test_class_a_current_never_cuts_off():
+    time, signal = sine(4e9, 1.0, 5e-9)
+    assert measure.conducting_fraction(time, 1e-3 * (1 + 0.5 * signal)) == pytest.approx(1.0)
+
+
+def test_conducting_fraction_refuses_a_reversed_current_or_short_record():
+    time, signal = sine(4e9, 1.0, 5e-9)
+    with pytest.raises(ValueError):
+        measure.conducting_fraction(time, -1e-3 * (1.2 + signal))
+    with pytest.raises(ValueError):
+        measure.conducting_fraction(time[:1], signal[:1])
+
+
+def test_least_swing_sees_a_dip_and_a_dead_stretch():
+    time, signal = sine(4e9, 0.6, 20e-9)
+    dip = np.where((time > 8e-9) & (time < 10e-9), 0.4 / 0.6, 1.0)
+    assert measure.least_swing(time, signal * dip, 0.25e-9) == pytest.approx(0.4, abs=0.01)
+    assert measure.least_swing(time, signal, 0.25e-9) == pytest.approx(0.6, abs=0.01)
+    dead = np.where((time > 8e-9) & (time < 12e-9), 1e-6, 1.0)
+    assert measure.least_swing(time, signal * dead, 0.25e-9) < 1e-3
+    with pytest.raises(ValueError):
+        measure.least_swing(time[:10], signal[:10], 0.25e-9)

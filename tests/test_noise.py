@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -40,3 +43,33 @@ def test_bad_arguments_fail():
         noise.samples(0, 5e-12, 1e-9, seed=1)
     with pytest.raises(ValueError):
         noise.samples(1e-11, 5e-12, 1e-12, seed=1)
+
+
+def seconds(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.lower())
+    if match is None:
+        raise ValueError(f"not a time: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def test_kick_lasts_every_oscillating_transient():
+    root = Path(__file__).resolve().parents[1]
+    found = re.search(r"^KICK_DURATION\s*:=\s*(\S+)", (root / "Makefile").read_text(), re.M)
+    assert found, "the Makefile sets no KICK_DURATION"
+    duration = float(found.group(1))
+    stops = {}
+    for deck in root.glob("benches/**/*.sp"):
+        text = deck.read_text()
+        if "build/noise/kick.spice" in text:
+            stops[deck.name] = [seconds(stop) for stop in re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, re.M | re.I)]
+    assert stops and all(stops.values()), "an oscillating bench has no transient"
+    assert max(max(times) for times in stops.values()) <= duration, stops
+
+
+def test_seconds_reads_spice_times():
+    assert seconds("80n") == pytest.approx(80e-9)
+    assert seconds("1.5e-8") == pytest.approx(15e-9)
+    assert seconds("2ps") == pytest.approx(2e-12)
+    with pytest.raises(ValueError):
+        seconds("{stop}")

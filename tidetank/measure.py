@@ -91,11 +91,48 @@ def first_reach(time, signal, level, after=0.0):
     return time[hit - 1] + fraction * (time[hit] - time[hit - 1])
 
 
-def largest_difference(waves, groups):
-    """Largest |v(a) - v(b)| over time between any two terminals of any device in groups."""
-    largest = 0.0
-    for terminals in groups:
-        values = np.array([waves[name] for name in terminals])
-        spread = values.max(axis=0) - values.min(axis=0)
-        largest = max(largest, float(spread.max()))
-    return largest
+def largest_between(waves, pairs):
+    """Largest |v(a) - v(b)| over time and over the terminal pairs (a, b)."""
+    if not pairs:
+        raise ValueError("no terminal pairs to compare")
+    return max(float(np.abs(waves[a] - waves[b]).max()) for a, b in pairs)
+
+
+def conducting_fraction(time, current, share=0.1):
+    """Fraction of the record during which current exceeds share of its peak, samples joined by lines."""
+    peak = current.max()
+    if len(time) < 2 or time[-1] <= time[0]:
+        raise ValueError("too short a record for a conducting fraction")
+    if peak <= 0:
+        raise ValueError("the current never flows from drain to source")
+    above = current - share * peak
+    start, stop = above[:-1], above[1:]
+    step = np.diff(time)
+    inside = np.where((start > 0) & (stop > 0), step, 0.0)
+    rising = (start <= 0) & (stop > 0)
+    falling = (start > 0) & (stop <= 0)
+    inside[rising] = step[rising] * stop[rising] / (stop[rising] - start[rising])
+    inside[falling] = step[falling] * start[falling] / (start[falling] - stop[falling])
+    return float(inside.sum() / (time[-1] - time[0]))
+
+
+def halving_since(time, fast, slow, least):
+    """Start of the last run of slow cycles that each hold two fast cycles and swing least or more."""
+    slow_edges = crossings(time, slow)
+    if len(slow_edges) < 2:
+        raise ValueError("too few divider cycles")
+    _, amplitudes = cycle_amplitudes(time, slow)
+    counts = np.histogram(crossings(time, fast), bins=slow_edges)[0]
+    bad = (counts != 2) | (amplitudes < least)
+    return float(slow_edges[1:][bad][-1]) if bad.any() else float(slow_edges[0])
+
+
+def least_swing(time, signal, period):
+    """Smallest half peak-to-peak over windows of one period, stepped by half a period.
+
+    Unlike cycle_amplitudes it needs no zero crossings, so a tank that dies in the record reads near zero."""
+    starts = np.arange(time[0], time[-1] - period, period / 2)
+    if len(starts) == 0:
+        raise ValueError("the record is shorter than one period")
+    first, last = np.searchsorted(time, starts), np.searchsorted(time, starts + period)
+    return float(min((signal[a:b].max() - signal[a:b].min()) / 2 for a, b in zip(first, last)))

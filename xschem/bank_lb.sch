@@ -12,20 +12,13 @@ C {ipin.sym} -400 -40 0 0 {name=p5 lab=b1}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=b0}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=vmid}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=vss}
-T {port wiring across the bank} -440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 220 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -400 190 0 0 {name=l1 lab=p}
-C {lab_pin.sym} -400 250 0 0 {name=l2 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 220 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -300 190 0 0 {name=l3 lab=n}
-C {lab_pin.sym} -300 250 0 0 {name=l4 lab=vss}
 
 T {bit 3, eight units} 0 -120 0 0 0.3 0.3 {}
-T {unit of 0.12 pF, bottom plate on the switch side} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP3[7:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+T {unit of 0.125 pF, bottom plate on the switch side, sized for lb 15 at ff_cold} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP3[7:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=sp3}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CN3[7:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CN3[7:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l7 lab=n}
 C {lab_pin.sym} 0 230 0 0 {name=l8 lab=sn3}
 T {on/off ratio 10 first, then q} 160 160 0 0 0.2 0.2 {}
@@ -34,18 +27,11 @@ C {lab_pin.sym} 220 70 0 0 {name=l9 lab=sp3}
 C {lab_pin.sym} 220 130 0 0 {name=l10 lab=sn3}
 C {lab_pin.sym} 180 100 0 0 {name=l11 lab=b3}
 C {lab_pin.sym} 220 100 0 0 {name=l12 lab=vss}
-T {metal5 plate to substrate, 7 aF/um2 and 53 aF/um of edge} 360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CBP3[7:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=sp3}
-C {lab_pin.sym} 400 30 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CBN3[7:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=l15 lab=sn3}
-C {lab_pin.sym} 400 230 0 0 {name=l16 lab=vss}
-T {10 kohm hold, short for low body capacitance; a pmos from vmid sets the off level and draws no current from vmid} -40 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {40 kohm hold, so the off units cost little tank q; a pmos from vmid sets the off level and draws no current from vmid} -40 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP3 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l17 lab=sp3}
 C {lab_pin.sym} 0 430 0 0 {name=l18 lab=hold3}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RN3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=RN3 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 370 0 0 {name=l19 lab=sn3}
 C {lab_pin.sym} 100 430 0 0 {name=l20 lab=hold3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 400 0 0 {name=MV3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -62,10 +48,10 @@ C {lab_pin.sym} 370 500 0 0 {name=l26 lab=vss}
 
 T {units, hold network and pull-down as in bit 3} 660 -80 0 0 0.2 0.2 {}
 T {bit 2, four units} 700 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CP2[3:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CP2[3:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l27 lab=p}
 C {lab_pin.sym} 700 30 0 0 {name=l28 lab=sp2}
-C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CN2[3:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CN2[3:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 170 0 0 {name=l29 lab=n}
 C {lab_pin.sym} 700 230 0 0 {name=l30 lab=sn2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M2[3:0] l=0.13u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -73,16 +59,10 @@ C {lab_pin.sym} 920 70 0 0 {name=l31 lab=sp2}
 C {lab_pin.sym} 920 130 0 0 {name=l32 lab=sn2}
 C {lab_pin.sym} 880 100 0 0 {name=l33 lab=b2}
 C {lab_pin.sym} 920 100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CBP2[3:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l35 lab=sp2}
-C {lab_pin.sym} 1100 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CBN2[3:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l37 lab=sn2}
-C {lab_pin.sym} 1100 230 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RP2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RP2 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l39 lab=sp2}
 C {lab_pin.sym} 700 430 0 0 {name=l40 lab=hold2}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=RN2 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l41 lab=sn2}
 C {lab_pin.sym} 800 430 0 0 {name=l42 lab=hold2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 400 0 0 {name=MV2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -98,10 +78,10 @@ C {lab_pin.sym} 1070 500 0 0 {name=l48 lab=vss}
 
 T {units, hold network and pull-down as in bit 3} 1360 -80 0 0 0.2 0.2 {}
 T {bit 1, two units} 1400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP1[1:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP1[1:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=p}
 C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=sp1}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN1[1:0] model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN1[1:0] model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l51 lab=n}
 C {lab_pin.sym} 1400 230 0 0 {name=l52 lab=sn1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=M1[1:0] l=0.13u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -109,16 +89,10 @@ C {lab_pin.sym} 1620 70 0 0 {name=l53 lab=sp1}
 C {lab_pin.sym} 1620 130 0 0 {name=l54 lab=sn1}
 C {lab_pin.sym} 1580 100 0 0 {name=l55 lab=b1}
 C {lab_pin.sym} 1620 100 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CBP1[1:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l57 lab=sp1}
-C {lab_pin.sym} 1800 30 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=CBN1[1:0] model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 0 {name=l59 lab=sn1}
-C {lab_pin.sym} 1800 230 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RP1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RP1 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l61 lab=sp1}
 C {lab_pin.sym} 1400 430 0 0 {name=l62 lab=hold1}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RN1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RN1 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 370 0 0 {name=l63 lab=sn1}
 C {lab_pin.sym} 1500 430 0 0 {name=l64 lab=hold1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 400 0 0 {name=MV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -134,10 +108,10 @@ C {lab_pin.sym} 1770 500 0 0 {name=l70 lab=vss}
 
 T {units, hold network and pull-down as in bit 3} 2060 -80 0 0 0.2 0.2 {}
 T {bit 0, one unit} 2100 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CP0 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CP0 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l71 lab=p}
 C {lab_pin.sym} 2100 30 0 0 {name=l72 lab=sp0}
-C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CN0 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 200 0 0 {name=CN0 model=cap_cmim w=9.1u l=9.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 0 {name=l73 lab=n}
 C {lab_pin.sym} 2100 230 0 0 {name=l74 lab=sn0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M0 l=0.13u w=13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,16 +119,10 @@ C {lab_pin.sym} 2320 70 0 0 {name=l75 lab=sp0}
 C {lab_pin.sym} 2320 130 0 0 {name=l76 lab=sn0}
 C {lab_pin.sym} 2280 100 0 0 {name=l77 lab=b0}
 C {lab_pin.sym} 2320 100 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=CBP0 model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 0 {name=l79 lab=sp0}
-C {lab_pin.sym} 2500 30 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 200 0 0 {name=CBN0 model=cparasitic C=2.5f spiceprefix=X}
-C {lab_pin.sym} 2500 170 0 0 {name=l81 lab=sn0}
-C {lab_pin.sym} 2500 230 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RP0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=RP0 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 370 0 0 {name=l83 lab=sp0}
 C {lab_pin.sym} 2100 430 0 0 {name=l84 lab=hold0}
-C {sg13g2_pr/rppd.sym} 2200 400 0 0 {name=RN0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 400 0 0 {name=RN0 w=0.5e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 370 0 0 {name=l85 lab=sn0}
 C {lab_pin.sym} 2200 430 0 0 {name=l86 lab=hold0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2280 400 0 0 {name=MV0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -167,3 +135,44 @@ C {lab_pin.sym} 2470 470 0 0 {name=l89 lab=hold0}
 C {lab_pin.sym} 2470 530 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2430 500 0 0 {name=l91 lab=b0}
 C {lab_pin.sym} 2470 500 0 0 {name=l92 lab=vss}
+T {pull the switch nodes to vss at once when the bit turns on, so the tank is not loaded for the hold resistor's 40 ns} 460 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MDP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l900 lab=sp3}
+C {lab_pin.sym} 480 700 0 1 {name=l901 lab=b3}
+C {lab_pin.sym} 520 730 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 520 700 0 0 {name=l903 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MDN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 670 0 0 {name=l904 lab=sn3}
+C {lab_pin.sym} 580 700 0 1 {name=l905 lab=b3}
+C {lab_pin.sym} 620 730 0 0 {name=l906 lab=vss}
+C {lab_pin.sym} 620 700 0 0 {name=l907 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MDP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l908 lab=sp2}
+C {lab_pin.sym} 1180 700 0 1 {name=l909 lab=b2}
+C {lab_pin.sym} 1220 730 0 0 {name=l910 lab=vss}
+C {lab_pin.sym} 1220 700 0 0 {name=l911 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 0 {name=l912 lab=sn2}
+C {lab_pin.sym} 1280 700 0 1 {name=l913 lab=b2}
+C {lab_pin.sym} 1320 730 0 0 {name=l914 lab=vss}
+C {lab_pin.sym} 1320 700 0 0 {name=l915 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 670 0 0 {name=l916 lab=sp1}
+C {lab_pin.sym} 1880 700 0 1 {name=l917 lab=b1}
+C {lab_pin.sym} 1920 730 0 0 {name=l918 lab=vss}
+C {lab_pin.sym} 1920 700 0 0 {name=l919 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MDN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l920 lab=sn1}
+C {lab_pin.sym} 1980 700 0 1 {name=l921 lab=b1}
+C {lab_pin.sym} 2020 730 0 0 {name=l922 lab=vss}
+C {lab_pin.sym} 2020 700 0 0 {name=l923 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 700 0 0 {name=MDP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 670 0 0 {name=l924 lab=sp0}
+C {lab_pin.sym} 2580 700 0 1 {name=l925 lab=b0}
+C {lab_pin.sym} 2620 730 0 0 {name=l926 lab=vss}
+C {lab_pin.sym} 2620 700 0 0 {name=l927 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=MDN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 670 0 0 {name=l928 lab=sn0}
+C {lab_pin.sym} 2680 700 0 1 {name=l929 lab=b0}
+C {lab_pin.sym} 2720 730 0 0 {name=l930 lab=vss}
+C {lab_pin.sym} 2720 700 0 0 {name=l931 lab=vss}

@@ -32,8 +32,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half unit, 25 uA} 160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.5u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {39 uA, 25 uA into vbp at tt after the trim} 160 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 180 0 0 1 {name=l6 lab=iref}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
@@ -44,6 +44,30 @@ C {lab_pin.sym} 420 30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l10 lab=vbp}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+
+T {reference trim, subtracts (vdd - vgs)/rppd, so each tail current falls at fast, cold, high supply and rises at slow and hot} 560 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M66 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {28 uA at tt} 560 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -30 0 0 {name=l400 lab=vdd}
+C {lab_pin.sym} 580 0 0 1 {name=l401 lab=trim}
+C {lab_pin.sym} 620 30 0 0 {name=l402 lab=trim}
+C {lab_pin.sym} 620 0 0 0 {name=l403 lab=vdd}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {19.6 kohm} 820 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -30 0 0 {name=l404 lab=trim}
+C {lab_pin.sym} 800 30 0 0 {name=l405 lab=trim_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off with en} 960 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -30 0 0 {name=l406 lab=trim_low}
+C {lab_pin.sym} 980 0 0 1 {name=l407 lab=en}
+C {lab_pin.sym} 1020 30 0 0 {name=l408 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l409 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M68 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14 uA into vbp at tt, 0.36 of the 39 uA} 1160 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -30 0 0 {name=l410 lab=vdd}
+C {lab_pin.sym} 1180 0 0 1 {name=l411 lab=trim}
+C {lab_pin.sym} 1220 30 0 0 {name=l412 lab=vbp}
+C {lab_pin.sym} 1220 0 0 0 {name=l413 lab=vdd}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=en_b}
@@ -123,20 +147,20 @@ C {lab_pin.sym} 1020 730 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1020 700 0 0 {name=l68 lab=vss}
 
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {core_lb line base, 80 uA at lb 0 (1.25 uA/um of the vbp diode)} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M22 l=0.5u w=68u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core_lb line base, 85 uA at lb 0 (1.25 uA/um of the vbp diode)} -40 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 970 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} -20 1000 0 1 {name=l86 lab=vbp}
 C {lab_pin.sym} 20 1030 0 0 {name=l87 lab=src_lb}
 C {lab_pin.sym} 20 1000 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cuts the line current when off} 160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M23 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cuts the line current when off, wide so the legs stay saturated at 1.08 V} 160 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 970 0 0 {name=l89 lab=src_lb}
 C {lab_pin.sym} 180 1000 0 1 {name=l90 lab=lb_on_b}
 C {lab_pin.sym} 220 1030 0 0 {name=l91 lab=vb_lb}
 C {lab_pin.sym} 220 1000 0 0 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M24 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {core_lb line, 100 uA into a two-unit diode, tail 35 times} -40 1250 0 0 0.2 0.2 {}
+T {core_lb line into a two-unit diode, tail 55 times} -40 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l93 lab=vb_lb}
 C {lab_pin.sym} -20 1200 0 1 {name=l94 lab=vb_lb}
 C {lab_pin.sym} 20 1230 0 0 {name=l95 lab=vss}
@@ -147,13 +171,13 @@ C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=vb_lb}
 C {lab_pin.sym} 180 1200 0 1 {name=l98 lab=lb_on_b}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=vss}
-T {core_hb line base, 62.5 uA at hb 0} 760 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {core_hb line base, 40 uA at hb 0, keeps p1 inside the off core_lb's stress window at tt and ff_cold} 760 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 780 1000 0 1 {name=l102 lab=vbp}
 C {lab_pin.sym} 820 1030 0 0 {name=l103 lab=src_hb}
 C {lab_pin.sym} 820 1000 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M27 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l105 lab=src_hb}
 C {lab_pin.sym} 980 1000 0 1 {name=l106 lab=hb_on_b}
 C {lab_pin.sym} 1020 1030 0 0 {name=l107 lab=vb_hb}
@@ -213,12 +237,12 @@ C {lab_pin.sym} 2620 1230 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 2620 1200 0 0 {name=l148 lab=vss}
 
 T {tail legs stepped by the bank bits, so the swing stays near 0.6 to 0.9 V over the codes (R1)} -20 1380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M38 l=0.5u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M38 l=0.5u w=19.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} -20 1500 0 1 {name=l150 lab=vbp}
 C {lab_pin.sym} 20 1530 0 0 {name=l151 lab=leg_lb3}
 C {lab_pin.sym} 20 1500 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=M39 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1470 0 0 {name=l153 lab=leg_lb3}
 C {lab_pin.sym} 180 1500 0 1 {name=l154 lab=lb3_b}
 C {lab_pin.sym} 220 1530 0 0 {name=l155 lab=src_lb}
@@ -234,12 +258,12 @@ C {lab_pin.sym} 220 1770 0 0 {name=l161 lab=lb3_b}
 C {lab_pin.sym} 180 1800 0 1 {name=l162 lab=lb3}
 C {lab_pin.sym} 220 1830 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=M42 l=0.5u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=M42 l=0.5u w=9.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 580 1500 0 1 {name=l166 lab=vbp}
 C {lab_pin.sym} 620 1530 0 0 {name=l167 lab=leg_lb2}
 C {lab_pin.sym} 620 1500 0 0 {name=l168 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l169 lab=leg_lb2}
 C {lab_pin.sym} 780 1500 0 1 {name=l170 lab=lb2_b}
 C {lab_pin.sym} 820 1530 0 0 {name=l171 lab=src_lb}
@@ -254,12 +278,12 @@ C {lab_pin.sym} 820 1770 0 0 {name=l177 lab=lb2_b}
 C {lab_pin.sym} 780 1800 0 1 {name=l178 lab=lb2}
 C {lab_pin.sym} 820 1830 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 820 1800 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M46 l=0.5u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M46 l=0.5u w=4.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 1180 1500 0 1 {name=l182 lab=vbp}
 C {lab_pin.sym} 1220 1530 0 0 {name=l183 lab=leg_lb1}
 C {lab_pin.sym} 1220 1500 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=M47 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 0 {name=l185 lab=leg_lb1}
 C {lab_pin.sym} 1380 1500 0 1 {name=l186 lab=lb1_b}
 C {lab_pin.sym} 1420 1530 0 0 {name=l187 lab=src_lb}
@@ -274,13 +298,13 @@ C {lab_pin.sym} 1420 1770 0 0 {name=l193 lab=lb1_b}
 C {lab_pin.sym} 1380 1800 0 1 {name=l194 lab=lb1}
 C {lab_pin.sym} 1420 1830 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 1420 1800 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=M50 l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.33 uA a code step, 100 uA at lb 15: core_lb 4.4 to 5.5 mA} 1760 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=M50 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.1 uA a code step, 131 uA at lb 15: core_lb 4.7 to 7.2 mA at tt} 1760 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1470 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 1780 1500 0 1 {name=l198 lab=vbp}
 C {lab_pin.sym} 1820 1530 0 0 {name=l199 lab=leg_lb0}
 C {lab_pin.sym} 1820 1500 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M51 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 0 {name=l201 lab=leg_lb0}
 C {lab_pin.sym} 1980 1500 0 1 {name=l202 lab=lb0_b}
 C {lab_pin.sym} 2020 1530 0 0 {name=l203 lab=src_lb}
@@ -295,12 +319,12 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l209 lab=lb0_b}
 C {lab_pin.sym} 1980 1800 0 1 {name=l210 lab=lb0}
 C {lab_pin.sym} 2020 1830 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 2020 1800 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M54 l=0.5u w=17.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M54 l=0.5u w=22.9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 2380 1500 0 1 {name=l214 lab=vbp}
 C {lab_pin.sym} 2420 1530 0 0 {name=l215 lab=leg_hb2}
 C {lab_pin.sym} 2420 1500 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1470 0 0 {name=l217 lab=leg_hb2}
 C {lab_pin.sym} 2580 1500 0 1 {name=l218 lab=hb2_b}
 C {lab_pin.sym} 2620 1530 0 0 {name=l219 lab=src_hb}
@@ -315,12 +339,12 @@ C {lab_pin.sym} 2620 1770 0 0 {name=l225 lab=hb2_b}
 C {lab_pin.sym} 2580 1800 0 1 {name=l226 lab=hb2}
 C {lab_pin.sym} 2620 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 2620 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=M58 l=0.5u w=8.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=M58 l=0.5u w=11.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 2980 1500 0 1 {name=l230 lab=vbp}
 C {lab_pin.sym} 3020 1530 0 0 {name=l231 lab=leg_hb1}
 C {lab_pin.sym} 3020 1500 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1500 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1500 0 0 {name=M59 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 1470 0 0 {name=l233 lab=leg_hb1}
 C {lab_pin.sym} 3180 1500 0 1 {name=l234 lab=hb1_b}
 C {lab_pin.sym} 3220 1530 0 0 {name=l235 lab=src_hb}
@@ -335,13 +359,13 @@ C {lab_pin.sym} 3220 1770 0 0 {name=l241 lab=hb1_b}
 C {lab_pin.sym} 3180 1800 0 1 {name=l242 lab=hb1}
 C {lab_pin.sym} 3220 1830 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 3220 1800 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {5.36 uA a code step, 100 uA at hb 7: core_hb 5.3 to 8.5 mA} 3560 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7.1 uA a code step, 90 uA at hb 7: core_hb 3.4 to 7.6 mA at tt} 3560 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3620 1470 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 3580 1500 0 1 {name=l246 lab=vbp}
 C {lab_pin.sym} 3620 1530 0 0 {name=l247 lab=leg_hb0}
 C {lab_pin.sym} 3620 1500 0 0 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1500 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1500 0 0 {name=M63 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 1470 0 0 {name=l249 lab=leg_hb0}
 C {lab_pin.sym} 3780 1500 0 1 {name=l250 lab=hb0_b}
 C {lab_pin.sym} 3820 1530 0 0 {name=l251 lab=src_hb}

@@ -53,13 +53,35 @@ C {lab_pin.sym} 300 120 0 0 {name=l21 lab=bias}
 C {lab_pin.sym} 300 180 0 0 {name=l22 lab=vss}
 T {bias decoupling} 280 200 0 0 0.2 0.2 {}
 T {loads} 400 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R5 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R5 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 400 -370 0 0 {name=l24 lab=outn}
-C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R6 w=2e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -370 0 0 {name=l24 lab=drain_n}
+C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=R6 w=2e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 600 -370 0 0 {name=l26 lab=outp}
-T {190 ohm, clock common mode low enough for the latch tail} 380 -350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -370 0 0 {name=l26 lab=drain_p}
+T {about 350 ohm, the clocks are AC-coupled so the drop no longer sets the latch tail} 380 -350 0 0 0.2 0.2 {}
+T {output coupling} 1000 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=C10 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -430 0 0 {name=l43 lab=outp}
+C {lab_pin.sym} 1000 -370 0 0 {name=l44 lab=drain_p}
+C {sg13g2_pr/cap_cmim.sym} 1100 -400 0 0 {name=C11 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -430 0 0 {name=l45 lab=outn}
+C {lab_pin.sym} 1100 -370 0 0 {name=l46 lab=drain_n}
+T {390 fF against two 20 um clock gates and their wire} 980 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 -400 0 0 {name=C14 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 0 {name=l47 lab=drain_p}
+C {lab_pin.sym} 1200 -370 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=C15 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1300 -430 0 0 {name=l49 lab=drain_n}
+C {lab_pin.sym} 1300 -370 0 0 {name=l50 lab=vss}
+T {bottom plate on the load side, 4 percent estimate} 1180 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -250 0 0 {name=R7 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -280 0 0 {name=l51 lab=bias}
+C {lab_pin.sym} 1000 -220 0 0 {name=l52 lab=outp}
+C {sg13g2_pr/rppd.sym} 1100 -250 0 0 {name=R8 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -280 0 0 {name=l53 lab=bias}
+C {lab_pin.sym} 1100 -220 0 0 {name=l54 lab=outn}
+T {10 kohm from the input bias, so the clock pairs sit at 0.83 vdd; corner near 40 MHz} 980 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l27 lab=outp}
 C {lab_pin.sym} 800 -370 0 0 {name=l28 lab=vss}
@@ -68,17 +90,25 @@ C {lab_pin.sym} 900 -430 0 0 {name=l29 lab=outn}
 C {lab_pin.sym} 900 -370 0 0 {name=l30 lab=vss}
 T {wire to the divider clocks, estimate} 780 -350 0 0 0.2 0.2 {}
 T {input pair} 400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=M1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -280 0 0 {name=l31 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=M1 l=0.13u w=33u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -280 0 0 {name=l31 lab=drain_n}
 C {lab_pin.sym} 380 -250 0 0 {name=l32 lab=gp}
 C {lab_pin.sym} 420 -220 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 420 -250 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=M2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -280 0 0 {name=l35 lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=M2 l=0.13u w=33u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -280 0 0 {name=l35 lab=drain_p}
 C {lab_pin.sym} 580 -250 0 0 {name=l36 lab=gn}
 C {lab_pin.sym} 620 -220 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 620 -250 0 0 {name=l38 lab=vss}
-T {widened for gm, 10 um gave a gain of 0.7} 400 -200 0 0 0.2 0.2 {}
+T {33 um, the input stays below the 76 fF of the first cut at every corner} 400 -200 0 0 0.2 0.2 {}
+T {neutralization} 700 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -50 0 0 {name=C12 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -80 0 0 {name=l55 lab=gp}
+C {lab_pin.sym} 700 -20 0 0 {name=l56 lab=drain_p}
+C {sg13g2_pr/cap_cmim.sym} 800 -50 0 0 {name=C13 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -80 0 0 {name=l57 lab=gn}
+C {lab_pin.sym} 800 -20 0 0 {name=l58 lab=drain_n}
+T {10 fF, near the gate-drain capacitance: cancels most of the Miller load on p3, 3.1 kohm input resistance at 6.4 GHz at tt} 680 0 0 0 0.2 0.2 {}
 T {tail} 500 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -50 0 0 {name=M3 l=0.5u w=250u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -80 0 0 {name=l39 lab=tail}

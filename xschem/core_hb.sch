@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {class-C cross-coupled pair} -20 -160 0 0 0.3 0.3 {}
-T {estimated wire loads} 560 200 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=dp}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=dn}
 C {ipin.sym} -600 -120 0 0 {name=p3 lab=vg}
@@ -25,13 +24,13 @@ C {lab_pin.sym} 280 0 0 1 {name=l6 lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
-T {4 x the gate node, coupling 0.8} 560 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=gp}
-C {lab_pin.sym} 600 30 0 0 {name=l10 lab=dn}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C2 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=gn}
-C {lab_pin.sym} 700 30 0 0 {name=l12 lab=dp}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {9 x the gate node, coupling 0.9 for loop gain at hb 7, bottom plate on the gate} 560 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=dn}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=gp}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=dp}
+C {lab_pin.sym} 700 30 0 0 {name=l12 lab=gn}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 kohm, far above the tank} 860 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=vg}
@@ -46,13 +45,3 @@ C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l21 lab=dp}
-C {lab_pin.sym} 600 330 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l23 lab=dn}
-C {lab_pin.sym} 700 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 800 330 0 0 {name=l26 lab=vss}

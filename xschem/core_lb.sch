@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {class-C cross-coupled pair} -20 -160 0 0 0.3 0.3 {}
-T {estimated wire loads} 560 200 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=dp}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=dn}
 C {ipin.sym} -600 -120 0 0 {name=p3 lab=vg}
@@ -13,25 +12,25 @@ C {ipin.sym} -600 -80 0 0 {name=p4 lab=vb}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=tail}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm against the bank loss at lb 15} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, its off capacitance at p1 sets the high-band top; current buys the lb 15 gain} -40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 280 0 0 1 {name=l6 lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-T {4 x the gate node, coupling 0.8} 560 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=gp}
-C {lab_pin.sym} 600 30 0 0 {name=l10 lab=dn}
+T {4 x the gate node, coupling 0.8, bottom plate on the gate} 560 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=dn}
+C {lab_pin.sym} 600 30 0 0 {name=l10 lab=gp}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=gn}
-C {lab_pin.sym} 700 30 0 0 {name=l12 lab=dp}
+C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=dp}
+C {lab_pin.sym} 700 30 0 0 {name=l12 lab=gn}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {10 kohm, far above the tank} 860 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=vg}
@@ -46,13 +45,3 @@ C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l21 lab=dp}
-C {lab_pin.sym} 600 330 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l23 lab=dn}
-C {lab_pin.sym} 700 330 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 800 330 0 0 {name=l26 lab=vss}

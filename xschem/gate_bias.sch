@@ -18,22 +18,22 @@ C {iopin.sym} -500 -80 0 0 {name=p8 lab=tail_hb}
 C {opin.sym} -500 -40 0 0 {name=p9 lab=vmid}
 C {opin.sym} -500 0 0 0 {name=p10 lab=vvar}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {25 uA, copy of the vbp diode} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=17.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {21.5 uA, copy of the vbp diode} -40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vg_lb}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {12.5 uA lifts vg_lb about 0.2 V in mode 1} 160 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 30 0 0 {name=l5 lab=lift}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.6 uA in mode 0 only, so vg_lb drops about 70 mV in mode 1 to the centre of the off core's stress window} 160 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 30 0 0 {name=l5 lab=leg}
 C {lab_pin.sym} 180 0 0 1 {name=l6 lab=vbp}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 lab=vg_lb}
-C {lab_pin.sym} 380 0 0 1 {name=l10 lab=hb_on_b}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=lift}
+C {lab_pin.sym} 380 0 0 1 {name=l10 lab=hb_on}
+C {lab_pin.sym} 420 -30 0 0 {name=l11 lab=leg}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {25 uA} 560 50 0 0 0.2 0.2 {}
@@ -79,17 +79,6 @@ C {sg13g2_pr/rppd.sym} 1000 500 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vs
 T {30 uA divider} 1020 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 470 0 0 {name=l37 lab=vmid}
 C {lab_pin.sym} 1000 530 0 0 {name=l38 lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l39 lab=hb_on_b}
-C {lab_pin.sym} 1180 0 0 1 {name=l40 lab=hb_on}
-C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l43 lab=hb_on_b}
-C {lab_pin.sym} 1180 200 0 1 {name=l44 lab=hb_on}
-C {lab_pin.sym} 1220 230 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l46 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 T {3 pF each, holds the tail over a cycle} -40 850 0 0 0.2 0.2 {}

@@ -29,41 +29,41 @@ C {lab_pin.sym} 600 -430 0 0 {name=l7 lab=qn}
 C {lab_pin.sym} 600 -370 0 0 {name=l8 lab=vss}
 T {wire to next latch, estimate} 480 -350 0 0 0.2 0.2 {}
 T {tracking pair} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M1 l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l9 lab=qn}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=dp}
 C {lab_pin.sym} 20 -220 0 0 {name=l11 lab=sa}
 C {lab_pin.sym} 20 -250 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M2 l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l13 lab=qp}
 C {lab_pin.sym} 180 -250 0 0 {name=l14 lab=dn}
 C {lab_pin.sym} 220 -220 0 0 {name=l15 lab=sa}
 C {lab_pin.sym} 220 -250 0 0 {name=l16 lab=vss}
-T {wide for a low vgs, the stack is tight at 1.08 V} 0 -200 0 0 0.2 0.2 {}
+T {24 um, two thirds of the holding pair, light load on the previous latch} 0 -200 0 0 0.2 0.2 {}
 T {holding pair} 400 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=M3 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=M3 l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l17 lab=qn}
 C {lab_pin.sym} 380 -250 0 0 {name=l18 lab=qp}
 C {lab_pin.sym} 420 -220 0 0 {name=l19 lab=sb}
 C {lab_pin.sym} 420 -250 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=M4 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -250 0 0 {name=M4 l=0.13u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l21 lab=qp}
 C {lab_pin.sym} 580 -250 0 0 {name=l22 lab=qn}
 C {lab_pin.sym} 620 -220 0 0 {name=l23 lab=sb}
 C {lab_pin.sym} 620 -250 0 0 {name=l24 lab=vss}
-T {narrower pair loses regeneration at ss_hot} 400 -200 0 0 0.2 0.2 {}
+T {half again the tracking pair: lowers the free-running rate so a 2.9 GHz clock pulls the loop into division, 42 um stops it at 6.7 GHz} 400 -200 0 0 0.2 0.2 {}
 T {clock pair} 100 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M5 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M5 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l25 lab=sa}
 C {lab_pin.sym} 80 -100 0 0 {name=l26 lab=ckp}
 C {lab_pin.sym} 120 -70 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 120 -100 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M6 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l29 lab=sb}
 C {lab_pin.sym} 480 -100 0 0 {name=l30 lab=ckn}
 C {lab_pin.sym} 520 -70 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 520 -100 0 0 {name=l32 lab=vss}
-T {wide so the clock common mode can sit low} 100 -50 0 0 0.2 0.2 {}
+T {narrow for a light buffer load, gates AC-coupled at 0.83 vdd} 100 -50 0 0 0.2 0.2 {}
 T {tail} 300 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=M7 l=0.5u w=210u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 20 0 0 {name=l33 lab=tail}

@@ -13,12 +13,8 @@ C {iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
 T {positive side} 0 -120 0 0 0.3 0.3 {}
 T {coupling cap, 3x the device at full inversion} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=gp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=p}
-T {bottom plate on the port, about 5% of the cap} -60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CBP model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l3 lab=p}
-C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=p}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
 T {long channel for a high cmax/cmin} 160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MP l=1.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vtune}
@@ -33,11 +29,8 @@ C {lab_pin.sym} 400 230 0 0 {name=l10 lab=gp}
 T {negative side} 700 -120 0 0 0.3 0.3 {}
 T {sizes as on the positive side} 660 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CCN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=gn}
-C {lab_pin.sym} 700 30 0 0 {name=l12 lab=n}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=CBN model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l13 lab=n}
-C {lab_pin.sym} 700 230 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 700 -30 0 0 {name=l11 lab=n}
+C {lab_pin.sym} 700 30 0 0 {name=l12 lab=gn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN l=1.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vtune}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=gn}

@@ -49,6 +49,8 @@ echo "mode0_vg_hb = $&v(vg_hb)"
 echo "mode0_tail_lb = $&v(tail_lb)"
 echo "mode0_lb_headroom = $&lb_head"
 echo "mode0_lb_ma = $&lb_ma"
+let lb_line_ua = @n.xbias.xm24.nsg13_lv_nmos[ids]*1e6
+echo "mode0_lb_line_ua = $&lb_line_ua"
 echo "mode0_hb_ma = $&hb_ma"
 echo "mode0_buf_ma = $&buf_ma"
 echo "mode0_div_ma = $&div_ma"
@@ -75,6 +77,8 @@ echo "mode1_tail_hb = $&v(tail_hb)"
 echo "mode1_hb_headroom = $&hb_head"
 echo "mode1_lb_ma = $&lb_ma"
 echo "mode1_hb_ma = $&hb_ma"
+let hb_line_ua = @n.xbias.xm28.nsg13_lv_nmos[ids]*1e6
+echo "mode1_hb_line_ua = $&hb_line_ua"
 echo "mode1_bias_ua = $&bias_ua"
 echo "mode1_gate_bias_ua = $&gate_ua"
 echo "mode1_hb_on = $&v(hb_on)"

@@ -1,0 +1,221 @@
+source [file dirname [info script]]/draw.tcl
+
+set pair_w 80
+set pair_ng 40
+set pair_l 0.13
+set tail_w 550
+set tail_ng 110
+set tail_l 0.5
+set cap_w 20
+set cap_l 20
+set res_w 0.5
+set res_l 19
+
+cellname create core_lb
+load core_lb
+
+# pair: each device as two units in the order A B B A, a dummy at each end
+set finger [expr {double($pair_w) / $pair_ng}]
+set fingers [expr {$pair_ng / 2}]
+set pitch [expr {$pair_l + 0.38}]
+set unit [expr {$fingers * $pitch + 0.3}]
+set dummy [expr {2 * $pitch + 0.3}]
+set gap 2.0
+set gate_y [expr {$finger / 2.0 + 0.22}]
+set pair_edge [expr {2 * $unit + 2.5 * $gap + $dummy}]
+
+# drains on straps over their own units, the two outer units bridged above the
+# gate lines, so that dp lies next to gn and not to gp; common source below
+set drain_strap {0.05 0.75}
+set gate_line_p {1.6 2.2}
+set gate_line_n {2.8 3.4}
+set bridge {4.6 5.2}
+set source_bus {-2.0 -1.5}
+set tap_pair {-3.0 -2.7}
+
+# with gate contacts on top only the generator centres the poly, not the channel
+set lift [expr {(0.22 + 0.08 + 0.07 - 0.18) / 2.0}]
+
+# tail: two rows of equal devices, drains outward, sources to the shared bus between them
+set tail_finger [expr {double($tail_w) / $tail_ng}]
+set tail_fingers [expr {$tail_ng / 2}]
+set tail_pitch [expr {$tail_l + 0.38}]
+set row_half [expr {$tail_fingers * $tail_pitch / 2.0 + 0.15}]
+set tail_gate_y [expr {$tail_finger / 2.0 + 0.22}]
+set tail_bus_top {-3.8 -3.0}
+set row_top -7.2
+set vss_bus {-12.0 -10.8}
+set tap_rows {-11.55 -11.25}
+set row_bottom [expr {$row_top - 2 * ($tail_gate_y + 0.15) - 2.6}]
+set tail_bus_bottom [list [expr {$row_bottom - $tail_gate_y - 1.5}] [expr {$row_bottom - $tail_gate_y - 0.7}]]
+set strap [expr {$row_half + 2.0}]
+set rail [expr {max($pair_edge, $strap + 0.4) + 2.0}]
+
+proc between {range} {
+    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+}
+
+# one unit of the pair: drains up to the strap over it, sources down on first metal,
+# gates through the ring bars to their own line
+proc pair_unit {x side flip} {
+    global finger fingers pitch unit gate_y pair_l lift drain_strap source_bus gate_line_p gate_line_n
+    set gate_line [expr {$side eq "p" ? $gate_line_p : $gate_line_n}]
+    device sg13_lv_nmos $x $lift {*}$flip w $finger l $pair_l nf $fingers guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0
+    set sign [expr {$flip eq "h" ? -1 : 1}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set xi [expr {$x + $sign * ($i - $fingers / 2.0) * $pitch}]
+        if {$i % 2 == 0} {
+            rect via2 [expr {$xi - 0.1}] [expr {[lindex $drain_strap 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $drain_strap 1] - 0.1}]
+        } else {
+            rect metal1 [expr {$xi - 0.13}] [lindex $source_bus 0] [expr {$xi + 0.13}] 0
+        }
+    }
+    set strip [expr {$fingers * $pitch / 2.0}]
+    set top [expr {([lindex $gate_line 0] + [lindex $gate_line 1]) / 2.0}]
+    foreach end {-1 1} {
+        set bar [expr {$x + $end * ($unit / 2.0 + 0.5)}]
+        rect metal1 [expr {$bar - 0.15}] [expr {$gate_y - 0.08}] [expr {$bar + 0.15}] [expr {$top + 0.2}]
+        rect metal1 [expr {$x + $end * $strip}] [expr {$gate_y - 0.08}] $bar [expr {$gate_y + 0.08}]
+        stack $bar $top 0.2 0.2 1 4
+    }
+}
+
+set inner [expr {$gap / 2.0 + $unit / 2.0}]
+set outer [expr {1.5 * $gap + 1.5 * $unit}]
+pair_unit [expr {-$outer}] p {}
+pair_unit [expr {-$inner}] n {}
+pair_unit $inner n h
+pair_unit $outer p h
+
+# dummies: gate, source and drain on the substrate tap
+foreach side {-1 1} {
+    set x [expr {$side * ($pair_edge - $dummy / 2.0)}]
+    device sg13_lv_nmos $x $lift w $finger l $pair_l nf 2 guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0
+    rect metal1 [expr {$x - $dummy / 2.0}] [lindex $tap_pair 0] [expr {$x + $dummy / 2.0}] [expr {$gate_y + 0.08}]
+}
+
+set span [expr {2 * $unit + 1.5 * $gap}]
+set middle [expr {$unit + $gap / 2.0}]
+rect metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
+foreach side {-1 1} {
+    rect metal3 [expr {$side * $span}] [lindex $drain_strap 0] [expr {$side * ($span - $unit)}] [lindex $drain_strap 1]
+    rect metal3 [expr {$side * $span}] [lindex $drain_strap 0] [expr {$side * ($span - 0.6)}] [lindex $bridge 1]
+    rect via3 [expr {$side * ($span - 0.05)}] [expr {[lindex $bridge 0] + 0.1}] [expr {$side * ($span - 0.55)}] [expr {[lindex $bridge 1] - 0.1}]
+}
+rect metal4 -$span [lindex $bridge 0] $span [lindex $bridge 1]
+rect metal4 -$span [lindex $gate_line_p 0] $span [lindex $gate_line_p 1]
+rect metal4 -$span [lindex $gate_line_n 0] $span [lindex $gate_line_n 1]
+foreach layer {metal1 metal2 metal3} {
+    rect $layer -$span [lindex $source_bus 0] $span [lindex $source_bus 1]
+}
+foreach layer {via1 via2} {
+    rect $layer -$span [expr {[lindex $source_bus 0] + 0.15}] $span [expr {[lindex $source_bus 1] - 0.15}]
+}
+ptap -$rail [lindex $tap_pair 0] $rail [lindex $tap_pair 1]
+
+# tail rows, gates joined by a ring on each row and a bar at each end
+set row_middle [list $row_top $row_bottom]
+foreach y $row_middle direction {1 -1} {
+    device sg13_lv_nmos 0 $y w $tail_finger l $tail_l nf $tail_fingers guard 0 conn_gates 1 viagate 0
+    set drain_bus [expr {$direction > 0 ? $tail_bus_top : $tail_bus_bottom}]
+    set drain_end [lindex $drain_bus [expr {$direction > 0 ? 1 : 0}]]
+    set source_end [lindex $vss_bus [expr {$direction > 0 ? 0 : 1}]]
+    for {set i 0} {$i <= $tail_fingers} {incr i} {
+        set xi [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
+        if {$i % 2 == 0} {
+            rect metal2 [expr {$xi - 0.1}] $y [expr {$xi + 0.1}] $drain_end
+            rect via2 [expr {$xi - 0.1}] [expr {[lindex $drain_bus 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $drain_bus 1] - 0.1}]
+        } else {
+            rect metal2 [expr {$xi - 0.1}] $y [expr {$xi + 0.1}] $source_end
+            rect via2 [expr {$xi - 0.1}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $vss_bus 1] - 0.1}]
+        }
+    }
+    set strip [expr {$tail_fingers * $tail_pitch / 2.0}]
+    foreach end {-1 1} {
+        set bar [expr {$end * ($row_half + 0.5)}]
+        rect metal1 [expr {$bar - 0.15}] [expr {$y - $tail_gate_y - 0.08}] [expr {$bar + 0.15}] [expr {$y + $tail_gate_y + 0.08}]
+        foreach edge [list $tail_gate_y [expr {-$tail_gate_y}]] {
+            rect metal1 [expr {$end * $strip}] [expr {$y + $edge - 0.08}] $bar [expr {$y + $edge + 0.08}]
+        }
+        stack $bar $y 0.2 0.2 1 2
+    }
+}
+foreach end {-1 1} {
+    set bar [expr {$end * ($row_half + 0.5)}]
+    rect metal2 [expr {$bar - 0.2}] $row_bottom [expr {$bar + 0.2}] $row_top
+}
+
+# tail drains: both buses joined by straps at the row ends
+rect metal3 -[expr {$strap + 0.4}] [lindex $tail_bus_top 0] [expr {$strap + 0.4}] [lindex $tail_bus_top 1]
+rect metal3 -[expr {$strap + 0.4}] [lindex $tail_bus_bottom 0] [expr {$strap + 0.4}] [lindex $tail_bus_bottom 1]
+foreach end {-1 1} {
+    set x [expr {$end * $strap}]
+    rect metal4 [expr {$x - 0.4}] [between $tail_bus_bottom] [expr {$x + 0.4}] [between $tail_bus_top]
+    stack $x [between $tail_bus_top] 0.4 0.4 3 4
+    stack $x [between $tail_bus_bottom] 0.4 0.4 3 4
+}
+
+# tail device to the pair's common source
+rect metal4 -$row_half [lindex $tail_bus_top 0] $row_half [lindex $source_bus 1]
+rect via3 -$row_half [expr {[lindex $source_bus 0] + 0.1}] $row_half [expr {[lindex $source_bus 1] - 0.1}]
+rect via3 -$row_half [expr {[lindex $tail_bus_top 0] + 0.1}] $row_half [expr {[lindex $tail_bus_top 1] - 0.1}]
+
+# ground: rails at both sides collect the taps and the source bus of the tail
+ptap -$rail [lindex $tap_rows 0] $rail [lindex $tap_rows 1]
+rect metal3 -$rail [lindex $vss_bus 0] $rail [lindex $vss_bus 1]
+foreach end {-1 1} {
+    set x [expr {$end * ($rail - 0.5)}]
+    rect metal4 [expr {$x - 0.5}] [lindex $tail_bus_bottom 0] [expr {$x + 0.5}] [lindex $tap_pair 1]
+    stack $x [between $tap_pair] 0.2 0.2 1 4
+    stack $x [between $tap_rows] 0.2 0.2 1 4
+    stack $x [between $vss_bus] 0.4 0.4 3 4
+}
+
+# coupling caps mirrored, bottom plates on the gates, top plates to the opposite drains
+set plate [expr {$cap_w / 2.0 + 0.6}]
+set plate_bottom 7.0
+set cap_y [expr {$plate_bottom + $cap_l / 2.0 + 0.6}]
+set cap_x [expr {3.0 + $plate}]
+device cap_cmim -$cap_x $cap_y w $cap_w l $cap_l
+device cap_cmim $cap_x $cap_y w $cap_w l $cap_l
+
+# C1: top plate to dn, bottom plate to gp
+set x [expr {-$cap_x + 4.0}]
+rect metal6 [expr {$x - 1.3}] [expr {[between $drain_strap] - 1.3}] [expr {$x + 1.3}] $cap_y
+stack $x [between $drain_strap] 1.0 1.0 3 6
+set x [expr {-$cap_x - 4.0}]
+rect metal5 [expr {$x - 0.3}] [between $gate_line_p] [expr {$x + 0.3}] [expr {$plate_bottom + 0.5}]
+stack $x [between $gate_line_p] 0.2 0.2 4 5
+
+# C2: top plate to dp, bottom plate to gn
+set x [expr {$cap_x - 4.0}]
+rect metal6 [expr {$x - 1.3}] [expr {[between $bridge] - 1.3}] [expr {$x + 1.3}] $cap_y
+stack $x [between $bridge] 1.0 1.0 4 6
+set x [expr {$cap_x + 4.0}]
+rect metal5 [expr {$x - 0.3}] [between $gate_line_n] [expr {$x + 0.3}] [expr {$plate_bottom + 0.5}]
+stack $x [between $gate_line_n] 0.2 0.2 4 5
+
+# gate bias resistors from vg, one to each plate
+set res_bottom [expr {$plate_bottom + 2.0}]
+set res_top [expr {$res_bottom + $res_l + 0.48}]
+set res_y [expr {$res_bottom + $res_l / 2.0 + 0.24}]
+foreach side {-1 1} {
+    set x [expr {$side * 1.2}]
+    device rppd $x $res_y w $res_w l $res_l guard 0 bar 0 vias 0
+    extblock [expr {$x - 0.45}] [expr {$res_y - $res_l / 2.0 - 0.63}] [expr {$x + 0.45}] [expr {$res_y + $res_l / 2.0 + 0.63}]
+    rect metal1 $x [expr {$res_bottom - 0.14}] [expr {$side * 2.6}] [expr {$res_bottom + 0.14}]
+    stack [expr {$side * 2.4}] $res_bottom 0.2 0.2 1 5
+    rect metal5 [expr {$side * 2.2}] [expr {$res_bottom - 0.3}] [expr {$side * 3.0}] [expr {$res_bottom + 0.3}]
+}
+
+# ports in the schematic's order
+pin dp metal4 -$span [lindex $bridge 0] $span [lindex $bridge 1]
+pin dn metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
+pin vg metal1 -1.43 [expr {$res_top - 0.14}] 1.43 [expr {$res_top + 0.14}]
+set bar [expr {$row_half + 0.5}]
+pin vb metal2 [expr {-$bar - 0.2}] $row_bottom [expr {-$bar + 0.2}] $row_top
+pin tail metal3 -$span [lindex $source_bus 0] $span [lindex $source_bus 1]
+pin vss metal4 -$rail [lindex $tail_bus_bottom 0] [expr {-$rail + 1.0}] [lindex $tap_pair 1]
+
+finish core_lb
+quit -noprompt

@@ -1,0 +1,219 @@
+"""Parallel MOS fingers of an extracted netlist merged into one instance each.
+
+Fingers of one device become one kit instance with the finger's own w and m
+copies. The kit's sg13_lv_nmos scales its outer fringe capacitance by 1/ng, so
+an instance with ng fingers carries about a quarter less gate capacitance than
+the same fingers drawn apart, while m copies simulate exactly as the fingers do.
+Junction areas and perimeters are summed per net and shared among the copies."""
+
+import argparse
+import re
+import sys
+
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$")
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text, where):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def engineering(value):
+    if value == 0:
+        return "0"
+    for suffix in ("t", "g", "meg", "k", "", "m", "u", "n", "p", "f"):
+        scale = SUFFIXES.get(suffix, 1.0)
+        if abs(value) >= scale:
+            return f"{value / scale:.9g}{suffix}"
+    return f"{value:.9g}"
+
+
+def logical_lines(text):
+    """Physical lines joined at '+' continuations, each with its first line number."""
+    lines = []
+    for number_, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines or lines[-1]["text"].startswith("*"):
+                raise NetlistError(f"line {number_}: continuation without a line to continue")
+            lines[-1]["text"] += " " + raw[1:]
+            lines[-1]["raw"].append(raw)
+        else:
+            lines.append({"line": number_, "text": raw, "raw": [raw]})
+    return lines
+
+
+class Finger:
+    def __init__(self, entry, tokens):
+        where = f"line {entry['line']}"
+        if len(tokens) < 6:
+            raise NetlistError(f"{where}: a MOS instance needs four nodes and a model")
+        self.raw = entry["raw"]
+        self.name = tokens[0]
+        self.drain, self.gate, self.source, self.body = tokens[1:5]
+        self.model = tokens[5]
+        self.order = []
+        self.params = {}
+        for token in tokens[6:]:
+            key, equals, value = token.partition("=")
+            key = key.lower()
+            if not equals or not key or not value:
+                raise NetlistError(f"{where}: {token!r} is no name=value parameter")
+            if key in self.params:
+                raise NetlistError(f"{where}: parameter {key} given twice")
+            self.order.append(key)
+            self.params[key] = value
+        for key in ("w", "l"):
+            if key not in self.params:
+                raise NetlistError(f"{where}: {self.name} has no {key}")
+        self.values = {key: number(self.params[key], where) for key in ("w", "l")}
+        for key in JUNCTION:
+            self.values[key] = number(self.params.get(key, "0"), where)
+        self.values["ng"] = number(self.params.get("ng", "1"), where)
+        self.copies = number(self.params.get("m", "1"), where)
+        if self.copies <= 0 or self.copies != int(self.copies):
+            raise NetlistError(f"{where}: m={self.params['m']} is no whole number of copies")
+
+    def key(self):
+        # the kit computes all four junction values itself when as is zero, and unevenly
+        # between drain and source for an even ng, so such fingers merge only among
+        # themselves and in one orientation
+        computed = self.values["as"] <= 1e-50
+        nets = (self.drain.lower(), self.source.lower())
+        others = tuple((key, self.params[key].lower()) for key in self.order
+                       if key not in ("w", "l", "ng", "m") + JUNCTION)
+        return (self.model.lower(), self.gate.lower(), self.body.lower(),
+                nets if computed else frozenset(nets),
+                round(self.values["w"], 15), round(self.values["l"], 15), self.values["ng"],
+                computed, others)
+
+    def junction(self, net):
+        """Area and perimeter on one net, over every copy."""
+        if self.drain.lower() == net:
+            return self.copies * self.values["ad"], self.copies * self.values["pd"]
+        return self.copies * self.values["as"], self.copies * self.values["ps"]
+
+
+def merged_line(fingers):
+    first = fingers[0]
+    copies = sum(finger.copies for finger in fingers)
+    drain, source = first.drain.lower(), first.source.lower()
+
+    # fingers in one orientation keep their own sides, the others are summed by net
+    if first.values["as"] <= 1e-50 or drain == source:
+        values = {key: sum(finger.copies * finger.values[key] for finger in fingers) / copies for key in JUNCTION}
+    else:
+        drain_area = sum(finger.junction(drain)[0] for finger in fingers)
+        drain_perimeter = sum(finger.junction(drain)[1] for finger in fingers)
+        source_area = sum(finger.junction(source)[0] for finger in fingers)
+        source_perimeter = sum(finger.junction(source)[1] for finger in fingers)
+        values = {"ad": drain_area / copies, "pd": drain_perimeter / copies,
+                  "as": source_area / copies, "ps": source_perimeter / copies}
+
+    params = []
+    for key in first.order:
+        if key in JUNCTION:
+            params.append(f"{key}={engineering(values[key])}")
+        elif key != "m":
+            params.append(f"{key}={first.params[key]}")
+    for key in JUNCTION:
+        if key not in first.params and values[key] != 0:
+            params.append(f"{key}={engineering(values[key])}")
+    params.append(f"m={int(copies)}")
+    nodes = [first.name, first.drain, first.gate, first.source, first.body, first.model]
+    return " ".join(nodes + params)
+
+
+def merge(text):
+    """Merged netlist text and the number of MOS instances before and after."""
+    lines = logical_lines(text)
+    scope = None
+    seen_subcircuit = False
+    groups = {}
+    slots = []
+    for entry in lines:
+        stripped = entry["text"].strip()
+        where = f"line {entry['line']}"
+        lower = stripped.lower()
+        if not stripped or stripped.startswith("*"):
+            slots.append(("raw", entry))
+            continue
+        if stripped.startswith("."):
+            card = lower.split()[0]
+            if card == ".subckt":
+                if scope is not None:
+                    raise NetlistError(f"{where}: .subckt inside .subckt {scope}")
+                if len(stripped.split()) < 2:
+                    raise NetlistError(f"{where}: .subckt without a name")
+                scope = stripped.split()[1]
+                seen_subcircuit = True
+            elif card == ".ends":
+                if scope is None:
+                    raise NetlistError(f"{where}: .ends without .subckt")
+                scope = None
+            slots.append(("raw", entry))
+            continue
+        if not stripped[0].isalpha():
+            raise NetlistError(f"{where}: cannot read {stripped[:40]!r}")
+        tokens = stripped.split()
+        if len(tokens) < 3:
+            raise NetlistError(f"{where}: element {tokens[0]} has too few fields")
+        if lower.startswith("x") and any(MOS_MODEL.match(token.lower()) for token in tokens[1:]):
+            if len(tokens) < 6 or not MOS_MODEL.match(tokens[5].lower()):
+                raise NetlistError(f"{where}: a MOS instance needs four nodes and a model")
+            finger = Finger(entry, tokens)
+            key = (scope, finger.key())
+            if key not in groups:
+                groups[key] = []
+                slots.append(("group", key))
+            groups[key].append(finger)
+            continue
+        slots.append(("raw", entry))
+
+    if scope is not None:
+        raise NetlistError(f".subckt {scope} has no .ends")
+    if not seen_subcircuit:
+        raise NetlistError("no .subckt in the netlist")
+
+    out = []
+    for kind, item in slots:
+        if kind == "raw":
+            out.extend(item["raw"])
+            continue
+        fingers = groups[item]
+        if len(fingers) == 1:
+            out.extend(fingers[0].raw)
+        else:
+            out.append(merged_line(fingers))
+    before = sum(len(fingers) for fingers in groups.values())
+    return "\n".join(out) + "\n", before, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tidetank.merge")
+    parser.add_argument("netlist", help="extracted subcircuit")
+    parser.add_argument("out", help="merged subcircuit to write")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.netlist) as stream:
+            text = stream.read()
+        merged, before, after = merge(text)
+    except (OSError, NetlistError) as error:
+        print(f"merge: {arguments.netlist}: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as stream:
+        stream.write(merged)
+    print(f"merge: {arguments.netlist}: {before} MOS instances into {after}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+# bank code step while oscillating
+
+The code-step bench (`benches/codestep.sp`) steps lb from 7 to 8 at 60 ns and back at 100 ns in mode 0, and hb from 3 to 4 and back in mode 1, with the pins driven through 1 kohm and 50 ps edges. Its first run at ss_hot (`signoff sim signoff/tidetank.toml codestep --corner ss_hot`, schematic with estimated wire loads) lost the oscillation at the first step in both modes.
+
+| mode | before the step | after the step | after the step back |
+|---|---|---|---|
+| 0, lb 7 to 8 | 0.740 V | 0.124 V peak within 5 ns, then below 3 mV until the step back | restarts and settles at 0.73 V, ratio 2 |
+| 1, hb 3 to 4 | 0.664 V | 0.145 V peak within 5 ns, then below 3 mV until the step back | restarts and settles at 0.65 V, ratio 2 |
+
+A rerun of the low-band case with the bank nodes saved shows the cause. When lb3 rises, the drain and source of the MSB switch are still held at vmid (0.54 V) and fall only through the 20 um rppd hold resistors and the bank node capacitance. At 89 ns they were still at 0.34 V, so the eight MSB switches conducted only partly and loaded the tank with their channel resistance for tens of nanoseconds. The switches turned off at the same edge charge towards vmid just as slowly. The loop gain stays below 1 while the bank bias settles, and the tank, once dead, does not restart at lb 8 or hb 4 within the 40 ns before the step back, although both codes start from the kick within about 30 ns of en in the `function` bench at ss_hot. The load of the hold paths also pulls vmid down from 0.54 V to 0.47 V.
+
+The fix lies in the banks, whose switch bias must settle within a few nanoseconds of a gate edge: a hold path that pulls a switched-on unit's drain and source to vss directly rather than through the hold resistors, or smaller hold resistors with a vmid that can carry their current. The bench is rerun with each bank change, and its rows stay missed until then.
+
+The mode-step bench (`benches/modestep.sp`, `signoff sim signoff/tidetank.toml modestep --corner ss_hot --schematic`) shows the same loss. Going from mode 0 at lb 8, hb 7 to mode 1 at hb 4, lb 0 changes bank bits as well as the tails, and the tank fell below 25 mV within 5 ns of the edge. It restarted from the kick about 20 ns later and settled at 0.465 V at p3, p4, below the 0.5 V that the row asks, so hb_ns printed its failing value of 999 ns. The step back to mode 0 also lost the tank, which restarted and met 0.5 V with the divider halving it 14.1 ns after the edge. While the tank was dead the divider ran free at about 0.21 V differential peak.
+
+The banks then gained a pull-down device from each switch's drain and source to vss, gated by the same bit. A rerun of the code-step bench at ss_hot on the schematic (`signoff sim signoff/tidetank.toml codestep --corner ss_hot --schematic`) no longer loses the tank for long, and the divider halves the tank after every step. The swing still collapses for a few nanoseconds at the first step: lb_min_v = 0.221 V (about 1 ns after lb 7 to 8, back above 0.7 V within 4 ns) and hb_min_v = 0.048 V (about 1.5 ns after hb 3 to 4, back above 0.5 V within 6 ns), against the 0.4 V of the codestep rows. The step back costs less (0.64 V and 0.35 V at their lowest). The turn-on of the new units is still the loss, so their drain and source must reach vss faster than the tank swing decays, within about one nanosecond at ss_hot. The bench is rerun with each bank change.

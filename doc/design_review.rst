@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second review of the
-plan added four cases later. Each finding below is listed with its failing
+plan added four cases. A review of the first circuit added ten more. Each finding below is listed with its failing
 case, its severity, the fix taken and the test or run that covers it. A run
 named here is one of the benches in ``benches/``, judged by ``signoff run``
 unless it is marked as a block bench. Entries marked *later* are covered by a
@@ -51,13 +51,14 @@ First review
      - Loop gain set at ss_cold is too low at ss_hot, where gm is lowest.
      - high
      - Loop gain of at least 1.6 at ss_hot at each mode's lowest code.
-     - Block bench ``benches/blocks/loopgain.sp``: 1.29 (core_lb) and 1.19
-       (core_hb) at ss_hot, still short of 1.6; the low-code swing rows at
-       ss_hot stand in ``signoff/pending``.
+     - Block bench ``benches/blocks/loopgain.sp`` at every corner, held to
+       1.6 at ss_hot by the project rows ``loop_gain_lb`` and
+       ``loop_gain_hb`` (case F1 below).
    * - R5
      - core_hb at 5.5 mA gives too little swing at p3 at hb 7.
      - high
-     - core_hb at 7 mA, sized for 0.6 V at p3 at ss_hot.
+     - core_hb's line steps from 3.4 mA at hb 0 to 7.6 mA at hb 7 at tt,
+       with more at the slow corners through the vbp trim (case F1).
      - ``swing_hb_low`` at every corner, ``power`` at tt.
    * - R6
      - No oscillating bench starts repeatably, and a failed measure keeps a
@@ -86,12 +87,17 @@ First review
      - medium
      - Faults aimed at rows that run at tt. Each drawn block gets its own
        analog configuration.
-     - The core_hb coupling fault on ``function_hb_tt``. Layout fault: later.
+     - The core_hb coupling fault on ``function_hb_tt``. The layout fault
+       (a missing via between core_hb's tail and the pair) fails ``lvs`` in
+       ``signoff/tankcore.toml``.
    * - R10
      - Turning a bank bit on while oscillating can stop the oscillation.
      - low
-     - A code-step bench.
-     - Later.
+     - A code-step bench. Each bank bit gained a pull-down from its switch
+       nodes to vss, so a unit turning on no longer waits for the hold
+       resistors (doc/notes/bank-code-step.md).
+     - ``codestep`` at ss_hot: the tank survives every step and divides by
+       2, but dips below the 0.4 V of the project rows (see below).
 
 Second review
 -------------
@@ -118,10 +124,10 @@ Second review
      - In the high band the outer ports carry 1/n of the p3 swing, so the
        disabled core_lb sees more gate-drain voltage than the active core.
      - high
-     - gate_bias raises vg_lb in mode 1 (hb_on), and core_hb's tail steps
-       down with its code, so hb 0 swings less. ``ends`` judges every core
-       device in both modes.
-     - ``device_voltage`` at ff_cold: 1.41 V in the sign-off run.
+     - core_hb's tail steps down with its code, so hb 0 swings less, and
+       vg_lb sits about 70 mV lower in mode 1 (case F4). ``ends`` judges
+       every core device in both modes.
+     - ``device_voltage`` at ff_cold.
    * - 3
      - The divider bench had no drive level, and no run divides at the top
        of the band.
@@ -138,3 +144,118 @@ Second review
      - ``function`` also runs lb 15, hb 7 in mode 0 and hb 7, lb 0 in mode 1,
        and reports the largest power of its four runs.
      - ``power`` at tt.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read from its netlists and sign-off waveforms,
+and five short runs were made at ss_hot. Figures in the last column come from
+the schematic unless they say extracted, and name the bench that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - hb 7 at ss_hot settles at 0.40 V. The pair never cuts off and runs in
+       class A with a loop gain of 1.19. The written cause, tail headroom,
+       was wrong.
+     - high
+     - Loss split by ``benches/blocks/loss.sp``: the bank_hb switches
+       (3.0 mS) and bank_lb's hold resistors (0.42 mS) were the parts to
+       cut besides the inductor. core_hb coupling raised to 0.9, hold
+       resistors to 40 kohm, bank_hb switches to 64 um, core_lb narrowed to
+       80 um with more current in mode 0, a vbp trim that gives the slow
+       corners more tail current, and the tail legs split into fingers, which
+       had kept the hb 7 line far below its size. The off core_lb costs
+       0.07 mS at p3 in the small-signal loss bench. Both tails are never on
+       together.
+     - ``loopgain``: 1.580 (core_lb) and 1.584 (core_hb) at ss_hot, 1% short
+       of 1.6 and listed as missed. ``swing_hb_low`` met at every corner
+       (0.617 V at ss_cold, 0.626 V at ss_hot), ``startup_hb`` 11.8 to
+       14.0 ns over 12 samples at ss_cold. Block bench ``conduction`` at tt:
+       0.47 to 0.56 of the period, not class C, listed as missed
+       (doc/notes/core-conduction.md).
+   * - F2
+     - The divider free-runs in the whole IP at ss_hot (ratio 1.22 at lb 8,
+       1.05 at lb 15), though its bench divided the same drive from a .ic
+       start.
+     - high
+     - The buffer drives the clock pairs through coupling capacitors with
+       their own bias, its load rose to about 350 ohm, and the holding pair
+       now outweighs the tracking pair, so the clock takes the latch loop
+       over down to 2.9 GHz. The buffer's input capacitance at p3 fell.
+     - ``divider`` with no .ic and a 20 ns ramp; ``make divider-sweep``
+       (2.9 to 6.7 GHz at ss_hot and ff_cold, every point divides); ratio
+       rows at all four ends; ``function_lb`` 2 at ss_hot
+       (doc/notes/divider-free-running.md).
+   * - F3
+     - The 6 ns start-up kick ended before the tail lines settled, so
+       start-up measured bias timing.
+     - high
+     - The seeded kick runs for 160 ns, longer than every transient.
+     - ``startup`` at ss_cold, 12 samples: 8.3 to 9.5 ns (lb) and 11.8 to
+       14.0 ns (hb). A test holds every kicked transient within the kick.
+   * - F4
+     - Stress left out the body: the off core_lb reached 2.04 V drain to
+       body and had no legal gate bias at 1.41 V on p1.
+     - high
+     - Every judged device has its body, and gate to drain, source and body
+       and drain to source are held at 1.5 V. The vbp trim lowers the fast
+       corner's current, hb 0's line was lowered, and vg_lb drops about
+       70 mV in mode 1 to the centre of the off core's window
+       (doc/notes/off-core-window.md).
+     - ``device_voltage`` 1.453 V at ff_cold, ``junction_voltage`` (own row,
+       12 V), tail nodes printed by ``ends``: 0.47 to 0.61 V at ff_cold,
+       0.34 V and up at ss_hot.
+   * - F5
+     - The ratio measure returned 2 for a 1 uV divider output.
+     - medium
+     - A ratio is taken only from a settled divider output of at least
+       0.1 V differential peak, else 0.
+     - A pytest case with a 0.8 V tank and a 1 uV output.
+   * - F6
+     - tools/spicerun copied the corner table and ran sign-off decks, and
+       ``make repeat`` ignored a failed run.
+     - medium
+     - The make targets use ``signoff sim``; tools/spicerun is gone, and a
+       run that leaves no figures fails its target.
+     - ``make repeat``, ``make dead``, ``make sim``.
+   * - F7
+     - The high-band top had about 29 fF of margin at ss_hot before layout,
+       and the plate and wiring estimates were low.
+     - medium
+     - Coupling and varactor capacitors turned with their bottom plates to
+       the gate side. The ladder was closed at both ends with bank_lb units
+       of 9.1 um. The schematic with estimates reached 6.62 GHz at ss_hot
+       before drawing (3.5% over 6.4 GHz).
+     - ``core_top`` and ``hb_top`` on the extracted core: missed, the drawn
+       core adds far more than the estimates
+       (doc/notes/layout-parasitics.md).
+   * - F8
+     - hb 4 at ss_hot had not settled at 40 ns, and swing_hb_low was judged
+       on a falling envelope.
+     - medium
+     - Every judged figure comes from a settled envelope, and the runs are
+       70 to 80 ns long.
+     - ``function`` at ss_hot settles and divides in both modes.
+   * - F9
+     - Mismatch reached only start-up, while the divider's offset sets its
+       sensitivity.
+     - medium
+     - A divider row over 12 mismatch samples.
+     - ``divider_mismatch`` at ss_hot.
+   * - F10
+     - The load latch shared the IP's vb_div, notes carried stale figures,
+       and the start-up test passed a swap of the modes.
+     - low
+     - The next stage has its own bias line, the notes were corrected, and
+       the tests give each mode its own waveform and put the worst device in
+       every position.
+     - pytest, the notes.
+

@@ -54,7 +54,7 @@ bash .ci/run     # installs the Python packages, builds the netlists, runs the t
 make sim         # the whole IP at typical in both modes, with its figures
 ```
 
-`make test` is what `.ci/run` calls. `tools/spicerun CORNER DECK` runs any deck at one corner by hand.
+`make test` is what `.ci/run` calls. `signoff sim signoff/tidetank.toml BENCH --corner CORNER --out build/work/NAME` runs one bench at one corner by hand.
 
 ## Pins
 

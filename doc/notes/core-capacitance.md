@@ -1,14 +1,10 @@
 # core capacitance against the ladder
 
-The cores are sized for loop gain first, as the ladder allows. The half-circuit capacitance that each core adds at its ports is measured by benches/blocks/core_cap.sp at tt, from the schematic with estimated wire loads.
+The cores are sized for loop gain first, as the ladder allows. The block bench benches/blocks/cmin.sp drives each contributor of the high-band top (mode 1, hb 0, lb 0, vtune 0.9 V) on its own ports and reports its half-circuit capacitance. At tt on the schematic of attempt 10 (slow-corner-gain.md), with no wire-load estimates in the drawn cells, it gave the following.
 
-| core | state | frequency | capacitance |
+| core | state | at its ports | referred to p1 |
 |---|---|---|---|
-| core_lb | on, mode 0 | 3.0 GHz | 162 fF |
-| core_lb | off, mode 1 | 7.0 GHz | 144 fF |
-| core_hb | on, mode 1 | 7.0 GHz | 334 fF |
-| core_hb | off, mode 0 | 4.5 GHz | 290 fF |
+| core_lb, 80 um pair | off, mode 1 | 164 fF | 164 fF |
+| core_hb, 140 um pair | on, mode 1 | 343 fF | 121 fF |
 
-Referred to p1, the off core_lb plus 0.36 times the on core_hb gives 265 fF. The allowance of the capacitance ladder is 200 fF, so the cores exceed it by 65 fF. The off core_lb is almost as large as the on one because its gate node is dominated by overlap capacitance, which does not fall when the tail is off. core_hb was widened from 100 um to 140 um for its swing at ss_hot (see core-hb-swing.md), which added 28 fF referred to p1.
-
-The excess must be traded against the switched-off bank units, the varactor minimum or the wiring allowance before the high-band top is checked.
+The cores take 286 fF of the 602 fF C_min, against the 200 fF allowance of the capacitance ladder. The off core_lb is almost as large as an on one because its gate node is dominated by overlap capacitance, which does not fall when the tail is off. A capacitance at p1 counts about 2.8 times one at p3, so core_lb was narrowed from 96 um to 80 um and given more current in mode 0, where the power is lower, rather than core_hb being narrowed.

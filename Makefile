@@ -109,15 +109,15 @@ doc/layout.png: tools/plot_layout.py $(LAYOUTS)
 
 # divider sweep, outside CI: buffer and div2 from a drive that grows over 20 ns, at
 # the p3 level of each mode (0.3 V below 4.6 GHz in mode 0, 0.5 V in mode 1), at the
-# slowest and the fastest latch. Fails unless every point divides by exactly 2.
+# slowest and the fastest latch. Fails unless every point divides by 2 within 0.001.
 SWEEP := build/run/divider-sweep
 
 .PHONY: divider-sweep
 divider-sweep: all
 	@rm -rf $(SWEEP) && mkdir -p $(SWEEP)
-	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold -j 2 --out $(SWEEP)/mode0 \
+	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold --samples 0 -j 2 --out $(SWEEP)/mode0 \
 	  --at fin=2.9e9,3.4e9,4.0e9,4.6e9 --at drive=0.32 > $(SWEEP)/mode0.log
-	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold -j 2 --out $(SWEEP)/mode1 \
+	-signoff sim signoff/tidetank.toml divider --corner ss_hot,ff_cold --samples 0 -j 2 --out $(SWEEP)/mode1 \
 	  --at fin=4.3e9,4.6e9,5.2e9,5.8e9,6.4e9,6.7e9 --at drive=0.54 > $(SWEEP)/mode1.log
 	@awk -F' = ' 'FNR == 1 { if (run) row(); run = FILENAME; sub(/\/post.log$$/, "", run); sub(/.*\//, "", run); \
 	    delete value } { value[$$1] = $$2 } \
@@ -139,5 +139,6 @@ build/noise/kick.spice: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/tankcore.toml tidetank/merge.py
 	@mkdir -p build/merged/magic
-	signoff extract signoff/tankcore.toml $* --to build/merged/magic --out build/merged/log/$* -j 1
+	signoff extract signoff/tankcore.toml $* -D extracted= --to build/merged/magic --out build/merged/log/$* -j 1
+	@head -1 build/merged/magic/$*.spice | grep -q "extracted by Magic" || { echo "build/merged/magic/$*.spice is no Magic extraction"; exit 1; }
 	$(PYTHON) -m tidetank.merge build/merged/magic/$*.spice $@

@@ -104,34 +104,3 @@ C {lab_pin.sym} 2470 470 0 0 {name=l89 lab=hold0}
 C {lab_pin.sym} 2470 530 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2430 500 0 0 {name=l91 lab=b0}
 C {lab_pin.sym} 2470 500 0 0 {name=l92 lab=vss}
-T {pull the switch nodes to vss at once when the bit turns on, so the tank is not loaded for the hold resistor's 40 ns} 1160 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MDP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 0 {name=l900 lab=sp2}
-C {lab_pin.sym} 1180 700 0 1 {name=l901 lab=b2}
-C {lab_pin.sym} 1220 730 0 0 {name=l902 lab=vss}
-C {lab_pin.sym} 1220 700 0 0 {name=l903 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 670 0 0 {name=l904 lab=sn2}
-C {lab_pin.sym} 1280 700 0 1 {name=l905 lab=b2}
-C {lab_pin.sym} 1320 730 0 0 {name=l906 lab=vss}
-C {lab_pin.sym} 1320 700 0 0 {name=l907 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 700 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 670 0 0 {name=l908 lab=sp1}
-C {lab_pin.sym} 1880 700 0 1 {name=l909 lab=b1}
-C {lab_pin.sym} 1920 730 0 0 {name=l910 lab=vss}
-C {lab_pin.sym} 1920 700 0 0 {name=l911 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MDN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 0 {name=l912 lab=sn1}
-C {lab_pin.sym} 1980 700 0 1 {name=l913 lab=b1}
-C {lab_pin.sym} 2020 730 0 0 {name=l914 lab=vss}
-C {lab_pin.sym} 2020 700 0 0 {name=l915 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 700 0 0 {name=MDP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 670 0 0 {name=l916 lab=sp0}
-C {lab_pin.sym} 2580 700 0 1 {name=l917 lab=b0}
-C {lab_pin.sym} 2620 730 0 0 {name=l918 lab=vss}
-C {lab_pin.sym} 2620 700 0 0 {name=l919 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=MDN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 670 0 0 {name=l920 lab=sn0}
-C {lab_pin.sym} 2680 700 0 1 {name=l921 lab=b0}
-C {lab_pin.sym} 2720 730 0 0 {name=l922 lab=vss}
-C {lab_pin.sym} 2720 700 0 0 {name=l923 lab=vss}

@@ -100,7 +100,7 @@ C {lab_pin.sym} 620 -280 0 0 {name=l35 lab=drain_p}
 C {lab_pin.sym} 580 -250 0 0 {name=l36 lab=gn}
 C {lab_pin.sym} 620 -220 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 620 -250 0 0 {name=l38 lab=vss}
-T {33 um, the input stays below the 76 fF of the first cut at every corner} 400 -200 0 0 0.2 0.2 {}
+T {33 um, the input capacitance stays below the first cut's at every corner} 400 -200 0 0 0.2 0.2 {}
 T {neutralization} 700 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -50 0 0 {name=C12 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -80 0 0 {name=l55 lab=gp}

@@ -31,8 +31,8 @@ These were tried in the ramped divider testbench at ss_hot with a parameterised 
 | change | result |
 |---|---|
 | holding pair 20 um or 16 um with a 24 um tracking pair | no division at any frequency, output below 30 mV with 0.33 V of clock, because the holding pair no longer regenerates |
-| holding pair 42 um or 48 um | 2.9 GHz divides from 0.13 V at p3, but 6.7 GHz fails with 0.26 V at p3 |
-| holding pair 30 um, tracking pair 36 um, AC-coupled clock from a 290 ohm load | 3.4 GHz still runs free at 0.29 V at p3 |
+| holding pair 42 um or 48 um | 2.9 GHz divides with 0.13 V at p3 (42 um), but 6.7 GHz fails with 0.26 V at p3 |
+| holding pair 30 um, tracking pair 36 um, clock AC-coupled at 0.9 V from a 290 ohm load | 2.9 and 3.4 GHz still run free with 0.29 V at p3 |
 
 ## Result
 
@@ -43,4 +43,4 @@ These were tried in the ramped divider testbench at ss_hot with a parameterised 
 | ss_hot | 2.9, 3.4, 4.0, 4.6 GHz | 0.43 to 0.49 V | 4.3, 4.6, 5.2, 5.8, 6.4, 6.7 GHz | 0.36 to 0.47 V |
 | ff_cold | 2.9, 3.4, 4.0, 4.6 GHz | 0.42 to 0.45 V | 4.3, 4.6, 5.2, 5.8, 6.4, 6.7 GHz | 0.38 to 0.46 V |
 
-With the same testbench at ss_hot, 2.9 and 3.4 GHz still divide with 0.19 V at p3, and 6.7 GHz with 0.17 V. At 0.13 V the low points run free again at ss_hot and tt. Over 12 mismatch samples at ss_hot the ratio is 2 at 6.4 GHz (divider_mismatch, output swing 0.359 to 0.389 V) and at 2.9 GHz with 0.3 V at p3.
+With the same testbench at ss_hot, 2.9 and 3.4 GHz still divide with 0.19 V at p3, and 6.7 GHz with 0.18 V. At 0.13 V the low points run free again at ss_hot, and 2.9 GHz at tt. Over 12 mismatch samples at ss_hot the ratio is 2 at 6.4 GHz (divider_mismatch, output swing 0.359 to 0.389 V) and at 2.9 GHz with 0.3 V at p3. The whole IP now divides at lb 8 and hb 4 at ss_hot and tt (function, schematic with estimated wire loads).

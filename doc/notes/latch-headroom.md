@@ -4,7 +4,7 @@ The latch stacks four drops between vdd and vss: half the load swing, the V_GS o
 
 The fix was to run every switching pair at low current density and to keep the load drop small. The tail is 42 units of the 5 um by 0.5 um reference diode, run at about 10 uA/um so that it saturates near 0.15 V. The tail sits below the diode voltage, so 42 units rather than 40 give 2 mA at tt.
 
-The clock pairs are AC-coupled and biased at 0.83 vdd from the buffer, so their gate level no longer follows the buffer load. That allowed a 20 um clock pair in place of 40 um. At ss_hot the tail node stays at 0.13 V or more and the clock pair drains at 0.21 V or more while toggling (divider testbench at 2.9 to 6.7 GHz). At ff_cold the gates sit at 1.10 V and the clock pair runs in its linear region with about 0.1 V across it, which still steers the tail current.
+The clock pairs are AC-coupled and biased at 0.83 vdd from the buffer, so their gate level no longer follows the buffer load. That allowed a 20 um clock pair in place of 40 um. At ss_hot the tail node stays at 0.13 V or more and the clock pair drains at 0.22 V or more while toggling, at 2.9 and 6.7 GHz (divider testbench with a probed copy of the cells, schematic with estimated wire loads). At ff_cold the gates sit at 1.09 V and the clock pair runs in its linear region with about 0.1 V across it, which still steers the tail current.
 
 The tracking pair is 24 um and the holding pair 36 um. A holding pair of 16 um or 20 um lost regeneration at ss_hot and the divider stopped. A holding pair of 42 um or more slowed the latch so far that 6.7 GHz failed at ss_hot. The sizes in between and the reason for the larger holding pair are in the note on the free-running divider.
 

@@ -1,0 +1,33 @@
+# Merged extraction of the tank core
+
+Magic extracts every finger of the tank core as its own sg13_lv_nmos instance, 314 in core_hb where the schematic has 5, and the transients of the whole IP ran several times slower on it than on the schematics. `make merged` therefore extracts each drawn cell with `signoff extract` and passes the result through `python3 -m tidetank.merge`, which writes build/merged/CELL.spice. Both configurations simulate the tank core from these files through their `extracted` keys.
+
+Fingers are merged when they have the same model, l, w, ng, gate, body and other parameters, and the same two drain and source nets in either order. The merged instance keeps the drawn finger width and gets m equal to the number of fingers. Junction areas and perimeters are summed on each net and divided among the m copies, so every net keeps its junction capacitance. Wiring capacitors, resistors, passive devices, comments and ports pass unchanged, and a netlist that cannot be read is refused.
+
+## Copies rather than fingers
+
+The kit's sg13_lv_nmos takes w as the total width and divides its outer fringe capacitance by ng, so fingers merged into one instance with ng set lose most of their fringe capacitance. An instance with m copies simulates exactly as the separate fingers do. The cmin block bench at tt shows the difference on core_hb (extracted layout).
+
+| core_hb netlist | core_hb on | c_min | top |
+|---|---|---|---|
+| Magic's fingers (build/work/merge/cmin_flat) | 459.55 fF | 935.31 fF | 5.8232 GHz |
+| merged into m copies (build/work/merge/cmin_core_hb) | 459.55 fF | 935.31 fF | 5.8232 GHz |
+| merged into one instance with ng (build/work/merge/cmin_core_hb_ng) | 339.42 fF | 892.75 fF | 5.9604 GHz |
+
+A finger with as=0 leaves the model to compute all four junction values, unevenly between drain and source for an even ng. Such fingers are merged only with others like them and in one orientation.
+
+## Agreement and run time
+
+The core bench (`signoff sim ... core --corner tt`) was run on the extracted layout with configurations that differ from signoff/tankcore.toml only in their `extracted` keys (build/work/merge/ab). The banks were simulated from Magic's fingers in every run, because their layouts did not match their schematics at the time and signoff simulates a given netlist only when it matches.
+
+| cells merged | run | hb_high_ghz | hb_high_swing_v | CPU time |
+|---|---|---|---|---|
+| none | build/work/merge/core_flat | 5.74573 | 0.68441 | 491 s |
+| core_hb | build/work/merge/core_core_hb | 5.74573 | 0.68434 | 280 s |
+| core_lb, core_hb, varactor | build/work/merge/core_three | 5.74567 | 0.68437 | 184 s |
+
+The merged netlists agree with Magic's within 0.06 MHz in frequency (1e-5 of it) and 0.1 mV in swing (1.5e-4 of it). The cmin figures agree in all printed digits.
+
+## Sign-off
+
+`signoff run signoff/tankcore.toml --only lvs,pex` (build/work/merge/r) accepts the merged core_hb, core_lb and varactor. core_hb has 7 devices and 6 ports that match and 434.6 fF of wiring, core_lb 275.2 fF and the varactor 93.91 fF. The banks gave no merged netlist in that run, because `signoff extract` writes none for a layout that fails LVS, so every simulation of the drawn core stops until bank_lb and bank_hb match their schematics again. Their Magic netlists merge from 98 and 118 instances into 12 and 9.

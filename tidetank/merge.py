@@ -1,10 +1,8 @@
-"""Parallel MOS fingers of an extracted netlist merged into one instance each.
+"""Parallel MOS fingers of an extracted netlist merged into m copies of one finger.
 
-Fingers of one device become one kit instance with the finger's own w and m
-copies. The kit's sg13_lv_nmos scales its outer fringe capacitance by 1/ng, so
-an instance with ng fingers carries about a quarter less gate capacitance than
-the same fingers drawn apart, while m copies simulate exactly as the fingers do.
-Junction areas and perimeters are summed per net and shared among the copies."""
+Merging into one instance with ng fingers would be wrong here: the kit's
+sg13_lv_nmos divides its outer fringe capacitance by ng, which drops about a
+quarter of a core finger's gate capacitance. m copies simulate as the fingers do."""
 
 import argparse
 import re
@@ -40,14 +38,14 @@ def engineering(value):
 def logical_lines(text):
     """Physical lines joined at '+' continuations, each with its first line number."""
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for index, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+"):
             if not lines or lines[-1]["text"].startswith("*"):
-                raise NetlistError(f"line {number_}: continuation without a line to continue")
+                raise NetlistError(f"line {index}: continuation without a line to continue")
             lines[-1]["text"] += " " + raw[1:]
             lines[-1]["raw"].append(raw)
         else:
-            lines.append({"line": number_, "text": raw, "raw": [raw]})
+            lines.append({"line": index, "text": raw, "raw": [raw]})
     return lines
 
 

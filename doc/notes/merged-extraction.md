@@ -6,7 +6,7 @@ Fingers are merged when they have the same model, l, w, ng, gate, body and other
 
 ## Copies rather than fingers
 
-The kit's sg13_lv_nmos takes w as the total width and divides its outer fringe capacitance by ng, so fingers merged into one instance with ng set lose most of their fringe capacitance. An instance with m copies simulates exactly as the separate fingers do. The cmin block bench at tt shows the difference on core_hb (extracted layout).
+The kit's sg13_lv_nmos takes w as the total width and divides its outer fringe capacitance by ng, so fingers merged into one instance with ng set lose most of their fringe capacitance. An instance with m copies simulates exactly as the separate fingers do. In the mismatch models the kit scales each draw by 1/sqrt(m l w), so one draw for m copies has the spread of the fingers' average. The cmin block bench at tt shows the difference on core_hb (extracted layout).
 
 | core_hb netlist | core_hb on | c_min | top |
 |---|---|---|---|
@@ -18,16 +18,27 @@ A finger with as=0 leaves the model to compute all four junction values, unevenl
 
 ## Agreement and run time
 
-The core bench (`signoff sim ... core --corner tt`) was run on the extracted layout with configurations that differ from signoff/tankcore.toml only in their `extracted` keys (build/work/merge/ab). The banks were simulated from Magic's fingers in every run, because their layouts did not match their schematics at the time and signoff simulates a given netlist only when it matches.
+The core bench (`signoff sim ... core --corner tt`) was run on the extracted layout, with Magic's fingers through configurations that differ from signoff/tankcore.toml only in their `extracted` keys (build/work/merge/ab), and with every cell merged through signoff/tankcore.toml itself. The netlists of every run come from the same layouts.
 
 | cells merged | run | hb_high_ghz | hb_high_swing_v | CPU time |
 |---|---|---|---|---|
 | none | build/work/merge/core_flat | 5.74573 | 0.68441 | 491 s |
 | core_hb | build/work/merge/core_core_hb | 5.74573 | 0.68434 | 280 s |
 | core_lb, core_hb, varactor | build/work/merge/core_three | 5.74567 | 0.68437 | 184 s |
+| all five | build/work/merge/core_signoff | 5.74568 | 0.68438 | 79 s |
 
-The merged netlists agree with Magic's within 0.06 MHz in frequency (1e-5 of it) and 0.1 mV in swing (1.5e-4 of it). The cmin figures agree in all printed digits.
+The merged netlists agree with Magic's within 0.06 MHz in frequency (1e-5 of it) and 0.1 mV in swing (1.5e-4 of it), and the bench runs 6.2 times faster with all five cells merged. The cmin bench through signoff/tidetank.toml with all five merged (build/work/merge/cmin_signoff) gives the same figures as Magic's fingers in all printed digits.
 
 ## Sign-off
 
-`signoff run signoff/tankcore.toml --only lvs,pex` (build/work/merge/r) accepts the merged core_hb, core_lb and varactor. core_hb has 7 devices and 6 ports that match and 434.6 fF of wiring, core_lb 275.2 fF and the varactor 93.91 fF. The banks gave no merged netlist in that run, because `signoff extract` writes none for a layout that fails LVS, so every simulation of the drawn core stops until bank_lb and bank_hb match their schematics again. Their Magic netlists merge from 98 and 118 instances into 12 and 9.
+`signoff run signoff/tankcore.toml --only lvs,pex` (build/work/merge/r) accepts all five merged netlists.
+
+| cell | devices matched | ports | wiring |
+|---|---|---|---|
+| core_lb | 7 | 6 | 275.2 fF |
+| core_hb | 7 | 6 | 434.6 fF |
+| bank_lb | 61 | 8 | 499.7 fF |
+| bank_hb | 33 | 7 | 421 fF |
+| varactor | 6 | 5 | 93.91 fF |
+
+With `extracted` set, `signoff extract` writes the given netlist instead of Magic's, so make extracts with `-D extracted=` and refuses any input that is not Magic's. It writes nothing for a layout that fails LVS, and then no merged netlist is made and every simulation of the drawn core stops until the layout matches its schematic again.

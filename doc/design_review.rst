@@ -93,11 +93,13 @@ First review
    * - R10
      - Turning a bank bit on while oscillating can stop the oscillation.
      - low
-     - A code-step bench. Each bank bit gained a pull-down from its switch
-       nodes to vss, so a unit turning on no longer waits for the hold
-       resistors (doc/notes/bank-code-step.md).
-     - ``codestep`` at ss_hot: the tank survives every step and divides by
-       2, but dips below the 0.4 V of the project rows (see below).
+     - A code-step bench and a mode-step bench. A pull-down from each bank
+       bit's switch nodes to vss was tried, so that a unit turning on need
+       not wait for the hold resistors (doc/notes/bank-code-step.md).
+     - ``codestep`` at ss_hot. With the pull-downs (schematic) the tank
+       survived every step but dipped to 0.22 V (lb) and 0.05 V (hb). They
+       are not drawn, so the extracted core runs without them and stops at
+       the up steps. The rows stand in ``signoff/pending``.
 
 Second review
 -------------
@@ -175,10 +177,10 @@ the schematic unless they say extracted, and name the bench that made them.
        had kept the hb 7 line far below its size. The off core_lb costs
        0.07 mS at p3 in the small-signal loss bench. Both tails are never on
        together.
-     - ``loopgain``: 1.580 (core_lb) and 1.584 (core_hb) at ss_hot, 1% short
-       of 1.6 and listed as missed. ``swing_hb_low`` met at every corner
-       (0.617 V at ss_cold, 0.626 V at ss_hot), ``startup_hb`` 11.8 to
-       14.0 ns over 12 samples at ss_cold. Block bench ``conduction`` at tt:
+     - ``loopgain`` at ss_hot: 1.580 (core_lb) and 1.584 (core_hb) on the
+       schematic, 1.503 and 1.551 extracted, listed as missed. Extracted:
+       ``swing_hb_low`` met at every corner (0.585 V at ss_cold, 0.607 V at
+       ss_hot), ``startup_hb`` 14.8 to 17.7 ns over 12 samples at ss_cold. Block bench ``conduction`` at tt:
        0.47 to 0.56 of the period, not class C, listed as missed
        (doc/notes/core-conduction.md).
    * - F2
@@ -199,8 +201,9 @@ the schematic unless they say extracted, and name the bench that made them.
        start-up measured bias timing.
      - high
      - The seeded kick runs for 160 ns, longer than every transient.
-     - ``startup`` at ss_cold, 12 samples: 8.3 to 9.5 ns (lb) and 11.8 to
-       14.0 ns (hb). A test holds every kicked transient within the kick.
+     - ``startup`` at ss_cold, 12 samples, extracted: 10.5 to 12.0 ns (lb)
+       and 14.8 to 17.7 ns (hb). A test holds every kicked transient within
+       the kick.
    * - F4
      - Stress left out the body: the off core_lb reached 2.04 V drain to
        body and had no legal gate bias at 1.41 V on p1.
@@ -210,9 +213,9 @@ the schematic unless they say extracted, and name the bench that made them.
        corner's current, hb 0's line was lowered, and vg_lb drops about
        70 mV in mode 1 to the centre of the off core's window
        (doc/notes/off-core-window.md).
-     - ``device_voltage`` 1.453 V at ff_cold, ``junction_voltage`` (own row,
-       12 V), tail nodes printed by ``ends``: 0.47 to 0.61 V at ff_cold,
-       0.34 V and up at ss_hot.
+     - ``device_voltage`` 1.394 V at ff_cold and ``junction_voltage`` (own
+       row, 12 V) 1.83 V, extracted. Tail nodes printed by ``ends``: 0.45 V
+       and up at ff_cold, 0.33 V and up at ss_hot.
    * - F5
      - The ratio measure returned 2 for a 1 uV divider output.
      - medium
@@ -243,7 +246,8 @@ the schematic unless they say extracted, and name the bench that made them.
      - medium
      - Every judged figure comes from a settled envelope, and the runs are
        70 to 80 ns long.
-     - ``function`` at ss_hot settles and divides in both modes.
+     - ``function`` settles and divides in both modes at every corner,
+       extracted.
    * - F9
      - Mismatch reached only start-up, while the divider's offset sets its
        sensitivity.

@@ -1,6 +1,6 @@
 # tidetank
 
-tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local-oscillator path of a multi-band transceiver, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). One 5-port tapped inductor carries both modes. Its outer three-turn path (p1, p2) is driven by a class-C core for the low band and its inner two-turn path (p3, p4) by a second class-C core for the high band. A mode is chosen by enabling the tail of one core, so no switch touches the inductor. A 4-bit bank on the outer ports, a 3-bit bank on the inner ports and one MOS varactor tune the frequency, and a CML buffer on the inner ports drives the divider. The target is gapless coverage from 3.2 to 6.4 GHz at every corner.
+tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local-oscillator path of a multi-band transceiver, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). One 5-port tapped inductor carries both modes. Its outer three-turn path (p1, p2) is driven by a core biased for class C for the low band and its inner two-turn path (p3, p4) by a second such core for the high band. A mode is chosen by enabling the tail of one core, so no switch touches the inductor. A 4-bit bank on the outer ports, a 3-bit bank on the inner ports and one MOS varactor tune the frequency, and a CML buffer on the inner ports drives the divider. The target is gapless coverage from 3.2 to 6.4 GHz at every corner.
 
 ```
             vdd -- ct
@@ -17,37 +17,47 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff run signoff/tidetank.toml` on this revision (the run that CI repeats), simulated on the schematic with estimated wire loads (cap_cpara) and the junction areas that the kit's device models compute from each width and finger count. No layout has been drawn yet, so no figure comes from an extracted layout, although several rows of the specification are to be judged there.
+These figures come from `signoff sim signoff/tidetank.toml ends function startup divider loopgain codestep modestep` and `signoff sim signoff/tankcore.toml core` on this revision, each bench at its rows' corners (runs build/work/lead/full and build/work/lead/fullcore), which the CI run repeats. The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, merged by finger (doc/notes/merged-extraction.md), with capacitance only; the rest of the IP is simulated from its schematics, with the estimated wire loads that stay outside the drawn core. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project".
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.05 GHz | 3.17 GHz at ff_cold | met |
-| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.60 GHz | 6.54 GHz at ss_hot | met |
-| band_overlap | at least 1 MHz | 310 MHz | 269 MHz at ss_cold | met |
-| swing_lb_low, lb 15 | at least 0.5 V | 0.84 V | 0.52 V at ss_hot | met |
-| swing_lb_high, lb 0 | at least 0.5 V | 0.81 V | 0.52 V at ss_cold | met |
-| swing_hb_low, hb 7 | at least 0.5 V | 0.66 V | 0.40 V at ss_hot | pending |
-| swing_hb_high, hb 0 | at least 0.5 V | 0.85 V | 0.73 V at ss_cold | met |
-| startup_lb, ss_cold, 12 samples | at most 40 ns | | 17.6 to 22.0 ns | met |
-| startup_hb, ss_cold, 12 samples | at most 40 ns | | 26.8 to 35.9 ns in 11 samples, one settles at 0.38 V | pending |
+| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 2.976 GHz | 3.096 GHz at ff_cold | met |
+| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 5.746 GHz | 5.705 GHz at ss_hot | missed, pending |
+| core_top (tank core configuration) | at least 6.4 GHz | 5.746 GHz | 5.705 GHz at ss_hot | missed, pending |
+| band_overlap | at least 1 MHz | 236 MHz | 227 MHz at ss_hot | met |
+| swing_lb_low, lb 15 | at least 0.5 V | 1.040 V | 0.798 V at ss_hot | met |
+| swing_lb_high, lb 0 | at least 0.5 V | 0.935 V | 0.785 V at ss_cold | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.723 V | 0.585 V at ss_cold | met |
+| swing_hb_high, hb 0 | at least 0.5 V | 0.684 V | 0.625 V at ss_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 10.5 to 12.0 ns | met |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | 14.8 to 17.7 ns | met |
 | divider_ratio, ss_hot | 2 | | 2.000 | met |
-| divider_swing, ss_hot | at least 0.3 V | | 0.309 V | met |
+| divider_swing, ss_hot | at least 0.3 V | | 0.372 V | met |
 | function_lb_tt, function_hb_tt | 2 | 2.000, 2.000 | | met |
-| function_lb, function_hb | 2 | 2.000, 2.000 | 1.22 (lb 8) and unsettled (hb 4) at ss_hot | pending |
-| power | at most 20 mW | 17.54 mW | | met |
-| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.41 V at ff_cold | met |
-| top_divides (own row, hb 0) | 2 | 2.000 | 2.000 at every corner | met |
+| function_lb, function_hb | 2 | 2.000, 2.000 | 2.000 at every corner | met |
+| power | at most 20 mW | 17.06 mW | | met |
+| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.394 V | met |
+| junction_voltage (own row, ff_cold) | at most 12 V | | 1.83 V | met |
+| divider ratio at all four ends (own rows) | 2 | 2.000 | 2.000 at every corner | met |
+| divider_mismatch (own row, ss_hot, 12 samples) | 2 | | 2.000 in every sample | met |
+| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.503 and 1.551 | missed, pending |
+| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 29.1 and 14.6 ns | met |
+| codestep (own rows, ss_hot) | at least 0.4 V and ratio 2 | | the tank stops at the up steps | missed, pending |
 | code overlap, phase noise, model agreement | | | | model not built |
 
-The slow corners lack loop gain at the lowest code of each mode (1.29 for core_lb and 1.19 for core_hb at ss_hot against 1.6, block bench `benches/blocks/loopgain.sp`), because the capacitor banks trade Q for their on/off ratio of 10, and the high band at hb 7 runs out of tail headroom under its class-C gate bias at 1.08 V. Each core's tail steps with its own bank code, so the high codes keep their swing and device voltage down. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+The drawn core misses the high-band top by 11%. It adds 341 fF referred to p1 to the 594 fF of the schematic's C_min (doc/budget.md), where the estimated wire loads had carried about 30 fF. On the schematic the top is 7.05 GHz at ss_hot. Every other locked row that has a bench yet is met on the extracted core. Each core's tail steps with its own bank code, and a trim on the reference current gives the slow corners more tail current and ff_cold less, which holds the swings at least 0.5 V at the slow corners and the device voltage under 1.5 V at ff_cold (doc/notes/slow-corner-gain.md, doc/notes/swing-corner-spread.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
 
 ![Tank and divider waveforms at tt in both modes](doc/function_tt.png)
 
-The plot shows the last 2 ns of the `function` bench at tt (schematic with estimated wire loads), drawn by `tools/plot_function.py`.
+The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted (build/work/lead/full), drawn by `tools/plot_function.py`.
+
+![The five drawn tank-core cells](doc/layout.png)
+
+The drawn tank core, plotted by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. `signoff` runs every bench at every corner and holds each figure to the specification, and its last line is the verdict: only `SIGNOFF PASS` is signed off, while `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The two plots also need matplotlib and KLayout's Python module. `signoff` runs every bench at every corner and holds each figure to the specification, and its last line is the verdict: only `SIGNOFF PASS` is signed off, while `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ```
 bash .ci/run     # installs the Python packages, builds the netlists, runs the tests and signoff
@@ -69,7 +79,7 @@ make sim         # the whole IP at typical in both modes, with its figures
 | iref | input | 50 uA into the pin |
 | div_p, div_n | output | CML divider output at half the tank frequency |
 
-Logic pins switch between vss and vdd. The testbenches drive them through 1 kohm with 50 ps edges, feed iref from a current source with 1 Mohm in parallel, and load div_p, div_n with a latch input.
+Logic pins switch between vss and vdd. The testbenches drive every logic pin through 1 kohm. en rises with a 50 ps edge, and the code-step and mode-step benches move the mode and bank pins with 50 ps edges. iref comes from a current source with 1 Mohm in parallel, and div_p, div_n are loaded with a latch input that has its own bias.
 
 ## Layout of the sources
 
@@ -77,7 +87,8 @@ Logic pins switch between vss and vdd. The testbenches drive them through 1 kohm
 |---|---|
 | xschem/ | leaf cells: core_lb, core_hb, bank_lb, bank_hb, varactor, gate_bias, bias, buffer, latch |
 | spice/ | ind5 (the lumped inductor model), div2, tank, vco and tidetank |
-| benches/ | the sign-off decks (ends, function, startup, divider) and block benches in benches/blocks/ |
-| tidetank/ | waveform measurement and the seeded start-up noise |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic scripts of the five drawn tank-core cells |
+| benches/ | the sign-off decks (ends, function, startup, divider, codestep, modestep, core) and block benches in benches/blocks/ |
+| tidetank/ | waveform measurement, the seeded start-up noise and the finger merge of the extraction |
+| signoff/ | the two configurations (the whole IP, the drawn tank core), the locked limits and the pending list |
 | doc/ | design review, budget, run records and design notes |

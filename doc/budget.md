@@ -1,42 +1,46 @@
 # Budget
 
-Every figure here comes from the schematic with estimated wire loads, at tt (1.2 V, 27 C).
-
 ## Current
 
-Measured by the block bench `benches/blocks/currents.sp` at tt, averaged from 20 to 30 ns, from the tail devices and the supply. Mode 0 runs lb 8, hb 7, and mode 1 runs hb 4, lb 0, both at vtune 0.55 V.
+Each core's tail line steps with its own bank code. At tt the lines are sized for the currents below, and the vbp trim (doc/notes/swing-corner-spread.md) gives the slow corners more and ff_cold less.
 
-| block | allowance | mode 0 | mode 1 |
-|---|---|---|---|
-| core_lb | 3.5 mA | 5.03 mA | off |
-| core_hb | 7.0 mA at hb 7 | off | 6.88 mA |
-| buffer | 2.5 mA | 2.40 mA | 2.43 mA |
-| div2 | 4.0 mA | 3.87 mA | 3.85 mA |
-| bias, gate_bias and the buffer's bias divider | 0.4 mA | 0.47 mA | 0.45 mA |
-| total | 13.9 mA | 11.78 mA | 13.62 mA |
+| block | allowance | at tt |
+|---|---|---|
+| core_lb | 3.5 mA | 4.7 mA at lb 0 to 7.2 mA at lb 15 |
+| core_hb | 7.0 mA at hb 7 | 3.4 mA at hb 0 to 7.6 mA at hb 7 |
+| buffer | 2.5 mA | 2.34 mA |
+| div2 | 4.0 mA | 3.63 mA |
 
-Each core's tail steps with its own bank code: core_lb runs from 4.4 mA at lb 0 to 5.5 mA at lb 15, and core_hb from 5.3 mA at hb 0 to 8.5 mA at hb 7, above the plan's 7 mA because hb 7 is short of swing at the slow corners (doc/notes/slow-corner-gain.md). Mode 0 still draws less than mode 1. The bias lines cost about 0.3 mA more than the plan because each tail line has its own diode (doc/notes/bias-mirror-current.md). The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1): 17.54 mW at tt in the sign-off run, against the specification's 20 mW.
+The core figures are the line sizes (bias cell comments), which the bias_op block bench reproduces within 3% at the operating point (128 uA on the lb 15 line and 88 uA on the hb 7 line at tt). The buffer and div2 currents come from the divider bench at tt, schematic. The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1). It read 17.3 mW at tt on the schematic (build/work/lead/a7-func-tt) against the specification's 20 mW. The sign-off figures on the extracted core are in the README.
 
 ## Capacitance at the high-band top
 
-Measured by the block bench `benches/blocks/cmin.sp` at tt: mode 1, hb 0, lb 0, vtune 0.9 V, each contributor a biased copy driven differentially at 6.5 GHz. Values are half-circuit and referred to p1 through n² with the measured n = 0.595, which the plan's review showed to be 1.5 to 3% optimistic.
+Measured by the block bench `benches/blocks/cmin.sp` at tt: mode 1, hb 0, lb 0, vtune 0.9 V, each contributor a biased copy driven differentially at 6.5 GHz. Values are per side at each block's own ports, and the totals are referred to p1 with n = 0.595. The schematic column has no wire-load estimates in the drawn cells (build/work/lead/cmin-tt). The extracted column simulates the drawn cells from their merged extraction (build/work/merge/cmin_signoff, with the same schematics).
 
-| contributor | allowance | measured |
-|---|---|---|
-| cores (off core_lb 204 fF, on core_hb 331 fF at p3) | 200 fF | 321 fF |
-| switched units off (bank_lb 148 fF, bank_hb 211 fF at p3) | 300 fF | 223 fF |
-| varactor at vtune 0.9 V (216 fF at p3) | 90 fF | 76 fF |
-| ports, buffer input and wiring (buffer 76 fF at p3) | 70 fF | 65 fF |
-| C_min | 650 fF | 686 fF |
+| contributor | allowance, referred | schematic | extracted layout |
+|---|---|---|---|
+| core_lb, off, at p1 | | 164 fF | 235 fF |
+| core_hb, on, at p3 | | 343 fF | 460 fF |
+| cores, referred | 200 fF | 286 fF | 398 fF |
+| bank_lb, all units off, at p1 | | 120 fF | 263 fF |
+| bank_hb, all units off, at p3 | | 236 fF | 435 fF |
+| switched units off, referred | 300 fF | 204 fF | 417 fF |
+| varactor at 0.9 V, at p3 | | 116 fF | 160 fF |
+| varactor, referred | 90 fF | 41 fF | 57 fF |
+| ports, buffer input and wiring outside the core, referred | 70 fF | 64 fF | 64 fF |
+| C_min | 650 fF | 594 fF | 935 fF |
+| small-signal top from n^2 | 7.0 GHz | 7.31 GHz | 5.82 GHz |
 
-The cores exceed their allowance by 121 fF, partly paid by the banks, which came in 77 fF under theirs. C_min is 36 fF over the ladder, and the n² estimate of the top is 6.80 GHz, against 7.0 GHz planned. The transient on the `ends` bench gives 6.60 GHz at tt and 6.54 GHz at ss_hot, lower than the small-signal estimate because the class-C pair and the varactor add capacitance at full swing. The high-band top is met at every corner on the schematic, with 2% left for the drawn and extracted core against the plan's 8%.
+The drawn core adds 341 fF referred to p1, about ten times what the estimated wire loads had carried. The largest parts are first-metal coupling between the interleaved source and drain fingers of the bank switches, which bridges sp to sn across every open switch, and the drains' coupling to the tail node in the pairs (doc/notes/layout-parasitics.md). On the schematic the ladder closes at both ends. On the extracted core the high-band top falls below 6.4 GHz at every corner, while the low-band bottom only gains margin.
 
 ## Frequency plan
 
-From the `ends` bench of the sign-off run, schematic with estimated wire loads.
+From the `ends` bench, schematic of attempt 10 in doc/notes/slow-corner-gain.md, without wire-load estimates in the drawn cells.
 
 | setting | plan at tt | tt | worst corner |
 |---|---|---|---|
-| lb 15, hb 7, vtune 0.2 V (low-band bottom) | 3.0 GHz | 3.05 GHz | 3.17 GHz at ff_cold |
-| hb 0, lb 0, vtune 0.9 V (high-band top) | 7.0 GHz | 6.60 GHz | 6.54 GHz at ss_hot |
-| low-band top less high-band bottom | about 200 MHz | 310 MHz | 269 MHz at ss_cold |
+| lb 15, hb 7, vtune 0.2 V (low-band bottom) | 3.0 GHz | 3.04 GHz | 3.171 GHz at ff_cold |
+| hb 0, lb 0, vtune 0.9 V (high-band top) | 7.0 GHz | 7.08 GHz | 7.05 GHz at ss_hot |
+| low-band top less high-band bottom | about 200 MHz | 306 MHz | 292 MHz at ss_hot |
+
+Before the core was drawn, the same bench with the estimated wire loads gave 6.62 GHz at ss_hot at the top (attempt 8), 3.5% above 6.4 GHz.

@@ -1,32 +1,65 @@
 # Run records
 
-Figures here come from the schematic with estimated wire loads. Each run was made by `tools/spicerun` (one ngspice thread) or by the make target named.
+Each run here was made with `signoff sim` (one ngspice thread a run) or the make target named, and says whether it simulated the schematic or the extracted tank core. Folders under build/work/ are the runs' own and are not kept in the repository.
 
 ## CPU time of one run
 
-User CPU time from `/usr/bin/time`, one run of each bench at the corner given.
+User CPU time of one run of each bench at the corner given.
 
-| bench | corner | what it simulates | CPU time |
-|---|---|---|---|
-| ends | tt | four transients of 60 ns | 236 s |
-| function | tt | four transients of 40 ns | 153 s |
-| startup | ss_cold, one mismatch sample | two transients of 50 ns | 92 s |
-| divider | ss_hot | one transient of 12 ns | 7.6 s |
-| blocks/currents | tt | two transients of 30 ns | 60 s |
-| blocks/loopgain | tt | two ac sweeps | 1.1 s |
-| blocks/cmin | tt | one ac sweep | 0.7 s |
-| blocks/kick_noise | tt | one .noise point | 0.4 s |
-| blocks/bank | tt | ac sweeps of both banks | 0.4 s |
-| blocks/varactor_cv | tt | ac sweeps over vtune | 0.2 s |
-| blocks/ind5_q | tt | one ac sweep | 0.1 s |
+| bench | corner | netlist | what it simulates | CPU time |
+|---|---|---|---|---|
+| ends | ss_hot | schematic | four transients of 80 ns | 391 s |
+| ends | ff_cold | schematic | four transients of 80 ns | 425 s |
+| function | ss_hot | schematic | four transients of 80 ns | 345 to 365 s |
+| startup | ss_cold, 2 samples | schematic | two transients of 60 ns a sample | 305 s |
+| divider | tt | schematic | one transient of 40 ns | about 30 s |
+| codestep | ss_hot | schematic | two transients of 140 ns | 348 to 377 s |
+| modestep | ss_hot | schematic | one transient of 160 ns | 273 s |
+| blocks/conduction | tt | schematic | four transients of 50 ns | 242 s |
+| core | tt | extracted, Magic's fingers | one transient | 491 s |
+| core | tt | extracted, merged fingers | one transient | 79 s |
+| core | tt | schematic | one transient | 116 s |
+| make divider-sweep | ss_hot, ff_cold | schematic | 20 divider runs | 508 s |
+| make dead | tt | schematic | ends with the tails off | 255 s |
 
-A whole sign-off run therefore takes about 4 x 236 + 4 x 153 + 12 x 92 + 8 s, or 45 CPU minutes, before the planted fault reruns `function` at tt. One whole `signoff run signoff/tidetank.toml` of this design took 57.5 CPU minutes and 11.1 minutes of wall time on 8 cores (`time`, fault included). A whole `.ci/run` on a clean clone with an empty HOME took 624 s of wall time on 8 cores (its own last line).
+Merging the fingers of Magic's extraction (doc/notes/merged-extraction.md) makes the extracted core cheaper to simulate than the schematic was with its separate dummies and fingers, so the sign-off run simulates every bench on the extracted core.
 
 ## Repeatable start and failing figures
 
-`make repeat` runs the start-up bench twice at ss_cold on the same mismatch sample (seed 3) and compares the printed figures, and `make dead` runs the ends bench with en held low, so that no tail conducts.
+`make dead` runs the ends bench with en held low, so that no tail conducts. It printed every figure at its failing value (swings 0 V, lb_low_ghz 99, hb_high_ghz 0, band_overlap_mhz -99999, ratios 0, device_max_v 99).
 
-| run | design | figures |
-|---|---|---|
-| make repeat, ss_cold, seed 3, first and second run | stepped tails | lb_ns 20.138, lb_end_v 0.5299, hb_ns 30.917, hb_end_v 0.4313 in both runs; `cmp` found the two outputs identical |
-| make dead, tt | stepped tails | every figure at its failing value: swings 0 V, lb_low_ghz 99, hb_high_ghz 0, band_overlap_mhz -99999, hb_high_ratio 0, device_max_v 99 |
+`make repeat` runs the start-up bench twice at ss_cold on the same two mismatch samples (seed 3) and compares the figures. Its last run printed different figures in its two halves because the bank netlist and the load bias in benches/pins.spice were edited between them, so it did not show repeatability on one circuit. Running the same deck twice with ngspice on one netlist gave byte-identical figures (lb_ns 9.45062, hb_ns 14.3593). `make repeat` has not been rerun since the circuit was frozen.
+
+## Start-up over mismatch
+
+`signoff sim signoff/tidetank.toml startup --schematic --corner ss_cold --samples 12` (build/work/lead/a10-start): lb 15 reaches 0.4 V in 8.30 to 9.45 ns after en and settles at 0.82 to 0.95 V, and hb 7 in 11.8 to 14.0 ns, settling at 0.58 to 0.69 V.
+
+## Divider sweep
+
+`make divider-sweep` drives the buffer from a source that grows over 20 ns, at the p3 level of each mode (0.294 to 0.306 V at 2.9, 3.4, 4.0 and 4.6 GHz for mode 0, 0.478 to 0.504 V at 4.3 to 6.7 GHz for mode 1), at ss_hot and ff_cold, schematic. All 20 points divide by 2, with 0.356 to 0.490 V at the output, the lowest at 6.7 GHz at ss_hot. At ss_hot the low points still divide with 0.19 V at p3 and run free again at 0.13 V. Over 12 mismatch samples at ss_hot the divider divides by 2 at 6.4 GHz (0.359 to 0.389 V out) and at 2.9 GHz with 0.3 V at p3.
+
+## Crossings
+
+Each block's shortest bench was run on the schematic at ss, 1.08 V, -40 C (the ss_cold corner, build/work/lead/cross-sscold) and at ff, 1.08 V, 125 C (the ff_cold corner with `--at vdd=1.08 --at temp=125`, build/work/lead/cross-ffhot).
+
+| bench | blocks | ss, 1.08 V, -40 C | ff, 1.08 V, 125 C |
+|---|---|---|---|
+| loopgain | core_lb, core_hb, tank | 2.00 (lb 15), 1.92 (hb 7) | 1.94, 1.89 |
+| divider | buffer, div2 | ratio 2, 0.379 V out | ratio 2, 0.369 V out, 12 samples ratio 2 |
+| bias_op | bias, gate_bias | lines and gate biases set | lb 15 line 137 uA, vg_lb 0.92 V |
+| cmin | banks, varactor, cores | C_min 612 fF | C_min 603 fF |
+| loss | banks, inductor, buffer | 7.80 mS at hb 7 | 7.21 mS at hb 7 |
+
+Every block works at both crossings. The third crossing, passives against transistors (ss devices with bcs resistors and capacitors, ff devices with wcs), was not run, because `signoff sim` sets only supply, temperature and parameters, and the project keeps no corner table of its own. It stands in signoff/pending.
+
+## Code and mode steps
+
+The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb from 3 to 4 and back, while oscillating.
+
+| attempt | banks | smallest swing after a step | ratio after each step |
+|---|---|---|---|
+| 1 | 10 kohm hold resistors | the tank died for 40 ns after the first step in both modes | 0 |
+| 2 | 40 kohm hold resistors and a pull-down from each bit's switch nodes to vss | 0.221 V (lb), 0.043 V (hb) | 2 |
+| 3 | as 2, bank_hb's hold resistors back at 10 kohm | 0.221 V, 0.048 V | 2 |
+
+The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. The pull-downs are not drawn in the bank layouts, so the schematics left them out again for the sign-off, and the code-step rows stand in signoff/pending. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back (build/work/lead/a11-mode).

@@ -1,11 +1,15 @@
 source [file dirname [info script]]/draw.tcl
 
 set bits 3
+set columns 2
 set cap_w 14.8
 set cap_l 14.8
 set switch_w 64
 set switch_ng 16
 set switch_l 0.13
+set pull_w 2
+set pull_l 0.13
+set pulldowns 0       ;# MDPk, MDNk under each switch; the schematics carry none at present
 set res_w 0.5
 set res_l 77
 set hold_w 1
@@ -15,125 +19,187 @@ set cell bank_hb
 cellname create $cell
 load $cell
 
-# columns from the axis outward: switch, gate ring, bit lines, plate lines, caps, ground rail
+# switch fingers run across the axis, sp stripes contacted on their left end and
+# sn stripes on their right end, so that the two never run side by side
 set finger [expr {round(100.0 * $switch_w / $switch_ng) / 100.0}]
-set pitch [expr {$switch_l + 0.38}]
-set switch_half [expr {$switch_ng * $pitch / 2.0 + 0.15}]
-set gate_y [expr {$finger / 2.0 + 0.22}]
+set half [expr {$finger / 2.0}]
+set positions [expr {int(($finger - 0.14 + 0.18) / 0.34 + 1e-6)}]
+set reach [expr {($positions + 1) / 2}]
+set sp_span [contacts $finger $reach -1]
+set sn_span [contacts $finger $reach 1]
 
-# with gate contacts on top only the generator centres the poly, not the channel
-set lift [expr {(0.22 + 0.08 + 0.07 - 0.18) / 2.0}]
-set plate [expr {$cap_w / 2.0 + 0.6}]
-set row [expr {2 * $plate + 1.0}]
-proc bit_line {k} {
-    global switch_half
-    return [expr {$switch_half + 1.3 + $k * 0.7}]
+# columns from the axis outward: switch, spines, gate lines, plates, hold resistors
+set spine_in [expr {$half + 0.35}]
+set spine_out [expr {$spine_in + 0.4}]
+proc slot {k} {
+    global spine_out
+    return [expr {$spine_out + 1.15 + ($k >> 1) * 0.7}]
 }
-proc plate_line {k} {
-    global switch_half bits
-    return [expr {$switch_half + 1.9 + $bits * 0.7 + $k * 1.4}]
+proc side {k} {
+    return [expr {$k % 2 == 1 ? 1 : -1}]
 }
-set cap_x [expr {[plate_line [expr {$bits - 1}]] + 1.5 + $plate}]
-set rail [expr {$cap_x + $plate + 1.5}]
+set plate_in [expr {[slot 3] + 0.65}]
+set mim_in [expr {$plate_in + 0.6}]
+set cap_pitch [expr {$cap_w + 0.6}]
 
-# unit rows from the top, most significant bit first
-set rows {}
+# top plates contacted on strips along the seam between the columns (or the outer
+# edge of a single column), joined by one strip of top metal per side
+set strip [format %.2f [expr {100.0 * 2.6 / ($cap_w - 0.4)}]]
+set strip_in [expr {$mim_in + $cap_w - 2.8}]
+set strip_out [expr {$columns > 1 ? $mim_in + $cap_pitch + 2.8 : $mim_in + $cap_w - 0.2}]
+set plate_out [expr {$mim_in + $columns * $cap_pitch}]
+proc res_x {k} {
+    global plate_out mim_in cap_pitch columns
+    if {(1 << $k) < $columns} {
+        return [expr {$mim_in + $cap_pitch + 1.0}]
+    }
+    set lone [expr {$columns > 1 ? 1 : 0}]
+    return [expr {$plate_out + 1.0 + ($k - $lone) * 1.4}]
+}
+
+# groups from the top, most significant bit first, each switch beside its own plates
+set top 0.0
+set group_top {}
+set group_bottom {}
+set switch_bottom {}
+set gate_top {}
+set ground_top {}
+set res_bottom_y {}
 for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-    for {set unit 0} {$unit < (1 << $k)} {incr unit} {lappend rows $k}
-}
-set first {}
-set index 0
-foreach k $rows {
-    set y [expr {-$index * $row}]
-    if {![dict exists $first $k]} {dict set first $k $y}
+    set units [expr {1 << $k}]
+    set rows [expr {($units + $columns - 1) / $columns}]
+    set bottom [expr {$top - $rows * $cap_l - ($rows - 1) * 0.6}]
+    dict set group_top $k $top
+    dict set group_bottom $k $bottom
 
-    # mirrored caps, bottom plates tabbed to their bit's plate lines
-    foreach side {-1 1} {
-        device cap_cmim [expr {$side * $cap_x}] $y w $cap_w l $cap_l
-        set line [expr {$side * [plate_line $k]}]
-        rect metal5 [expr {$side * ($cap_x - $plate + 0.5)}] [expr {$y - 0.4}] [expr {$line - $side * 0.3}] [expr {$y + 0.4}]
-        stack $line $y 0.4 0.4 4 5
+    # caps, bottom plates merged into one plate per bit and side
+    set used_columns [expr {min($units, $columns)}]
+    foreach s {-1 1} {
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set row [expr {$unit / $columns}]
+            set column [expr {$unit % $columns}]
+            set x [expr {$s * ($mim_in + $column * $cap_pitch + $cap_w / 2.0)}]
+            set y [expr {$top - $row * $cap_pitch - $cap_l / 2.0}]
+            set far [expr {$columns == 1 || $column == 0}]
+            device cap_cmim $x $y w $cap_w l $cap_l ccov [expr {($s < 0) == $far ? "+" : "-"}]$strip
+        }
+        set edge [expr {$mim_in + $used_columns * $cap_pitch - 0.6}]
+        rect metal5 [expr {$s * $plate_in}] [expr {$bottom - 0.6}] [expr {$s * ($edge + 0.6)}] [expr {$top + 0.6}]
     }
 
-    # switch: drains up to the p plate line, sources down on first metal to the n plate line
-    device sg13_lv_nmos 0 [expr {$y + $lift}] w $finger l $switch_l nf $switch_ng guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0
-    set top [expr {$y + $gate_y + 0.45}]
-    set bottom [expr {$y - $finger / 2.0 - 0.4}]
-    for {set i 0} {$i <= $switch_ng} {incr i} {
-        set x [expr {($i - $switch_ng / 2.0) * $pitch}]
+    # switch, all units of the bit in one stack with the sources at both ends
+    set n [expr {$units * $switch_ng}]
+    set first [expr {$top - 0.45 - $n * 0.51}]
+    set gs [side $k]
+    set reach_gate [expr {[slot $k] + 0.15 - $half}]
+    if {$gs > 0} {
+        fingers y $first 0 $n $finger $switch_l $sn_span $sp_span 0.18 $reach_gate
+    } else {
+        fingers y $first 0 $n $finger $switch_l $sn_span $sp_span $reach_gate 0.18
+    }
+    set last [expr {$first + $n * 0.51}]
+    dict set gate_top $k [expr {$last + 0.13}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set y [expr {$first + $i * 0.51}]
         if {$i % 2 == 0} {
-            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$top + 0.6}]
-            rect via2 [expr {$x - 0.1}] [expr {$top + 0.1}] [expr {$x + 0.1}] [expr {$top + 0.5}]
+            rect metal1 [expr {[lindex $sn_span 1] + 0.05}] [expr {$y - 0.08}] $spine_in [expr {$y + 0.08}]
         } else {
-            rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.5}] [expr {$x + 0.13}] $y
+            rect metal1 -$spine_in [expr {$y - 0.08}] [expr {[lindex $sp_span 0] - 0.05}] [expr {$y + 0.08}]
         }
     }
-    set strip [expr {$switch_ng * $pitch / 2.0}]
-    set line [plate_line $k]
-    rect metal3 [expr {-$line - 0.3}] $top [expr {$switch_half - 0.05}] [expr {$top + 0.6}]
-    foreach layer {metal1 metal2} {
-        rect $layer -$strip [expr {$bottom - 0.5}] $strip $bottom
-    }
-    foreach layer {via1 via2} {
-        rect $layer -$strip [expr {$bottom - 0.35}] $strip [expr {$bottom - 0.15}]
-    }
-    rect metal3 -$strip [expr {$bottom - 0.5}] [expr {$line + 0.3}] $bottom
-    stack -$line [expr {$top + 0.3}] 0.4 0.2 3 4
-    stack $line [expr {$bottom - 0.25}] 0.4 0.2 3 4
 
-    # gate ring to the bit lines on both sides
-    foreach side {-1 1} {
-        set bar [expr {$side * ($switch_half + 0.5)}]
-        rect metal1 [expr {$bar - 0.15}] [expr {$y - 0.15}] [expr {$bar + 0.15}] [expr {$y + $gate_y + 0.08}]
-        rect metal1 [expr {$side * $strip}] [expr {$y + $gate_y - 0.08}] $bar [expr {$y + $gate_y + 0.08}]
-        set line [expr {$side * [bit_line $k]}]
-        rect metal1 $bar [expr {$y - 0.15}] $line [expr {$y + 0.15}]
-        stack $line $y 0.2 0.2 1 2
+    # gate bar at the slot of the bit, on its own side
+    set x [expr {$gs * [slot $k]}]
+    rect poly [expr {$x - 0.15}] [expr {$first - 0.15}] [expr {$x + 0.15}] [expr {$last + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$first - 0.08}] [expr {$x + 0.08}] [expr {$last + 0.08}]
+
+    # pull-downs below the switch: sp drain, vss in the middle, sn drain
+    if {$pulldowns} {
+        set pull_top [expr {$first - 0.15 - 1.0}]
+        set pull_y [expr {$pull_top - $pull_w / 2.0}]
+        fingers x -0.51 $pull_y 2 $pull_w $pull_l [contacts $pull_w 3 1] [contacts $pull_w 3 -1] 0.5 0.18
+        set jog [expr {$first - 0.15 - 0.5}]
+        foreach s {-1 1} {
+            set x [expr {$s * 0.51}]
+            rect metal1 [expr {$x - 0.08}] [expr {$pull_y + [lindex [contacts $pull_w 3 1] 1]}] [expr {$x + 0.08}] [expr {$jog + 0.1}]
+            rect metal1 [expr {$s * 0.43}] [expr {$jog - 0.1}] [expr {$s * $spine_in}] [expr {$jog + 0.1}]
+        }
+        set bar [expr {$pull_top - $pull_w - 0.5}]
+        rect poly -0.32 $bar 0.32 [expr {$bar + 0.3}]
+        rect poly [expr {$gs * 0.32}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$bar + 0.3}]
+        rect poly [expr {$gs * ([slot $k] - 0.15)}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$first - 0.15}]
+        rect pc [expr {$gs * [slot $k] - 0.08}] [expr {$bar + 0.07}] [expr {$gs * [slot $k] + 0.08}] [expr {$first - 0.08}]
+        stack 0 [expr {$pull_y - 0.5}] 0.2 0.2 1 4
+        dict set ground_top $k [expr {$pull_y - 0.3}]
+        set tap [expr {$bar - 0.55}]
+    } else {
+        set jog [expr {$first - 0.05}]
+        set tap [expr {$first - 0.65}]
+        dict set ground_top $k [expr {$tap + 0.2}]
     }
 
-    # substrate tap under the switch, tied to the rails
-    set tap [expr {$bottom - 1.1}]
-    ptap [expr {-$switch_half}] [expr {$tap - 0.15}] $switch_half [expr {$tap + 0.15}]
-    rect metal1 -$rail [expr {$tap - 0.15}] $rail [expr {$tap + 0.15}]
-    incr index
-}
-set array_bottom [expr {-($index - 1) * $row - $row / 2.0}]
+    # substrate tap under the switch
+    ptap -1.2 [expr {$tap - 0.15}] 1.2 [expr {$tap + 0.15}]
+    stack 0 $tap 0.2 0.2 1 4
+    dict set switch_bottom $k [expr {$tap - 0.15}]
 
-# hold resistors: sp and sn plate lines land on their tops
-set res_top [expr {$array_bottom - 1.0}]
-set res_bottom [expr {$res_top - $res_l - 0.48}]
-set res_y [expr {$res_top - $res_l / 2.0 - 0.24}]
-for {set k 0} {$k < $bits} {incr k} {
-    foreach side {-1 1} {
-        set x [expr {$side * [plate_line $k]}]
-        rect metal4 [expr {$x - 0.3}] $res_top [expr {$x + 0.3}] [expr {[dict get $first $k] + $gate_y + 1.5}]
+    # spines on first metal, tabs up to the plates
+    foreach s {-1 1} {
+        set x0 [expr {$s * $spine_in}]
+        set x1 [expr {$s * $spine_out}]
+        rect metal1 $x0 [expr {$jog - 0.1}] $x1 [expr {$last + 0.08}]
+        set tabs [expr {max(1, int(($last - $jog) / 6.0) + 1)}]
+        for {set t 0} {$t < $tabs} {incr t} {
+            set y [expr {$jog + ($t + 0.5) * ($last - $jog) / $tabs}]
+            set y [expr {min(max($y, $bottom - 0.2), $top + 0.2)}]
+            stack [expr {$s * ($spine_in + 0.2)}] $y 0.2 0.2 1 5
+            rect metal5 [expr {$s * $spine_in}] [expr {$y - 0.3}] [expr {$s * $plate_in}] [expr {$y + 0.3}]
+        }
+    }
+
+    # hold resistors hang from the outer plate edges
+    foreach s {-1 1} {
+        set x [expr {$s * [res_x $k]}]
+        set head [expr {$top - 1.0}]
+        set res_y [expr {$head - $res_l / 2.0 - 0.24}]
         device rppd $x $res_y w $res_w l $res_l guard 0 bar 0 vias 0
         extblock [expr {$x - 0.45}] [expr {$res_y - $res_l / 2.0 - 0.63}] [expr {$x + 0.45}] [expr {$res_y + $res_l / 2.0 + 0.63}]
-        stack $x $res_top 0.2 0.2 1 4
+        stack $x $head 0.2 0.2 1 5
+        rect metal5 [expr {$s * ($edge + 0.6)}] [expr {$head - 0.3}] [expr {$x + $s * 0.3}] [expr {$head + 0.3}]
+        dict set res_bottom_y $k [expr {$res_y - $res_l / 2.0 - 0.24}]
     }
-}
 
-# hold rows: the hold node between both resistors, a pmos from vmid and an nmos to vss
+    set top [expr {min($bottom - 2.0, [dict get $switch_bottom $k] - 0.3)}]
+}
+set array_bottom [expr {$top + 2.0}]
+
+# hold rows below the array: the hold node between both resistors, a pmos from vmid
+# and an nmos to vss
 set hold_pitch [expr {$hold_l + 0.38}]
 set hold_gate [expr {$hold_w / 2.0 + 0.22}]
 set vmid_x -2.2
+set rows_top [expr {$array_bottom - 2.0}]
 for {set k 0} {$k < $bits} {incr k} {
-    set bus [expr {$res_bottom - 1.5 - $k * 5.0}]
+    set bus [expr {$rows_top - $k * 5.0}]
     set y [expr {$bus - 1.8}]
     set tap [expr {$y - 1.9}]
-    set line [plate_line $k]
-    rect metal3 -$line [expr {$bus - 0.3}] $line [expr {$bus + 0.3}]
-    foreach side {-1 1} {
-        set x [expr {$side * $line}]
-        stack $x $res_bottom 0.2 0.2 1 2
-        rect metal2 [expr {$x - 0.2}] $bus [expr {$x + 0.2}] $res_bottom
+    set reach_bus [expr {[res_x $k] + 0.7}]
+    rect metal3 -$reach_bus [expr {$bus - 0.3}] $reach_bus [expr {$bus + 0.3}]
+    foreach s {-1 1} {
+        set x [expr {$s * $reach_bus}]
+        set end [dict get $res_bottom_y $k]
+        rect metal1 [expr {$s * [res_x $k]}] [expr {$end - 0.14}] $x [expr {$end + 0.14}]
+        stack $x $end 0.2 0.2 1 2
+        rect metal2 [expr {$x - 0.1}] [expr {min($bus, $end)}] [expr {$x + 0.1}] [expr {max($bus, $end)}]
         stack $x $bus 0.2 0.2 2 3
-
-        set line_b [expr {$side * [bit_line $k]}]
-        rect metal2 [expr {$line_b - 0.15}] [expr {$y - $hold_gate}] [expr {$line_b + 0.15}] [dict get $first $k]
-        stack $line_b [expr {$y - $hold_gate}] 0.2 0.2 1 2
-        rect metal1 $line_b [expr {$y - $hold_gate - 0.08}] [expr {$side * 1.6}] [expr {$y - $hold_gate + 0.08}]
     }
+
+    # gate line down to the row on second metal, then across to both gates
+    set gs [side $k]
+    set x [expr {$gs * [slot $k]}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - $hold_gate}] [expr {$x + 0.15}] $array_bottom
+    stack $x [expr {$y - $hold_gate}] 0.2 0.2 1 2
+    rect metal1 $x [expr {$y - $hold_gate - 0.08}] [expr {-$gs * 1.6}] [expr {$y - $hold_gate + 0.08}]
 
     # pmos on the left in its own well
     device sg13_lv_pmos -1.6 $y w $hold_w l $hold_l nf 1 guard 0 viagate 0
@@ -148,36 +214,41 @@ for {set k 0} {$k < $bits} {incr k} {
     rect via1 [expr {-1.6 + $hold_pitch / 2.0 - 0.1}] [expr {$tap - 0.1}] [expr {-1.6 + $hold_pitch / 2.0 + 0.1}] [expr {$tap + 0.1}]
     stack $vmid_x $tap 0.2 0.2 1 4
 
-    # nmos on the right, source on a tap tied to the rail
+    # nmos on the right, source on a tap tied to the ground line
     device sg13_lv_nmos 1.6 $y w $hold_w l $hold_l nf 1 guard 0 viagate 0
     rect metal1 1.3 [expr {$y + $hold_gate - 0.08}] 1.9 [expr {$y + $hold_gate + 0.24}]
     rect metal2 [expr {1.6 - $hold_pitch / 2.0 - 0.1}] $y [expr {1.6 - $hold_pitch / 2.0 + 0.1}] [expr {$bus + 0.3}]
     rect via2 [expr {1.6 - $hold_pitch / 2.0 - 0.1}] [expr {$bus - 0.2}] [expr {1.6 - $hold_pitch / 2.0 + 0.1}] [expr {$bus + 0.2}]
     rect metal2 [expr {1.6 + $hold_pitch / 2.0 - 0.1}] [expr {$tap - 0.2}] [expr {1.6 + $hold_pitch / 2.0 + 0.1}] $y
     ptap 1.0 [expr {$tap - 0.5}] 2.6 [expr {$tap + 0.5}]
-    rect metal1 1.0 [expr {$tap - 0.15}] $rail [expr {$tap + 0.15}]
     rect via1 [expr {1.6 + $hold_pitch / 2.0 - 0.1}] [expr {$tap - 0.1}] [expr {1.6 + $hold_pitch / 2.0 + 0.1}] [expr {$tap + 0.1}]
+    stack 1.25 $tap 0.2 0.2 1 4
+    rect metal4 -0.2 [expr {$tap - 0.2}] 1.45 [expr {$tap + 0.2}]
 }
-set last_tap [expr {$res_bottom - 1.5 - ($bits - 1) * 5.0 - 3.7}]
-set top_row [expr {$row / 2.0}]
+set last_tap [expr {$rows_top - ($bits - 1) * 5.0 - 3.7}]
 
-# ground rails
-foreach side {-1 1} {
-    rect metal1 [expr {$side * $rail - 0.5}] [expr {$last_tap - 0.5}] [expr {$side * $rail + 0.5}] $top_row
+# gate lines on first metal from each switch down to the rows
+for {set k 0} {$k < $bits} {incr k} {
+    set x [expr {[side $k] * [slot $k]}]
+    rect metal1 [expr {$x - 0.15}] [expr {$array_bottom - 0.2}] [expr {$x + 0.15}] [dict get $gate_top $k]
+    stack $x $array_bottom 0.2 0.2 1 2
 }
-set vmid_top [expr {$res_bottom - 1.5 - 3.7}]
+
+# ground line on fourth metal down the axis
+rect metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 [dict get $ground_top [expr {$bits - 1}]]
+rect metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 3.7 + 0.2}]
 
 # ports in the schematic's order
-set bus_bottom [expr {-($index - 1) * $row}]
-pin p metal6 [expr {-$cap_x - 2.0}] $bus_bottom [expr {-$cap_x + 2.0}] 0
-pin n metal6 [expr {$cap_x - 2.0}] $bus_bottom [expr {$cap_x + 2.0}] 0
+set y0 [expr {[dict get $group_bottom 0] + 0.2}]
+set y1 [expr {[dict get $group_top [expr {$bits - 1}]] - 0.2}]
+pin p metal6 -$strip_out $y0 -$strip_in $y1
+pin n metal6 $strip_in $y0 $strip_out $y1
 for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-    set x [expr {-[bit_line $k]}]
-    set y [dict get $first $k]
-    pin b$k metal2 [expr {$x - 0.15}] [expr {$y - 1.0}] [expr {$x + 0.15}] $y
+    set x [expr {[side $k] * [slot $k]}]
+    pin b$k metal2 [expr {$x - 0.15}] [expr {$array_bottom - 1.0}] [expr {$x + 0.15}] $array_bottom
 }
-pin vmid metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap}] [expr {$vmid_x + 0.3}] $vmid_top
-pin vss metal1 [expr {-$rail - 0.5}] [expr {$last_tap - 0.5}] [expr {-$rail + 0.5}] $top_row
+pin vmid metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 3.7 + 0.2}]
+pin vss metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 [expr {$last_tap + 0.8}]
 
 finish $cell
 quit -noprompt

@@ -24,11 +24,13 @@ set gap 2.0
 set gate_y [expr {$finger / 2.0 + 0.22}]
 set pair_edge [expr {2 * $unit + 2.5 * $gap + $dummy}]
 
-# drains on straps over their own units, the two outer units bridged above the
-# gate lines, so that dp lies next to gn and not to gp; common source below
-set drain_strap {0.05 0.75}
-set gate_line_p {1.6 2.2}
-set gate_line_n {2.8 3.4}
+# drains on third-metal straps over their own units, common source below. gp runs
+# on fourth metal right over the dn strap, which drives it, and the outer dp straps
+# are joined over the middle on fifth metal above gn, which dp drives, so that
+# both couplings sit beside a coupling cap.
+set drain_strap {0.12 0.86}
+set gate_line_p {0.12 0.86}
+set gate_line_n {3.2 3.6}
 set bridge {4.6 5.2}
 set source_bus {-2.0 -1.5}
 set tap_pair {-3.0 -2.7}
@@ -55,27 +57,46 @@ proc between {range} {
     return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
 }
 
-# one unit of the pair: drains up to the strap over it, sources down on first metal,
-# gates through the ring bars to their own line
+# one unit of the pair, drawn by hand so that drains are contacted on the upper
+# half of each finger and sources on the lower half, and no drain runs beside a
+# source; gates through a ring bar to their own line
 proc pair_unit {x side flip} {
-    global finger fingers pitch unit gate_y pair_l lift drain_strap source_bus gate_line_p gate_line_n
+    global finger fingers pitch unit gate_y pair_l drain_strap source_bus gate_line_p gate_line_n
     set gate_line [expr {$side eq "p" ? $gate_line_p : $gate_line_n}]
-    device sg13_lv_nmos $x $lift {*}$flip w $finger l $pair_l nf $fingers guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0
-    set sign [expr {$flip eq "h" ? -1 : 1}]
+    set first [expr {$x - $fingers / 2.0 * $pitch}]
+    set swap [expr {$flip eq "h" && $fingers % 2 == 1}]
+    set source {-0.93 -0.09}
+    set drain {0.07 0.91}
+    if {$swap} {
+        fingers x $first 0 $fingers $finger $pair_l $drain $source 0.18 0.37
+    } else {
+        fingers x $first 0 $fingers $finger $pair_l $source $drain 0.18 0.37
+    }
+    set left [expr {$first + 0.5 * $pitch - $pair_l / 2.0}]
+    set right [expr {$first + ($fingers - 0.5) * $pitch + $pair_l / 2.0}]
+    rect poly $left [expr {$gate_y - 0.15}] $right [expr {$gate_y + 0.15}]
+    rect pc [expr {$left + 0.07}] [expr {$gate_y - 0.08}] [expr {$right - 0.07}] [expr {$gate_y + 0.08}]
+    rect metal1 [expr {$left + 0.02}] [expr {$gate_y - 0.08}] [expr {$right - 0.02}] [expr {$gate_y + 0.08}]
     for {set i 0} {$i <= $fingers} {incr i} {
-        set xi [expr {$x + $sign * ($i - $fingers / 2.0) * $pitch}]
-        if {$i % 2 == 0} {
-            rect via2 [expr {$xi - 0.1}] [expr {[lindex $drain_strap 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $drain_strap 1] - 0.1}]
+        set xi [expr {$first + $i * $pitch}]
+        if {($i + $swap) % 2 == 1} {
+            rect metal1 [expr {$xi - 0.13}] 0.07 [expr {$xi + 0.13}] 0.91
+            rect via1 [expr {$xi - 0.1}] 0.17 [expr {$xi + 0.1}] 0.81
+            rect metal2 [expr {$xi - 0.1}] [lindex $drain_strap 0] [expr {$xi + 0.1}] [lindex $drain_strap 1]
+            rect via2 [expr {$xi - 0.1}] 0.17 [expr {$xi + 0.1}] 0.81
         } else {
-            rect metal1 [expr {$xi - 0.13}] [lindex $source_bus 0] [expr {$xi + 0.13}] 0
+            rect metal1 [expr {$xi - 0.08}] [lindex $source_bus 0] [expr {$xi + 0.08}] -0.04
         }
     }
-    set strip [expr {$fingers * $pitch / 2.0}]
     set top [expr {([lindex $gate_line 0] + [lindex $gate_line 1]) / 2.0}]
     foreach end {-1 1} {
         set bar [expr {$x + $end * ($unit / 2.0 + 0.5)}]
-        rect metal1 [expr {$bar - 0.15}] [expr {$gate_y - 0.08}] [expr {$bar + 0.15}] [expr {$top + 0.2}]
-        rect metal1 [expr {$x + $end * $strip}] [expr {$gate_y - 0.08}] $bar [expr {$gate_y + 0.08}]
+        set edge [expr {$end < 0 ? $left + 0.02 : $right - 0.02}]
+
+        # one tap to the gate line, at the end nearer the axis
+        if {abs($bar) > abs($x)} continue
+        rect metal1 $edge [expr {$gate_y - 0.08}] $bar [expr {$gate_y + 0.08}]
+        rect metal1 [expr {$bar - 0.15}] [expr {min($gate_y, $top) - 0.2}] [expr {$bar + 0.15}] [expr {max($gate_y, $top) + 0.2}]
         stack $bar $top 0.2 0.2 1 4
     }
 }
@@ -99,12 +120,13 @@ set middle [expr {$unit + $gap / 2.0}]
 rect metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
 foreach side {-1 1} {
     rect metal3 [expr {$side * $span}] [lindex $drain_strap 0] [expr {$side * ($span - $unit)}] [lindex $drain_strap 1]
-    rect metal3 [expr {$side * $span}] [lindex $drain_strap 0] [expr {$side * ($span - 0.6)}] [lindex $bridge 1]
-    rect via3 [expr {$side * ($span - 0.05)}] [expr {[lindex $bridge 0] + 0.1}] [expr {$side * ($span - 0.55)}] [expr {[lindex $bridge 1] - 0.1}]
+    rect metal3 [expr {$side * ($span - $unit)}] [lindex $drain_strap 0] [expr {$side * ($span - $unit + 0.6)}] [lindex $bridge 1]
+    stack [expr {$side * ($span - $unit + 0.3)}] [between $bridge] 0.2 0.2 3 5
 }
-rect metal4 -$span [lindex $bridge 0] $span [lindex $bridge 1]
-rect metal4 -$span [lindex $gate_line_p 0] $span [lindex $gate_line_p 1]
-rect metal4 -$span [lindex $gate_line_n 0] $span [lindex $gate_line_n 1]
+set reach [expr {$span - $unit + 0.6}]
+rect metal5 -$reach [lindex $bridge 0] $reach [lindex $bridge 1]
+rect metal4 [expr {-$middle - 1.7}] [lindex $gate_line_p 0] [expr {$middle + 1.7}] [lindex $gate_line_p 1]
+rect metal4 -0.7 [lindex $gate_line_n 0] [expr {$middle + 1.4}] [lindex $gate_line_n 1]
 foreach layer {metal1 metal2 metal3} {
     rect $layer -$span [lindex $source_bus 0] $span [lindex $source_bus 1]
 }
@@ -171,29 +193,37 @@ foreach end {-1 1} {
     stack $x [between $vss_bus] 0.4 0.4 3 4
 }
 
-# coupling caps mirrored, bottom plates on the gates, top plates to the opposite drains
+# coupling caps mirrored, bottom plates on the gates, top plates to the opposite
+# drains. Each top plate is contacted on a strip along its inner edge only, which
+# keeps the top metal and its fringe to the substrate small.
 set plate [expr {$cap_w / 2.0 + 0.6}]
 set plate_bottom 7.0
 set cap_y [expr {$plate_bottom + $cap_l / 2.0 + 0.6}]
 set cap_x [expr {3.0 + $plate}]
-device cap_cmim -$cap_x $cap_y w $cap_w l $cap_l
-device cap_cmim $cap_x $cap_y w $cap_w l $cap_l
+set strip [format %.2f [expr {100.0 * 2.6 / ($cap_w - 0.4)}]]
+device cap_cmim -$cap_x $cap_y w $cap_w l $cap_l ccov -$strip
+device cap_cmim $cap_x $cap_y w $cap_w l $cap_l ccov +$strip
+set link [expr {$cap_x - $cap_w / 2.0 + 1.5}]
+set link_top [expr {$plate_bottom + 0.6 + 1.5}]
 
 # C1: top plate to dn, bottom plate to gp
-set x [expr {-$cap_x + 4.0}]
-rect metal6 [expr {$x - 1.3}] [expr {[between $drain_strap] - 1.3}] [expr {$x + 1.3}] $cap_y
-stack $x [between $drain_strap] 1.0 1.0 3 6
-set x [expr {-$cap_x - 4.0}]
-rect metal5 [expr {$x - 0.3}] [between $gate_line_p] [expr {$x + 0.3}] [expr {$plate_bottom + 0.5}]
-stack $x [between $gate_line_p] 0.2 0.2 4 5
+set riser 1.8
+rect metal3 [expr {-$link - 0.6}] [lindex $drain_strap 1] [expr {-$link + 0.6}] [expr {$riser + 0.6}]
+rect metal6 [expr {-$link - 1.3}] [expr {$riser - 1.3}] [expr {-$link + 1.3}] $link_top
+stack -$link $riser 1.0 1.0 3 6
+set turn [expr {$plate_bottom - 0.5}]
+set x [expr {-$middle - 1.2}]
+rect metal4 [expr {$x - 0.2}] [between $gate_line_p] [expr {$x + 0.2}] $turn
+stack $x $turn 0.2 0.2 4 5
+rect metal5 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] [expr {$plate_bottom + 0.5}]
 
 # C2: top plate to dp, bottom plate to gn
-set x [expr {$cap_x - 4.0}]
-rect metal6 [expr {$x - 1.3}] [expr {[between $bridge] - 1.3}] [expr {$x + 1.3}] $cap_y
-stack $x [between $bridge] 1.0 1.0 4 6
-set x [expr {$cap_x + 4.0}]
-rect metal5 [expr {$x - 0.3}] [between $gate_line_n] [expr {$x + 0.3}] [expr {$plate_bottom + 0.5}]
-stack $x [between $gate_line_n] 0.2 0.2 4 5
+rect metal6 [expr {$link - 1.3}] [expr {[between $bridge] - 1.3}] [expr {$link + 1.3}] $link_top
+stack $link [between $bridge] 1.0 1.0 5 6
+set x [expr {$middle + 1.2}]
+rect metal4 [expr {$x - 0.2}] [between $gate_line_n] [expr {$x + 0.2}] $turn
+stack $x $turn 0.2 0.2 4 5
+rect metal5 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] [expr {$plate_bottom + 0.5}]
 
 # gate bias resistors from vg, one to each plate
 set res_bottom [expr {$plate_bottom + 2.0}]
@@ -209,7 +239,7 @@ foreach side {-1 1} {
 }
 
 # ports in the schematic's order
-pin dp metal4 -$span [lindex $bridge 0] $span [lindex $bridge 1]
+pin dp metal5 -$reach [lindex $bridge 0] $reach [lindex $bridge 1]
 pin dn metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
 pin vg metal1 -1.43 [expr {$res_top - 0.14}] 1.43 [expr {$res_top + 0.14}]
 set bar [expr {$row_half + 0.5}]

@@ -48,11 +48,63 @@ proc ptap {x0 y0 x1 y1} {
 set extblock {}
 proc extblock {x0 y0 x1 y1} {
     global extblock
-    lappend extblock $x0 $y0 $x1 $y1
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend extblock [format %.3f $value]
+    }
 }
 
 proc finish {cell} {
     global extblock
-    if {$extblock ne {}} {property MASKHINTS_EXTBLOCK $extblock}
+    if {$extblock ne {}} {
+        # Magic keeps only part of the hints when the property is first set, so it
+        # is set twice
+        property MASKHINTS_EXTBLOCK $extblock
+        property MASKHINTS_EXTBLOCK $extblock
+    }
     gds write build/layout/$cell.gds
+}
+
+# paint in a frame where u runs along a finger stack and v along each finger;
+# "x" stacks the fingers along x (gates vertical), "y" along y (gates horizontal)
+proc frect {stack layer u0 v0 u1 v1} {
+    if {$stack eq "x"} {
+        rect $layer $u0 $v0 $u1 $v1
+    } else {
+        rect $layer $v0 $u0 $v1 $u1
+    }
+}
+
+# nmos fingers drawn by hand, so that each stripe gets contacts over its own part
+# of the finger only; stripe i sits at u0 + i * pitch, and contacts and first metal
+# cover v from lo to hi of the even or odd entry ({} leaves a stripe bare);
+# the gates reach gate_lo below and gate_hi above the diffusion
+proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18}} {
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$w / 2.0}]
+    set last [expr {$u0 + $n * $pitch}]
+    frect $stack ndiff [expr {$u0 - 0.15}] [expr {$v0 - $half}] [expr {$last + 0.15}] [expr {$v0 + $half}]
+    for {set j 0} {$j < $n} {incr j} {
+        set u [expr {$u0 + ($j + 0.5) * $pitch}]
+        frect $stack poly [expr {$u - $l / 2.0}] [expr {$v0 - $half - $gate_lo}] \
+            [expr {$u + $l / 2.0}] [expr {$v0 + $half + $gate_hi}]
+    }
+    for {set i 0} {$i <= $n} {incr i} {
+        set u [expr {$u0 + $i * $pitch}]
+        set span [expr {$i % 2 == 0 ? $even : $odd}]
+        if {$span eq {}} continue
+        lassign $span lo hi
+        frect $stack ndc [expr {$u - 0.08}] [expr {$v0 + $lo}] [expr {$u + 0.08}] [expr {$v0 + $hi}]
+        frect $stack metal1 [expr {$u - 0.08}] [expr {$v0 + $lo - 0.05}] [expr {$u + 0.08}] [expr {$v0 + $hi + 0.05}]
+    }
+    return $pitch
+}
+
+# contact span of k contacts from one end of a finger of width w: low end with -1, high with 1
+proc contacts {w k end} {
+    set length [expr {0.16 + ($k - 1) * 0.34}]
+    set edge [expr {$w / 2.0 - 0.07}]
+    if {$end < 0} {
+        return [list [expr {-$edge}] [expr {-$edge + $length}]]
+    }
+    return [list [expr {$edge - $length}] $edge]
 }

@@ -178,9 +178,9 @@ the schematic unless they say extracted, and name the bench that made them.
        0.07 mS at p3 in the small-signal loss bench. Both tails are never on
        together.
      - ``loopgain`` at ss_hot: 1.580 (core_lb) and 1.584 (core_hb) on the
-       schematic, 1.503 and 1.551 extracted, listed as missed. Extracted:
-       ``swing_hb_low`` met at every corner (0.585 V at ss_cold, 0.607 V at
-       ss_hot), ``startup_hb`` 14.8 to 17.7 ns over 12 samples at ss_cold. Block bench ``conduction`` at tt:
+       schematic, 1.528 and 1.564 extracted, listed as missed. Extracted:
+       ``swing_hb_low`` met at every corner (0.598 V at ss_cold, 0.614 V at
+       ss_hot), ``startup_hb`` 14.4 to 17.1 ns over 12 samples at ss_cold. Block bench ``conduction`` at tt:
        0.47 to 0.56 of the period, not class C, listed as missed
        (doc/notes/core-conduction.md).
    * - F2
@@ -201,8 +201,8 @@ the schematic unless they say extracted, and name the bench that made them.
        start-up measured bias timing.
      - high
      - The seeded kick runs for 160 ns, longer than every transient.
-     - ``startup`` at ss_cold, 12 samples, extracted: 10.5 to 12.0 ns (lb)
-       and 14.8 to 17.7 ns (hb). A test holds every kicked transient within
+     - ``startup`` at ss_cold, 12 samples, extracted: 10.1 to 11.5 ns (lb)
+       and 14.4 to 17.1 ns (hb). A test holds every kicked transient within
        the kick.
    * - F4
      - Stress left out the body: the off core_lb reached 2.04 V drain to
@@ -213,8 +213,8 @@ the schematic unless they say extracted, and name the bench that made them.
        corner's current, hb 0's line was lowered, and vg_lb drops about
        70 mV in mode 1 to the centre of the off core's window
        (doc/notes/off-core-window.md).
-     - ``device_voltage`` 1.394 V at ff_cold and ``junction_voltage`` (own
-       row, 12 V) 1.83 V, extracted. Tail nodes printed by ``ends``: 0.45 V
+     - ``device_voltage`` 1.404 V at ff_cold and ``junction_voltage`` (own
+       row, 12 V) 1.86 V, extracted. Tail nodes printed by ``ends``: 0.45 V
        and up at ff_cold, 0.33 V and up at ss_hot.
    * - F5
      - The ratio measure returned 2 for a 1 uV divider output.
@@ -237,8 +237,9 @@ the schematic unless they say extracted, and name the bench that made them.
        the gate side. The ladder was closed at both ends with bank_lb units
        of 9.1 um. The schematic with estimates reached 6.62 GHz at ss_hot
        before drawing (3.5% over 6.4 GHz).
-     - ``core_top`` and ``hb_top`` on the extracted core: missed, the drawn
-       core adds far more than the estimates
+     - ``core_top`` and ``hb_top`` on the extracted core: 6.327 GHz at
+       ss_hot and 6.369 GHz at tt, missed; the redrawn core adds 154 fF
+       referred to p1 against about 30 fF of estimates
        (doc/notes/layout-parasitics.md).
    * - F8
      - hb 4 at ss_hot had not settled at 40 ns, and swing_hb_low was judged

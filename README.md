@@ -17,39 +17,39 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff sim signoff/tidetank.toml ends function startup divider loopgain codestep modestep` and `signoff sim signoff/tankcore.toml core` on this revision, each bench at its rows' corners (runs build/work/lead/full and build/work/lead/fullcore), which the CI run repeats. The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, merged by finger (doc/notes/merged-extraction.md), with capacitance only; the rest of the IP is simulated from its schematics, with the estimated wire loads that stay outside the drawn core. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project".
+These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in a run of `.ci/run` on a clean clone of this revision's layout commit. The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, merged by finger (doc/notes/merged-extraction.md), with capacitance only; the rest of the IP is simulated from its schematics, with the estimated wire loads that stay outside the drawn core. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project".
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 2.976 GHz | 3.096 GHz at ff_cold | met |
-| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 5.746 GHz | 5.705 GHz at ss_hot | missed, pending |
-| core_top (tank core configuration) | at least 6.4 GHz | 5.746 GHz | 5.705 GHz at ss_hot | missed, pending |
-| band_overlap | at least 1 MHz | 236 MHz | 227 MHz at ss_hot | met |
-| swing_lb_low, lb 15 | at least 0.5 V | 1.040 V | 0.798 V at ss_hot | met |
-| swing_lb_high, lb 0 | at least 0.5 V | 0.935 V | 0.785 V at ss_cold | met |
-| swing_hb_low, hb 7 | at least 0.5 V | 0.723 V | 0.585 V at ss_cold | met |
-| swing_hb_high, hb 0 | at least 0.5 V | 0.684 V | 0.625 V at ss_cold | met |
-| startup_lb, ss_cold, 12 samples | at most 40 ns | | 10.5 to 12.0 ns | met |
-| startup_hb, ss_cold, 12 samples | at most 40 ns | | 14.8 to 17.7 ns | met |
+| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.003 GHz | 3.125 GHz at ff_cold | met |
+| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.369 GHz | 6.327 GHz at ss_hot | missed, pending |
+| core_top (tank core configuration) | at least 6.4 GHz | 6.369 GHz | 6.327 GHz at ss_hot | missed, pending |
+| band_overlap | at least 1 MHz | 264 MHz | 253 MHz at ss_hot | met |
+| swing_lb_low, lb 15 | at least 0.5 V | 1.065 V | 0.819 V at ss_hot | met |
+| swing_lb_high, lb 0 | at least 0.5 V | 0.944 V | 0.779 V at ss_cold | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.734 V | 0.598 V at ss_cold | met |
+| swing_hb_high, hb 0 | at least 0.5 V | 0.732 V | 0.677 V at ss_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 10.1 to 11.5 ns | met |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | 14.4 to 17.1 ns | met |
 | divider_ratio, ss_hot | 2 | | 2.000 | met |
 | divider_swing, ss_hot | at least 0.3 V | | 0.372 V | met |
 | function_lb_tt, function_hb_tt | 2 | 2.000, 2.000 | | met |
 | function_lb, function_hb | 2 | 2.000, 2.000 | 2.000 at every corner | met |
-| power | at most 20 mW | 17.06 mW | | met |
-| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.394 V | met |
-| junction_voltage (own row, ff_cold) | at most 12 V | | 1.83 V | met |
+| power | at most 20 mW | 17.08 mW | | met |
+| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.404 V | met |
+| junction_voltage (own row, ff_cold) | at most 12 V | | 1.86 V | met |
 | divider ratio at all four ends (own rows) | 2 | 2.000 | 2.000 at every corner | met |
 | divider_mismatch (own row, ss_hot, 12 samples) | 2 | | 2.000 in every sample | met |
-| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.503 and 1.551 | missed, pending |
-| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 29.1 and 14.6 ns | met |
+| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.528 and 1.564 | missed, pending |
+| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 26.2 and 14.1 ns | met |
 | codestep (own rows, ss_hot) | at least 0.4 V and ratio 2 | | the tank stops at the up steps | missed, pending |
 | code overlap, phase noise, model agreement | | | | model not built |
 
-The drawn core misses the high-band top by 11%. It adds 341 fF referred to p1 to the 594 fF of the schematic's C_min (doc/budget.md), where the estimated wire loads had carried about 30 fF. On the schematic the top is 7.05 GHz at ss_hot. Every other locked row that has a bench yet is met on the extracted core. Each core's tail steps with its own bank code, and a trim on the reference current gives the slow corners more tail current and ff_cold less, which holds the swings at least 0.5 V at the slow corners and the device voltage under 1.5 V at ff_cold (doc/notes/slow-corner-gain.md, doc/notes/swing-corner-spread.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+The drawn core misses the high-band top by 1.1% at ss_hot and 0.5% at tt, and meets it at ss_cold and ff_cold. It adds 154 fF referred to p1 to the 594 fF of the schematic's C_min (doc/budget.md), where the estimated wire loads had carried about 30 fF. On the schematic the top is 7.05 GHz at ss_hot. Every other locked row that has a bench yet is met on the extracted core. Each core's tail steps with its own bank code, and a trim on the reference current gives the slow corners more tail current and ff_cold less, which holds the swings at least 0.5 V at the slow corners and the device voltage under 1.5 V at ff_cold (doc/notes/slow-corner-gain.md, doc/notes/swing-corner-spread.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
 
 ![Tank and divider waveforms at tt in both modes](doc/function_tt.png)
 
-The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted (build/work/lead/full), drawn by `tools/plot_function.py`.
+The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted, from the same CI run, drawn by `tools/plot_function.py`.
 
 ![The five drawn tank-core cells](doc/layout.png)
 

@@ -15,23 +15,23 @@ The core figures are the line sizes (bias cell comments), which the bias_op bloc
 
 ## Capacitance at the high-band top
 
-Measured by the block bench `benches/blocks/cmin.sp` at tt: mode 1, hb 0, lb 0, vtune 0.9 V, each contributor a biased copy driven differentially at 6.5 GHz. Values are per side at each block's own ports, and the totals are referred to p1 with n = 0.595. The schematic column has no wire-load estimates in the drawn cells (build/work/lead/cmin-tt). The extracted column simulates the drawn cells from their merged extraction (build/work/merge/cmin_signoff, with the same schematics).
+Measured by the block bench `benches/blocks/cmin.sp` at tt: mode 1, hb 0, lb 0, vtune 0.9 V, each contributor a biased copy driven differentially at 6.5 GHz. Values are per side at each block's own ports, and the totals are referred to p1 with n = 0.595. The schematic column has no wire-load estimates in the drawn cells (build/work/lead/cmin-tt). The extracted column simulates the drawn cells of this revision from their merged extraction (build/work/layout2/cmin_x, with the same schematics).
 
 | contributor | allowance, referred | schematic | extracted layout |
 |---|---|---|---|
-| core_lb, off, at p1 | | 164 fF | 235 fF |
-| core_hb, on, at p3 | | 343 fF | 460 fF |
-| cores, referred | 200 fF | 286 fF | 398 fF |
-| bank_lb, all units off, at p1 | | 120 fF | 263 fF |
-| bank_hb, all units off, at p3 | | 236 fF | 435 fF |
-| switched units off, referred | 300 fF | 204 fF | 417 fF |
-| varactor at 0.9 V, at p3 | | 116 fF | 160 fF |
-| varactor, referred | 90 fF | 41 fF | 57 fF |
+| core_lb, off, at p1 | | 164 fF | 212 fF |
+| core_hb, on, at p3 | | 343 fF | 420 fF |
+| cores, referred | 200 fF | 286 fF | 361 fF |
+| bank_lb, all units off, at p1 | | 120 fF | 165 fF |
+| bank_hb, all units off, at p3 | | 236 fF | 302 fF |
+| switched units off, referred | 300 fF | 204 fF | 272 fF |
+| varactor at 0.9 V, at p3 | | 116 fF | 146 fF |
+| varactor, referred | 90 fF | 41 fF | 52 fF |
 | ports, buffer input and wiring outside the core, referred | 70 fF | 64 fF | 64 fF |
-| C_min | 650 fF | 594 fF | 935 fF |
-| small-signal top from n^2 | 7.0 GHz | 7.31 GHz | 5.82 GHz |
+| C_min | 650 fF | 594 fF | 748 fF |
+| small-signal top from n^2 | 7.0 GHz | 7.31 GHz | 6.51 GHz |
 
-The drawn core adds 341 fF referred to p1, about ten times what the estimated wire loads had carried. The largest parts are first-metal coupling between the interleaved source and drain fingers of the bank switches, which bridges sp to sn across every open switch, and the drains' coupling to the tail node in the pairs (doc/notes/layout-parasitics.md). On the schematic the ladder closes at both ends. On the extracted core the high-band top falls below 6.4 GHz at every corner, while the low-band bottom only gains margin.
+The drawn core adds 154 fF referred to p1. The first drawing added 341 fF, mostly first-metal coupling between the interleaved source and drain fingers of the bank switches and from the pair drains to the tail. The redraw contacts each finger on one end only, so those nodes no longer run side by side. What is left is mostly the per-finger device models, which carry more junction and fringe capacitance than the schematic's multi-finger devices, and the MIM bottom plates, which the cap_cmim model leaves out (doc/notes/layout-parasitics.md). On the schematic the ladder closes at both ends. On the extracted core the high-band top stays just below 6.4 GHz, while the low-band bottom gains margin.
 
 ## Frequency plan
 

@@ -22,7 +22,7 @@ User CPU time of one run of each bench at the corner given.
 | make divider-sweep | ss_hot, ff_cold | schematic | 20 divider runs | 508 s |
 | make dead | tt | schematic | ends with the tails off | 255 s |
 
-One whole `.ci/run` on a clean clone with an empty HOME, beside a copy of the shared folder, took 1607 s of wall time on 8 cores (its own last line). Within it, `signoff run signoff/tidetank.toml` spent 1074 s on its rows and 371 s on its planted fault, and `signoff run signoff/tankcore.toml` 127 s on core_top. Both ended SIGNOFF OPEN, with every failed item on the pending list. The total CPU time of the run was not measured.
+One whole `.ci/run` on a clean clone with an empty HOME, beside a copy of the shared folder, took 1607 s of wall time on 8 cores (its own last line). Within it, `signoff run signoff/tidetank.toml` spent 1074 s on its rows and 371 s on its planted fault, and `signoff run signoff/tankcore.toml` 127 s on core_top. Both ended SIGNOFF OPEN, with every failed item on the pending list. The total CPU time of the run was not measured. After the tank core was redrawn, a second clean-clone `.ci/run` took 1597 s (tidetank rows 988 s, tankcore rows 130 s) and ended the same way.
 
 Merging the fingers of Magic's extraction (doc/notes/merged-extraction.md) makes the extracted core cheaper to simulate than the schematic was with its separate dummies and fingers, so the sign-off run simulates every bench on the extracted core.
 

@@ -95,9 +95,6 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 all: layout
 layout: $(LAYOUTS)
 
-# the start-up kick is scaled from the tank, which the sign-off simulates from these layouts
-build/noise/kick.spice: $(LAYOUTS)
-
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
@@ -135,6 +132,8 @@ MERGED := $(LAYOUT_CELLS:%=build/merged/%.spice)
 .PHONY: merged
 all: merged
 merged: $(MERGED)
+
+# the start-up kick is scaled from the tank, which the sign-off simulates from these netlists
 build/noise/kick.spice: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/tankcore.toml tidetank/merge.py

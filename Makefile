@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+# a python with KLayout's module, for the layout plot
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(CURDIR)/build/spice
@@ -69,7 +71,7 @@ repeat: all
 	  signoff sim signoff/tidetank.toml startup --corner ss_cold --samples 2 --seed 3 --schematic \
 	    --out $(REPEAT)-$$run -j 1 > $(REPEAT)-$$run.log; \
 	  cat $(REPEAT)-$$run/spec/startup/ss_cold_sample_*/post.log > $(REPEAT)-$$run.txt || exit 1; \
-	  [ $$(grep -c '^hb_end_v = ' $(REPEAT)-$$run.txt) = 2 ] || { cat $(REPEAT)-$$run.log; exit 1; }; done
+	  [ $$(grep -c '^hb_ns = ' $(REPEAT)-$$run.txt) = 2 ] || { cat $(REPEAT)-$$run.log; exit 1; }; done
 	cat $(REPEAT)-first.txt
 	cmp $(REPEAT)-first.txt $(REPEAT)-second.txt && echo "repeat: identical figures"
 
@@ -141,3 +143,18 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/tankcore.
 	signoff extract signoff/tankcore.toml $* -D extracted= --to build/merged/magic --out build/merged/log/$* -j 1
 	@head -1 build/merged/magic/$*.spice | grep -q "extracted by Magic" || { echo "build/merged/magic/$*.spice is no Magic extraction"; exit 1; }
 	$(PYTHON) -m tidetank.merge build/merged/magic/$*.spice $@
+
+# passives against transistors, outside CI: each block's shortest bench at both crossings.
+# signoff sim exits 1 when a row is missed, so the figures are read from each run's post and log.
+CROSSINGS := build/run/crossings
+CROSSING_BENCHES := loopgain divider bias_op cmin loss
+
+.PHONY: crossings
+crossings: all
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/tidetank.toml $$bench --corner ss_hot_bcs,ff_cold_wcs --samples 0 -j 2 \
+	    --out $(CROSSINGS)/$$bench > $(CROSSINGS)/$$bench.log; \
+	  grep -q 'ss_hot_bcs' $(CROSSINGS)/$$bench.log && grep -q 'ff_cold_wcs' $(CROSSINGS)/$$bench.log \
+	    || { cat $(CROSSINGS)/$$bench.log; exit 1; }; done
+	cat $(CROSSINGS)/*.log

@@ -10,9 +10,10 @@
 set wr_singlescale
 set wr_vecnames
 
-* 60 ns lets the slow corners settle before the first step, 40 ns after each step
-alterparam tstep=60n
-alterparam tback=100n
+* en high from the operating point settles the tank by 20 ns; 40 ns after each step
+alterparam held=1
+alterparam tstep=30n
+alterparam tback=70n
 
 * low band, lb 7 to 8 and back: every low-band bit changes
 alterparam mode=0
@@ -22,7 +23,7 @@ alterparam steplb=8
 alterparam hbcode=7
 alterparam stephb=7
 reset
-tran 1p 140n 0 2p
+tran 1p 110n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let vdiv = v(div_p) - v(div_n)
 let vpin = v(lb3)
@@ -36,7 +37,7 @@ alterparam steplb=0
 alterparam hbcode=3
 alterparam stephb=4
 reset
-tran 1p 140n 0 2p
+tran 1p 110n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let vdiv = v(div_p) - v(div_n)
 let vpin = v(hb2)

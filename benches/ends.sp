@@ -6,7 +6,7 @@
 .options method=gear reltol=1e-4
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(div_p) v(div_n) v(vtune)
 + v(lb3) v(lb2) v(lb1) v(lb0) v(hb2) v(hb1) v(hb0) v(xdut.vb_lb) v(xdut.vb_hb)
-+ v(xdut.xvco.tail_lb) v(xdut.xvco.tail_hb)
++ v(xdut.xvco.tail_lb) v(xdut.xvco.tail_hb) v(xdut.xvco.vvar) v(xdut.xvco.vmid) v(xdut.xvco.vg_lb) v(xdut.xvco.vg_hb)
 + v(xdut.xvco.xcore_lb.gp) v(xdut.xvco.xcore_lb.gn) v(xdut.xvco.xcore_hb.gp) v(xdut.xvco.xcore_hb.gn)
 + v(xdut.xvco.xtank.xvar.gp) v(xdut.xvco.xtank.xvar.gn)
 + v(xdut.xvco.xtank.xbank_lb.sp3) v(xdut.xvco.xtank.xbank_lb.sn3)
@@ -20,6 +20,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* en high from the operating point: every line starts settled and the tank by 20 ns
+alterparam held=1
 foreach end 1 2 3 4
   if $end = 1
     set file = ends_lb_low.txt
@@ -50,16 +52,22 @@ foreach end 1 2 3 4
     alterparam vt=0.9
   end
   reset
-  tran 1p 70n 0 2p
+  tran 1p 35n 0 2p
 
   * active core's ports and tail
   if $end < 3
     let vtank = v(xdut.p1) - v(xdut.p2)
     let vtail = v(xdut.xvco.tail_lb)
+    let vgate = v(xdut.xvco.vg_lb)
+    let vbias = v(xdut.vb_lb)
   else
     let vtank = v(xdut.p3) - v(xdut.p4)
     let vtail = v(xdut.xvco.tail_hb)
+    let vgate = v(xdut.xvco.vg_hb)
+    let vbias = v(xdut.vb_hb)
   end
+  let vvar = v(xdut.xvco.vvar)
+  let vmid = v(xdut.xvco.vmid)
   let vdiv = v(div_p) - v(div_n)
 
   * gate, drain, source and body of every core, tail, switch and varactor device
@@ -125,7 +133,7 @@ foreach end 1 2 3 4
   let dev_swh0_s = v(xdut.xvco.xtank.xbank_hb.sn0)
   let dev_swh0_b = ground
 
-  wrdata $file vtank vtail vdiv
+  wrdata $file vtank vtail vdiv vvar vmid vgate vbias
   + dev_lb1_d dev_lb1_g dev_lb1_s dev_lb1_b dev_lb2_d dev_lb2_g dev_lb2_s dev_lb2_b
   + dev_lbt_d dev_lbt_g dev_lbt_s dev_lbt_b dev_hb1_d dev_hb1_g dev_hb1_s dev_hb1_b
   + dev_hb2_d dev_hb2_g dev_hb2_s dev_hb2_b dev_hbt_d dev_hbt_g dev_hbt_s dev_hbt_b

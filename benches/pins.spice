@@ -1,6 +1,8 @@
 * tidetank with its pins driven as in a transceiver: logic through 1 kohm with
 * 50 ps edges, iref 50 uA with 1 Mohm, div_p/div_n loaded by a latch input
 .param mode=0 lbcode=8 hbcode=7 vt=0.55 ton=0.1n enable=1
+* held=1 has en high already at the operating point, so every bias line starts settled
+.param held=0
 * logic pins step to the step codes at tstep and back at tback; the defaults lie past every run
 .param stepmode=0 steplb=8 stephb=7 tstep=1 tback=2
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
@@ -9,7 +11,7 @@ vvdd vdd 0 {vdd}
 iref 0 iref 50u
 rref iref 0 1meg
 
-ven en_s 0 pulse(0 {vdd*enable} {ton} 50p 50p 1 2)
+ven en_s 0 pulse({vdd*enable*held} {vdd*enable} {ton} 50p 50p 1 2)
 ren en_s en 1k
 vmode mode_s 0 pwl(0 {vdd*mode} {tstep} {vdd*mode} {tstep+50p} {vdd*stepmode}
 + {tback} {vdd*stepmode} {tback+50p} {vdd*mode})

@@ -4,7 +4,11 @@
 .include benches/pins.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
-.save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(en)
+.save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(en) v(probe_lb) v(probe_hb)
+
+* differential probes for the stop condition; they load nothing
+bprobe_lb probe_lb 0 v=v(xdut.p1)-v(xdut.p2)
+bprobe_hb probe_hb 0 v=v(xdut.p3)-v(xdut.p4)
 
 .control
 set wr_singlescale
@@ -12,20 +16,24 @@ set wr_vecnames
 alterparam ton=1n
 alterparam vt=0.2
 
+* each run stops once the tank has passed 0.45 V, a little above the judged 0.4 V; 45 ns bounds a dead one
 alterparam mode=0
 alterparam lbcode=15
 alterparam hbcode=7
 reset
-tran 1p 60n 0 2p
+stop when v(probe_lb) gt 0.45
+tran 1p 45n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let ven = v(en)
 wrdata startup_lb.txt vtank ven
+delete all
 
 alterparam mode=1
 alterparam lbcode=0
 alterparam hbcode=7
 reset
-tran 1p 60n 0 2p
+stop when v(probe_hb) gt 0.45
+tran 1p 45n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let ven = v(en)
 wrdata startup_hb.txt vtank ven

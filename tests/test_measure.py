@@ -34,6 +34,31 @@ def test_growing_envelope_is_not_settled():
     assert measure.settled(time, signal * (1 + time / 20e-9), cycles=10) is None
 
 
+def test_drifting_frequency_is_not_settled():
+    time = np.arange(0, 10e-9, STEP)
+    # 0.6% rise over the record, so the two windows differ by about 0.15%
+    phase = 2 * np.pi * 4e9 * (time + 0.3e-2 * time**2 / 10e-9)
+    assert measure.settled(time, np.sin(phase), cycles=10) is None
+    assert measure.settled(time, np.sin(phase), cycles=10, drift=0.01) is not None
+
+
+def test_steady_frequency_passes_the_drift_test():
+    time, signal = sine(6.4e9, 0.6, 10e-9, phase=1.1)
+    assert measure.settled(time, signal, cycles=10, drift=1e-4) is not None
+
+
+def test_slope_of_a_ramp_both_signs():
+    time = np.linspace(0, 10e-9, 501)
+    assert measure.slope(time, 0.9 + 2e6 * time, 2e-9, 8e-9) == pytest.approx(2e6, rel=1e-9)
+    assert measure.slope(time, 0.9 - 5e5 * time, 2e-9, 8e-9) == pytest.approx(-5e5, rel=1e-9)
+
+
+def test_slope_needs_samples():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        measure.slope(time, time, 3.1e-9, 3.2e-9)
+
+
 def test_short_record_is_not_settled():
     time, signal = sine(4e9, 1.0, 3e-9)
     assert measure.settled(time, signal, cycles=10) is None

@@ -20,11 +20,14 @@ def device(name, tank, gate=0.4, drain=1.2, source=0.3, body=0.0):
             f"dev_{name}_s": np.full(tank.shape, source), f"dev_{name}_b": np.full(tank.shape, body)}
 
 
-def tone(frequency, amplitude, duration=12e-9, divided=0.3, supply=-0.012, tail=0.3, devices=None):
+def tone(frequency, amplitude, duration=12e-9, divided=0.3, supply=-0.012, tail=0.3, devices=None, drift=None):
+    """drift maps a bias line to its slope in V/s; the others hold still."""
     time = np.arange(0, duration, STEP)
     tank = amplitude * np.sin(2 * np.pi * frequency * time)
     columns = {"time": time, "vtank": tank, "pvdd": np.full(time.shape, supply) * 1.2,
                "vtail": tail + 0.05 * np.cos(4 * np.pi * frequency * time)}
+    for line, level in (("vvar", 0.88), ("vmid", 0.6), ("vgate", 0.95), ("vbias", 0.5)):
+        columns[line] = level + (drift or {}).get(line, 0.0) * time
     if divided is not None:
         columns["vdiv"] = divided * np.sin(np.pi * frequency * time + 0.4)
     for name, terminals in (devices or {"m1": {}}).items():
@@ -55,6 +58,24 @@ def test_ends_figures(tmp_path):
     assert figures["lb_low_tail_v"] == pytest.approx(0.35, abs=1e-3)
     assert figures["hb_low_tail_v"] == pytest.approx(0.15, abs=1e-3)
     assert figures["lb_high_tail_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_bias_slopes_land_under_their_own_end_and_line(tmp_path):
+    ends_folder(tmp_path, {"hb_high": {"drift": {"vvar": 2e6}}, "lb_low": {"drift": {"vgate": -5e5}}})
+    figures = post.ends(tmp_path)
+    assert figures["hb_high_vvar_mv_per_ns"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["lb_low_vgate_mv_per_ns"] == pytest.approx(-0.5, rel=1e-6)
+    assert figures["hb_high_vgate_mv_per_ns"] == pytest.approx(0, abs=1e-9)
+    assert figures["lb_low_vvar_mv_per_ns"] == pytest.approx(0, abs=1e-9)
+
+
+def test_ends_without_a_bias_line_fails(tmp_path):
+    ends_folder(tmp_path)
+    columns = tone(4.33e9, 0.6)
+    del columns["vmid"]
+    write(tmp_path / "ends_hb_low.txt", columns)
+    with pytest.raises(KeyError):
+        post.ends(tmp_path)
 
 
 def test_band_overlap_keeps_its_sign(tmp_path):
@@ -139,7 +160,9 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
 def test_core_figures(tmp_path):
     write(tmp_path / "core_hb_high.txt", tone(6.8e9, 0.62))
     figures = post.core(tmp_path)
-    assert figures == {"hb_high_ghz": pytest.approx(6.8, rel=1e-4), "hb_high_swing_v": pytest.approx(0.62, rel=3e-3)}
+    assert figures["hb_high_ghz"] == pytest.approx(6.8, rel=1e-4)
+    assert figures["hb_high_swing_v"] == pytest.approx(0.62, rel=3e-3)
+    assert figures["hb_high_vvar_mv_per_ns"] == pytest.approx(0, abs=1e-9)
 
 
 def test_core_that_has_not_settled_fails(tmp_path):
@@ -166,6 +189,22 @@ def test_power_is_the_larger_mode_in_either_order(tmp_path):
         assert figures["power_mw"] == pytest.approx(13 * 1.2, rel=1e-6)
         assert figures["lb_ratio"] == pytest.approx(2.0, abs=1e-3)
         assert figures["hb_ratio"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_power_codes_are_needed_at_the_typical_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    function_folder(tmp_path)
+    (tmp_path / "power_hb.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.function(tmp_path)
+
+
+def test_power_away_from_the_typical_supply_comes_from_the_mid_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    function_folder(tmp_path, -0.010, -0.013)
+    for mode in ("lb", "hb"):
+        (tmp_path / f"power_{mode}.txt").unlink()
+    assert post.function(tmp_path)["power_mw"] == pytest.approx(13 * 1.2, rel=1e-6)
 
 
 def test_dead_divider_does_not_read_two(tmp_path):
@@ -200,8 +239,6 @@ def test_startup_figures_land_under_their_own_mode(tmp_path):
     figures = post.startup(tmp_path)
     assert figures["lb_ns"] == pytest.approx(np.log(400), abs=0.15)
     assert figures["hb_ns"] == pytest.approx(2 * np.log(400), abs=0.15)
-    assert figures["lb_end_v"] == pytest.approx(0.7, rel=3e-3)
-    assert figures["hb_end_v"] == pytest.approx(0.55, rel=3e-3)
 
 
 def test_startup_that_never_reaches_the_level_fails(tmp_path):
@@ -209,18 +246,23 @@ def test_startup_that_never_reaches_the_level_fails(tmp_path):
     write(tmp_path / "startup_hb.txt", startup_record(1e-9, 2e-9, 0.3, 4.3e9))
     figures = post.startup(tmp_path)
     assert figures["hb_ns"] == 999.0
-    assert figures["hb_end_v"] == pytest.approx(0.3, rel=3e-3)
     assert figures["lb_ns"] < 10
 
 
-def test_startup_end_swing_needs_a_settled_record(tmp_path):
-    # still growing at the end of the run: no end swing and no start-up time
-    write(tmp_path / "startup_lb.txt", startup_record(2e-9, 1e-9, 0.7, 3.0e9))
-    write(tmp_path / "startup_hb.txt", startup_record(1e-9, 6e-9, 0.9, 4.3e9))
+def test_startup_counts_from_the_en_edge_not_from_zero(tmp_path):
+    # the same growth 5 ns later gives the same figure
+    write(tmp_path / "startup_lb.txt", startup_record(7e-9, 1e-9, 0.7, 3.0e9))
+    write(tmp_path / "startup_hb.txt", startup_record(1e-9, 1e-9, 0.7, 4.3e9))
     figures = post.startup(tmp_path)
-    assert figures["hb_end_v"] == 0.0
-    assert figures["hb_ns"] == 999.0
-    assert figures["lb_end_v"] == pytest.approx(0.7, rel=3e-3)
+    assert figures["lb_ns"] == pytest.approx(figures["hb_ns"], abs=0.05)
+
+
+def test_startup_without_an_en_edge_fails(tmp_path):
+    record = startup_record(2e-9, 1e-9, 0.7, 3.0e9)
+    record["ven"] = np.zeros_like(record["time"])
+    write(tmp_path / "startup_lb.txt", record)
+    write(tmp_path / "startup_hb.txt", startup_record(1e-9, 2e-9, 0.55, 4.3e9))
+    assert post.startup(tmp_path)["lb_ns"] == 999.0
 
 
 def divider_record(folder, divided):

@@ -37,11 +37,12 @@ def window(time, *signals, start, stop):
     return (time[keep], *(signal[keep] for signal in signals))
 
 
-def settled(time, signal, cycles=10, tolerance=0.01, floor=0.01):
+def settled(time, signal, cycles=10, tolerance=0.01, floor=0.01, drift=0.001):
     """Frequency, mean peak amplitude of the last cycles, and the span of the last 2 * cycles.
 
-    None while two windows of that many cycles differ by more than tolerance, while the
-    record ends below floor (a dead tank crosses zero on round-off), or with too few cycles."""
+    None while the amplitudes of two windows of that many cycles differ by more than tolerance,
+    or their frequencies by more than drift, while the record ends below floor (a dead tank
+    crosses zero on round-off), or with too few cycles."""
     tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
     if np.abs(signal[tail]).max() < floor:
         return None
@@ -52,8 +53,18 @@ def settled(time, signal, cycles=10, tolerance=0.01, floor=0.01):
     early, late = amplitudes[:cycles].mean(), amplitudes[cycles:].mean()
     if abs(late - early) > tolerance * late:
         return None
-    start, stop = edges[-2 * cycles - 1], edges[-1]
+    start, middle, stop = edges[-2 * cycles - 1], edges[-cycles - 1], edges[-1]
+    if abs((middle - start) - (stop - middle)) > drift * (stop - middle):
+        return None
     return 2 * cycles / (stop - start), late, (start, stop)
+
+
+def slope(time, signal, start, stop):
+    """Least-squares slope of signal over [start, stop], in signal units per second."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("fewer than two samples in the window for a slope")
+    return float(np.polyfit(time[keep], signal[keep], 1)[0])
 
 
 def average(time, signal):

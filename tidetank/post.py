@@ -13,6 +13,8 @@ FAILING = {
     "power_mw": 999.0, "ns": 999.0, "device_v": 99.0, "tail_v": 0.0, "fraction": 1.0,
 }
 
+TYPICAL_VDD = 1.2
+
 # a divider output below this is tank feedthrough, not a toggling latch
 LEAST_DIVIDED_V = 0.1
 
@@ -42,6 +44,16 @@ def tank(data, cycles, column="vtank"):
         return None
     frequency, amplitude, span = found
     return frequency / 1e9, amplitude, span
+
+
+# bias lines that each oscillating deck writes beside the tank
+BIAS_LINES = ("vvar", "vmid", "vgate", "vbias")
+
+
+def bias_slopes(data, span, prefix):
+    """Slope of each bias line over the judged window, in mV/ns, so a figure taken on a drifting bias shows."""
+    return {f"{prefix}_{line}_mv_per_ns": measure.slope(data["time"], waves.column(data, line), *span) * 1e-6
+            for line in BIAS_LINES}
 
 
 def divide(data, span, cycles, column="vtank"):
@@ -120,6 +132,7 @@ def ends(folder, cycles=10):
         figures[f"{end}_ratio"] = divide(data, span, cycles)
         _, tail = measure.window(data["time"], waves.column(data, "vtail"), start=span[0], stop=span[1])
         figures[f"{end}_tail_v"] = float(tail.min())
+        figures.update(bias_slopes(data, span, end))
         end_device, end_junction = stress(data, span)
         device, junction = max(device, end_device), max(junction, end_junction)
     if "lb_high" in found and "hb_low" in found:
@@ -132,10 +145,16 @@ def ends(folder, cycles=10):
 
 
 def core(folder, cycles=10):
-    result = tank(load(folder, "core_hb_high.txt"), cycles)
+    data = load(folder, "core_hb_high.txt")
+    result = tank(data, cycles)
     if result is None:
         return {"hb_high_ghz": FAILING["ghz_min"], "hb_high_swing_v": FAILING["swing_v"]}
-    return {"hb_high_ghz": result[0], "hb_high_swing_v": result[1]}
+    return {"hb_high_ghz": result[0], "hb_high_swing_v": result[1], **bias_slopes(data, result[2], "hb_high")}
+
+
+def typical_supply():
+    """True unless the run names another supply: the deck simulates the power codes at 1.2 V alone."""
+    return abs(float(os.environ.get("SIGNOFF_VDD", TYPICAL_VDD)) - TYPICAL_VDD) < 1e-6
 
 
 def function(folder, cycles=10):
@@ -149,7 +168,11 @@ def function(folder, cycles=10):
             continue
         figures[f"{mode}_ghz"], figures[f"{mode}_swing_v"], span = result
         figures[f"{mode}_ratio"] = divide(data, span, cycles)
+        figures.update(bias_slopes(data, span, mode))
         powers.append(power(data, span))
+    if not typical_supply():
+        figures["power_mw"] = max(powers)
+        return figures
     for mode in ("lb", "hb"):
         data = load(folder, f"power_{mode}.txt")
         result = tank(data, cycles)
@@ -158,20 +181,15 @@ def function(folder, cycles=10):
     return figures
 
 
-def startup(folder, threshold=0.4, cycles=10):
+def startup(folder, threshold=0.4):
+    """Nanoseconds from the en edge until the tank first reaches threshold; the deck stops just after."""
     figures = {}
     for mode in ("lb", "hb"):
         data = load(folder, f"startup_{mode}.txt")
         time, tank_volts, enable = data["time"], waves.column(data, "vtank"), waves.column(data, "ven")
         edge = measure.crossings(time, enable - enable.max() / 2)
         reached = measure.first_reach(time, tank_volts, threshold, after=edge[0]) if len(edge) else None
-        late = tank(data, cycles)
-        if reached is None or late is None or late[1] < threshold:
-            figures[f"{mode}_ns"] = FAILING["ns"]
-        else:
-            figures[f"{mode}_ns"] = (reached - edge[0]) * 1e9
-        # settled swing, an analog figure that shows each mismatch sample apart
-        figures[f"{mode}_end_v"] = FAILING["swing_v"] if late is None else late[1]
+        figures[f"{mode}_ns"] = FAILING["ns"] if reached is None else (reached - edge[0]) * 1e9
     return figures
 
 

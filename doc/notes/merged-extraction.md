@@ -6,7 +6,7 @@ Fingers are merged when they have the same model, l, w, ng, gate, body and other
 
 ## Copies rather than fingers
 
-The kit's sg13_lv_nmos takes w as the total width and divides its outer fringe capacitance by ng, so fingers merged into one instance with ng set lose most of their fringe capacitance. An instance with m copies simulates exactly as the separate fingers do. In the mismatch models the kit scales each draw by 1/sqrt(m l w), so one draw for m copies has the spread of the fingers' average. The cmin block bench at tt shows the difference on core_hb (extracted layout).
+The kit's sg13_lv_nmos takes w as the total width and divides its outer fringe capacitance by ng, so fingers merged into one instance with ng set lose most of their fringe capacitance. An instance with m copies simulates exactly as the separate fingers do. In the mismatch models the kit scales its threshold and mobility draws by 1/sqrt(m l w), so one draw for m copies has the spread of the fingers' average for those two. It draws width and length only once for an instance, so m copies of one finger keep a single finger's width and length spread, and the merged netlist overstates that part of the mismatch. The cmin block bench at tt shows the difference on core_hb (extracted layout).
 
 | core_hb netlist | core_hb on | c_min | top |
 |---|---|---|---|

@@ -187,6 +187,8 @@ def test_power_is_the_larger_mode_in_either_order(tmp_path):
         function_folder(tmp_path, first, second)
         figures = post.function(tmp_path)
         assert figures["power_mw"] == pytest.approx(13 * 1.2, rel=1e-6)
+        assert figures["lb_power_mw"] == pytest.approx(-first * 1.2e3, rel=1e-6)
+        assert figures["hb_largest_power_mw"] == pytest.approx(-second * 0.9 * 1.2e3, rel=1e-6)
         assert figures["lb_ratio"] == pytest.approx(2.0, abs=1e-3)
         assert figures["hb_ratio"] == pytest.approx(2.0, abs=1e-3)
 

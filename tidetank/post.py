@@ -169,14 +169,16 @@ def function(folder, cycles=10):
         figures[f"{mode}_ghz"], figures[f"{mode}_swing_v"], span = result
         figures[f"{mode}_ratio"] = divide(data, span, cycles)
         figures.update(bias_slopes(data, span, mode))
-        powers.append(power(data, span))
+        figures[f"{mode}_power_mw"] = power(data, span)
+        powers.append(figures[f"{mode}_power_mw"])
     if not typical_supply():
         figures["power_mw"] = max(powers)
         return figures
     for mode in ("lb", "hb"):
         data = load(folder, f"power_{mode}.txt")
         result = tank(data, cycles)
-        powers.append(FAILING["power_mw"] if result is None else power(data, result[2]))
+        figures[f"{mode}_largest_power_mw"] = FAILING["power_mw"] if result is None else power(data, result[2])
+        powers.append(figures[f"{mode}_largest_power_mw"])
     figures["power_mw"] = max(powers)
     return figures
 

@@ -1,0 +1,1016 @@
+"""Frequency, swing and phase noise of tidetank from its blocks, simulated at one corner."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, waves
+
+BOLTZMANN = 1.380649e-23
+
+# settings that the specification names
+VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.2, 0.55, 0.9
+VTUNE_GRID = (0.2, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9)
+TARGET_HZ = 4.4e9
+OFFSET_HZ = 1e6
+TUNING_RANGE_PCT = 66.7
+LB_CODES, HB_CODES = 16, 8
+
+# mode: active core, its port, the bank it sweeps, and the held code of the other bank
+MODES = {
+    0: {"name": "lb", "port": 0, "codes": LB_CODES, "held": 7},
+    1: {"name": "hb", "port": 1, "codes": HB_CODES, "held": 0},
+}
+
+# printed where the model has nothing to give
+FAILING = {"mhz": -99999.0, "dbc": 99.0, "pct": 99.0, "ghz": 0.0, "v": 0.0}
+
+# large-signal drive: differential peak of each level at the active port, in V
+LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
+RAMP_S, LEVEL_S, EDGE_S = 0.5e-9, 0.6e-9, 0.15e-9
+
+# agreement transients: stop time chosen from a first run at tt, and the settled test
+AGREEMENT_STOP_S = 20e-9
+AGREEMENT_CYCLES = 10
+FREQUENCY_TOLERANCE, SWING_TOLERANCE = 1e-3, 1e-2
+
+# the transients run at reltol 1e-3, half the cpu time of the sign-off's 1e-4, which moved
+# lb 0 at tt by 0.007%
+TRANSIENT_OPTIONS = ".options reltol=1e-3"
+
+# step of a bias line's dc value for its tuning sensitivity: small-signal for the cores and
+# banks, and large-signal for vvar, whose window the swing sweeps
+SENSE_STEP_V = 0.01
+VVAR_STEP_V = 0.02
+
+
+# equations
+
+def two_node_resonance(inverse_inductance, capacitance):
+    """Lowest resonance of the two-node network: w^2 is an eigenvalue of C^-1 Gamma.
+
+    Returns the frequency in Hz and the eigenvector, scaled to 1 at its larger node."""
+    values, vectors = np.linalg.eig(np.linalg.solve(capacitance, inverse_inductance))
+    values = np.real(values)
+    positive = np.nonzero(values > 0)[0]
+    if len(positive) == 0:
+        raise ValueError("the two-node network has no resonance")
+    lowest = positive[np.argmin(values[positive])]
+    vector = np.real(vectors[:, lowest])
+    vector = vector / vector[np.argmax(np.abs(vector))]
+    return math.sqrt(values[lowest]) / (2 * math.pi), vector
+
+
+def leeson_dbc(noise_factor, signal_power, f0, q, offset, temperature):
+    """Leeson's white phase noise, 10 log10[(2 F k T / Ps) (f0 / (2 Q df))^2]."""
+    if signal_power <= 0 or q <= 0 or noise_factor < 1:
+        raise ValueError("Leeson needs a positive power and Q and a noise factor of at least 1")
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * temperature / signal_power
+                           * (f0 / (2 * q * offset)) ** 2)
+
+
+def fm_dbc(sensitivity, density, offset):
+    """Phase noise of a line with noise density S (V/sqrt(Hz)) and tuning sensitivity K (Hz/V)."""
+    power = sensitivity ** 2 * density ** 2 / (2 * offset ** 2)
+    return 10 * math.log10(power) if power > 0 else -math.inf
+
+
+def power_sum_dbc(*terms):
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms if term != -math.inf))
+
+
+def fomt_dbc(phase_noise, f0, offset, tuning_range_pct, power_w):
+    return (phase_noise - 20 * math.log10(f0 / offset * tuning_range_pct / 10)
+            + 10 * math.log10(power_w / 1e-3))
+
+
+def code_overlap_hz(bottom, top):
+    """Least of f(k + 1, top vtune) - f(k, bottom vtune) over adjacent codes.
+
+    bottom and top hold each code's frequency at the ends of vtune, codes in order of
+    rising capacitance, so code k + 1 lies below code k."""
+    bottom, top = np.asarray(bottom, float), np.asarray(top, float)
+    if bottom.shape != top.shape or len(bottom) < 2:
+        raise ValueError("two or more codes, with both vtune ends, are needed")
+    return float(np.min(top[1:] - bottom[:-1]))
+
+
+def worse_of_modes(estimates):
+    """Worse phase noise of the modes that reach the target; None when no mode does.
+
+    estimates maps a mode to its figure in dBc/Hz, or to None where it does not reach."""
+    reached = {mode: value for mode, value in estimates.items() if value is not None}
+    if not reached:
+        return None
+    mode = max(reached, key=reached.get)
+    return mode, reached[mode]
+
+
+def crossing_vtune(vtunes, frequencies, target):
+    """vtune at which one code's tuning curve meets target, or None outside its range."""
+    vtunes, frequencies = np.asarray(vtunes, float), np.asarray(frequencies, float)
+    order = np.argsort(frequencies)
+    if not frequencies.min() <= target <= frequencies.max():
+        return None
+    return float(np.interp(target, frequencies[order], vtunes[order]))
+
+
+def fundamental(time, signal, frequency, start, stop):
+    """Complex amplitude of signal at frequency over [start, stop], trapezoidal."""
+    keep = (time >= start) & (time <= stop)
+    t, x = time[keep], signal[keep]
+    if len(t) < 16:
+        raise ValueError("too few samples for a fundamental")
+    kernel = x * np.exp(-2j * np.pi * frequency * t)
+    return 2 * np.sum((kernel[1:] + kernel[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0])
+
+
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in reversed(range(count))]
+
+
+# files
+
+def read_table(stem, names):
+    """Columns of the wrdata files stem_0.txt, stem_1.txt and on, failing on a missing file,
+    column or number and on parts that disagree on their scale."""
+    stem = Path(stem)
+    paths = sorted(stem.parent.glob(stem.name + "_*.txt"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+    if not paths:
+        raise FileNotFoundError(f"{stem}_0.txt is missing: its deck did not write it")
+    data = {}
+    for path in paths:
+        part = waves.read(path)
+        scale = next(iter(part))
+        if data and not np.array_equal(part[scale], data[next(iter(data))]):
+            raise ValueError(f"{path}: its scale differs from that of {paths[0]}")
+        data.update(part if data else part)
+    for name in names:
+        waves.column(data, name)
+    return data
+
+
+def run_deck(deck, folder):
+    """Run one ngspice deck in folder; an error in its log fails the model."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}")
+    return text
+
+
+class Corner:
+    def __init__(self, environ):
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temperature = float(environ["SIGNOFF_TEMP"]) + 273.15
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.root = Path.cwd()
+
+    def preamble(self, title):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
+                 f".include {self.root / 'spice/ind5.spice'}", f"vvdd vdd 0 {self.vdd}"]
+        return lines
+
+
+# decks
+
+def fixture(name, mode, lb, hb):
+    """bias and gate_bias of one setting, with both cores on their own driven ports."""
+    high, low = "vdd", "0"
+    code = " ".join(high if b else low for b in bits(lb, 4) + bits(hb, 3))
+    mode_pin = high if mode else low
+    n = name
+    return [
+        f"i{n}_ref 0 {n}_iref 50u",
+        f"r{n}_ref {n}_iref 0 1meg",
+        f"x{n}_bias vdd 0 {n}_iref vdd {mode_pin} {n}_vb_lb {n}_vb_hb {n}_vb_buf {n}_vb_div "
+        f"{n}_vbp {n}_hb_on {code} bias",
+        f"x{n}_gate vdd 0 {n}_vbp {n}_hb_on {n}_vg_lb {n}_vg_hb {n}_tail_lb {n}_tail_hb "
+        f"{n}_vmid {n}_vvar gate_bias",
+        *driven(f"{n}_clb", f"x{n}_clb {{p}} {{n}} {n}_vg_lb {n}_vb_lb {n}_tail_lb 0 core_lb"),
+        *driven(f"{n}_chb", f"x{n}_chb {{p}} {{n}} {n}_vg_hb {n}_vb_hb {n}_tail_hb 0 core_hb"),
+    ]
+
+
+def driven(name, instance):
+    """A block on its own ports, held at vdd and driven differentially by 1 V in ac."""
+    p, n = f"{name}_p", f"{name}_n"
+    return [f"v{name}_p {p} 0 dc {{vdd}} ac 0.5", f"v{name}_n {n} 0 dc {{vdd}} ac 0.5 180",
+            instance.format(p=p, n=n)]
+
+
+def admittance(name):
+    """ngspice lines for the half-circuit admittance of a block from driven()."""
+    return [f"let {name}_re = real(i(v{name}_n) - i(v{name}_p))",
+            f"let {name}_im = imag(i(v{name}_n) - i(v{name}_p))"]
+
+
+def settings():
+    """(mode, lb code, hb code, index of the swept code) for every code of both modes."""
+    for mode, spec in MODES.items():
+        for code in range(spec["codes"]):
+            if mode == 0:
+                yield mode, code, 7, code
+            else:
+                yield mode, 0, code, code
+
+
+OP_LINES = ("vb_lb", "vb_hb", "vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar",
+            "vb_buf", "vb_div")
+
+
+def blocks_deck(corner):
+    """Small-signal deck: operating point of every setting, ind5 and every block in ac."""
+    lines = corner.preamble("tidetank model: blocks in ac at every code")
+    ac_names, op_names = [], []
+    for mode, lb, hb, code in settings():
+        name = f"f{mode}_{code}"
+        lines += fixture(name, mode, lb, hb)
+        ac_names += [f"{name}_clb", f"{name}_chb"]
+        op_names.append(name)
+
+    # spiral, current driven at each path with ct on vdd
+    lines += ["xinda inda_1 inda_2 inda_3 inda_4 vdd 0 ind5", "iinda inda_2 inda_1 dc 0 ac 1",
+              "xindb indb_1 indb_2 indb_3 indb_4 vdd 0 ind5", "iindb indb_4 indb_3 dc 0 ac 1"]
+    lines += tank_wiring("inda") + tank_wiring("indb")
+
+    # banks at each code of their own mode, and at the held code of the other
+    for code in range(LB_CODES):
+        code_bits = " ".join("vdd" if b else "0" for b in bits(code, 4))
+        lines += driven(f"blb{code}", f"xblb{code} {{p}} {{n}} {code_bits} f0_{code}_vmid 0 bank_lb")
+        ac_names.append(f"blb{code}")
+    for code in range(HB_CODES):
+        code_bits = " ".join("vdd" if b else "0" for b in bits(code, 3))
+        lines += driven(f"bhb{code}", f"xbhb{code} {{p}} {{n}} {code_bits} f1_{code}_vmid 0 bank_hb")
+        ac_names.append(f"bhb{code}")
+    lines += driven("blb_held", "xblb_held {p} {n} 0 0 0 0 f1_0_vmid 0 bank_lb")
+    lines += driven("bhb_held", "xbhb_held {p} {n} vdd vdd vdd f0_7_vmid 0 bank_hb")
+    ac_names += ["blb_held", "bhb_held"]
+
+    # varactor over vtune and buffer with its divider, in each mode
+    for mode in MODES:
+        for index, vtune in enumerate(VTUNE_GRID):
+            name = f"var{mode}_{index}"
+            lines += [f"v{name}_tune {name}_tune 0 {vtune}"]
+            lines += driven(name, f"x{name} {{p}} {{n}} {name}_tune f{mode}_0_vvar 0 varactor")
+            ac_names.append(name)
+        name = f"buf{mode}"
+        lines += driven(name, f"x{name} {{p}} {{n}} {name}_ckp {name}_ckn f{mode}_0_vb_buf vdd 0 buffer")
+        lines += [f"x{name}_div {name}_ckp {name}_ckn {name}_qp {name}_qn f{mode}_0_vb_div vdd 0 div2"]
+        ac_names.append(name)
+    lines += div2_lines()
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    columns = []
+    for name in op_names:
+        for line in OP_LINES:
+            control.append(f"let {name}_{line} = v({name}_{line})")
+            columns.append(f"{name}_{line}")
+        for core in ("clb", "chb"):
+            control.append(f"let {name}_{core}_i = -i(v{name}_{core}_p) - i(v{name}_{core}_n)")
+            columns.append(f"{name}_{core}_i")
+    control += wrdata("op", columns)
+    control += ["ac lin 61 2.5e9 8.5e9"]
+    columns = []
+    for name in ac_names:
+        control += admittance(name)
+        columns += [f"{name}_re", f"{name}_im"]
+    for copy in ("a", "b"):
+        for port in ("12", "34"):
+            node = f"v(ind{copy}_{port[0]}) - v(ind{copy}_{port[1]})"
+            control += [f"let z{copy}{port}_re = real({node})", f"let z{copy}{port}_im = imag({node})"]
+            columns += [f"z{copy}{port}_re", f"z{copy}{port}_im"]
+    control += wrdata("ac", columns)
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", ac_names, op_names
+
+
+def tank_wiring(prefix):
+    """The tank's estimated routing loads from spice/tank.spice, on the ports of one spiral copy."""
+    text = (Path.cwd() / "spice/tank.spice").read_text()
+    nodes = {"p1": f"{prefix}_1", "p2": f"{prefix}_2", "p3": f"{prefix}_3", "p4": f"{prefix}_4", "vss": "0"}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[3] == "cparasitic":
+            if words[1] not in nodes or words[2] not in nodes:
+                raise ValueError(f"spice/tank.spice: routing load {words[0]} is not on a spiral port")
+            lines.append(" ".join([f"{words[0]}_{prefix}", nodes[words[1]], nodes[words[2]]] + words[3:]))
+    if not lines:
+        raise ValueError("spice/tank.spice holds no routing loads")
+    return lines
+
+
+def div2_lines():
+    text = (Path.cwd() / "spice/div2.spice").read_text()
+    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+def wrdata(stem, columns, size=60):
+    """wrdata lines writing columns into stem_0.txt, stem_1.txt and on, size columns a file."""
+    parts = [columns[start:start + size] for start in range(0, len(columns), size)]
+    return [f"wrdata {stem}_{index}.txt " + " ".join(part) for index, part in enumerate(parts)]
+
+
+# small-signal tables
+
+class Blocks:
+    """Admittances of every block over frequency and the operating point of every setting."""
+
+    def __init__(self, folder, ac_names, op_names):
+        columns = [f"{name}_{part}" for name in ac_names for part in ("re", "im")]
+        columns += [f"z{c}{p}_{part}" for c in "ab" for p in ("12", "34") for part in ("re", "im")]
+        ac = read_table(Path(folder) / "ac", columns)
+        self.frequency = waves.column(ac, "frequency")
+        self.y = {name: ac[f"{name}_re"] + 1j * ac[f"{name}_im"] for name in ac_names}
+        z11 = ac["za12_re"] + 1j * ac["za12_im"]
+        z31 = ac["za34_re"] + 1j * ac["za34_im"]
+        z13 = ac["zb12_re"] + 1j * ac["zb12_im"]
+        z33 = ac["zb34_re"] + 1j * ac["zb34_im"]
+        differential = np.stack([np.stack([z11, z13], -1), np.stack([z31, z33], -1)], -2)
+        # half-circuit admittance of the spiral is twice the inverse of its differential impedance
+        self.y_spiral = 2 * np.linalg.inv(differential)
+        columns = [f"{name}_{line}" for name in op_names for line in OP_LINES]
+        columns += [f"{name}_{core}_i" for name in op_names for core in ("clb", "chb")]
+        op = read_table(Path(folder) / "op", columns)
+        self.op = {name: float(values[0]) for name, values in op.items()}
+
+    def at(self, name, frequency):
+        self.check(frequency)
+        y = self.y[name]
+        return complex(np.interp(frequency, self.frequency, y.real),
+                       np.interp(frequency, self.frequency, y.imag))
+
+    def spiral(self, frequency):
+        self.check(frequency)
+        y = self.y_spiral
+        out = np.empty((2, 2), complex)
+        for row in range(2):
+            for column in range(2):
+                out[row, column] = complex(np.interp(frequency, self.frequency, y[:, row, column].real),
+                                           np.interp(frequency, self.frequency, y[:, row, column].imag))
+        return out
+
+    def check(self, frequency):
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise ValueError(f"{frequency / 1e9:.3f} GHz lies outside the ac sweep of the blocks")
+
+
+# the network at one setting
+
+class Setting:
+    """One mode, code and vtune: block admittances at p1 and p3 and the resonance they give."""
+
+    def __init__(self, mode, code, vtune, vvar_stepped=False):
+        self.mode, self.code, self.vtune = mode, code, vtune
+        self.vvar_stepped = vvar_stepped
+        self.lb = code if mode == 0 else 0
+        self.hb = 7 if mode == 0 else code
+        self.active = MODES[mode]["port"]
+
+    @property
+    def fixture(self):
+        return f"f{self.mode}_{self.code}"
+
+    def label(self):
+        return f"{MODES[self.mode]['name']} {self.code}, vtune {self.vtune:.2f} V"
+
+
+def solve(setting, blocks, large=None, tolerance=1e-6):
+    """Frequency, swing and loss of one setting.
+
+    Every block is read at the setting's own frequency, and the cores and the varactor at
+    the predicted swing when large-signal tables are given, until the frequency holds."""
+    frequency, swing, amplitudes = 4.5e9, 0.6, (0.6, 0.6)
+    for _ in range(200):
+        admittances = port_admittances(setting, blocks, large, frequency, amplitudes)
+        gamma = -2 * math.pi * frequency * blocks.spiral(frequency).imag
+        capacitance = np.diag([y.imag for y in admittances]) / (2 * math.pi * frequency)
+        new, vector = two_node_resonance(gamma, capacitance)
+        blocks.check(new)
+        loss, q = modal_loss(setting, blocks, large, new, amplitudes, vector)
+        moved = abs(new - frequency) / frequency
+        if large is not None:
+            target = large.swing(setting, loss)
+            moved = max(moved, abs(target - swing))
+            # half steps: the swing and the large-signal capacitance pull against each other
+            swing = (swing + target) / 2
+            amplitudes = tuple(swing * np.abs(vector / vector[setting.active]))
+        frequency = new
+        if moved < tolerance:
+            break
+    else:
+        raise RuntimeError(f"{setting.label()}: the frequency does not converge")
+    return {"frequency": frequency, "vector": vector, "loss": loss, "q": q, "swing": swing,
+            "amplitudes": amplitudes}
+
+
+def port_admittances(setting, blocks, large, frequency, amplitudes, exclude_active=False):
+    """Half-circuit admittance at p1 and p3 of every block but the spiral."""
+    mode, name = setting.mode, setting.fixture
+    p1 = blocks.at(f"blb{setting.lb}" if mode == 0 else "blb_held", frequency)
+    p3 = blocks.at(f"bhb{setting.hb}" if mode == 1 else "bhb_held", frequency)
+    p3 += blocks.at(f"buf{mode}", frequency)
+    if large is None:
+        cores = [blocks.at(f"{name}_clb", frequency), blocks.at(f"{name}_chb", frequency)]
+        varactor = small_varactor(blocks, mode, setting.vtune, frequency)
+    else:
+        cores = large.cores(setting, amplitudes, frequency)
+        varactor = large.varactor(setting, amplitudes, frequency)
+    if exclude_active:
+        cores[setting.active] = 1j * cores[setting.active].imag
+    return [p1 + cores[0], p3 + cores[1] + varactor]
+
+
+def small_varactor(blocks, mode, vtune, frequency):
+    values = [blocks.at(f"var{mode}_{index}", frequency) for index in range(len(VTUNE_GRID))]
+    return complex(np.interp(vtune, VTUNE_GRID, np.real(values)), np.interp(vtune, VTUNE_GRID, np.imag(values)))
+
+
+def modal_loss(setting, blocks, large, frequency, amplitudes, vector):
+    """Parallel conductance at the active port and loaded Q of the tank without the active core.
+
+    Q = (w / 2 G) dB/dw of the modal susceptance, so the spiral's own dispersion counts."""
+    def modal(f):
+        y = blocks.spiral(f) + np.diag(port_admittances(setting, blocks, large, f, amplitudes, exclude_active=True))
+        return vector @ y @ vector / vector[setting.active] ** 2
+    step = 1e-3 * frequency
+    y0 = modal(frequency)
+    slope = (modal(frequency + step).imag - modal(frequency - step).imag) / (2 * step)
+    conductance = y0.real
+    if conductance <= 0:
+        raise ValueError(f"{setting.label()}: the tank shows no loss")
+    return conductance, frequency * slope / (2 * conductance)
+
+
+# large-signal tables
+
+class Large:
+    """Cores and varactor driven by sines that step through LEVELS, read level by level."""
+
+    def __init__(self, plan, folder):
+        self.plan = plan
+        data = read_table(Path(folder) / "large", ["amp"] + list(plan))
+        time = waves.column(data, "time")
+        self.levels, self.tables = {}, {}
+        for name, (frequency, scale) in plan.items():
+            cycles = max(1, int((LEVEL_S - 2 * EDGE_S) * frequency))
+            rows = []
+            for index, level in enumerate(LEVELS):
+                stop = RAMP_S + (index + 1) * LEVEL_S - EDGE_S
+                current = fundamental(time, data[name], frequency, stop - cycles / frequency, stop)
+                # the drive is a sine, whose phasor is -j times its peak
+                rows.append(current / (-1j * level * scale))
+            self.levels[name] = np.array(LEVELS) * scale
+            self.tables[name] = np.array(rows)
+
+    def admittance(self, name, amplitude, frequency):
+        """Half-circuit admittance at a differential peak, interpolated over the levels.
+
+        The conductance and the capacitance are taken as they were at the drive frequency."""
+        levels, values = self.levels[name], self.tables[name]
+        amplitude = min(max(amplitude, levels[0]), levels[-1])
+        conductance = np.interp(amplitude, levels, values.real)
+        capacitance = np.interp(amplitude, levels, values.imag) / (2 * math.pi * self.plan[name][0])
+        return complex(conductance, 2 * math.pi * frequency * capacitance)
+
+    def cores(self, setting, amplitudes, frequency):
+        """core_lb at p1 and core_hb at p3."""
+        active = f"core{setting.mode}_{setting.code}"
+        idle = f"idle{setting.mode}"
+        if setting.mode == 0:
+            return [self.admittance(active, amplitudes[0], frequency), self.admittance(idle, amplitudes[1], frequency)]
+        return [self.admittance(idle, amplitudes[0], frequency), self.admittance(active, amplitudes[1], frequency)]
+
+    def varactor(self, setting, amplitudes, frequency):
+        suffix = "_stepped" if setting.vvar_stepped else ""
+        values = [self.admittance(f"var{setting.mode}_{index}{suffix}", amplitudes[1], frequency)
+                  for index in range(len(VTUNE_GRID))]
+        return complex(np.interp(setting.vtune, VTUNE_GRID, np.real(values)),
+                       np.interp(setting.vtune, VTUNE_GRID, np.imag(values)))
+
+    def swing(self, setting, loss):
+        """Swing at which the active core's large-signal conductance meets the tank's loss.
+
+        0 where the core cannot start, the top level where it still gains there."""
+        name = f"core{setting.mode}_{setting.code}"
+        levels, gain = self.levels[name], -self.tables[name].real
+        if gain[0] < loss:
+            return 0.0
+        below = np.nonzero(gain < loss)[0]
+        if len(below) == 0:
+            return float(levels[-1])
+        upper = below[0]
+        lower = upper - 1
+        fraction = (gain[lower] - loss) / (gain[lower] - gain[upper])
+        return float(levels[lower] + fraction * (levels[upper] - levels[lower]))
+
+
+def large_deck(corner, blocks, small):
+    """Transient deck of the active core of every code, each idle core and the varactor at every
+    vtune, each driven at its setting's frequency by a sine stepping through LEVELS."""
+    lines = corner.preamble("tidetank model: large-signal capacitance and core current")
+    stop = RAMP_S + len(LEVELS) * LEVEL_S
+    amp = ["0 0", f"{RAMP_S:.4e} {LEVELS[0]}"]
+    for index, level in enumerate(LEVELS[:-1]):
+        end = RAMP_S + (index + 1) * LEVEL_S
+        amp += [f"{end - EDGE_S:.4e} {level}", f"{end:.4e} {LEVELS[index + 1]}"]
+    lines.append("vamp amp 0 pwl(" + " ".join(amp) + ")")
+    op = blocks.op
+    plan = {}
+
+    def core(name, fixture, cell, frequency, scale):
+        """One core with its own gate_bias, whose other tail port is held at its operating point."""
+        other = "hb" if cell == "core_lb" else "lb"
+        own = "lb" if cell == "core_lb" else "hb"
+        nodes = {line: f"{name}_{line}" for line in ("vbp", "hb_on", f"vb_{own}", f"tail_{other}")}
+        body = [f"v{node} {node} 0 {op[f'{fixture}_{line}']:.6g}" for line, node in nodes.items()]
+        body.append(f"x{name}_gate vdd 0 {name}_vbp {name}_hb_on {name}_vg_lb {name}_vg_hb "
+                    f"{name}_tail_lb {name}_tail_hb {name}_vmid {name}_vvar gate_bias")
+        body += sine(name, frequency, scale, corner.vdd)
+        body.append(f"x{name} {name}_p {name}_n {name}_vg_{own} {name}_vb_{own} {name}_tail_{own} 0 {cell}")
+        plan[name] = (frequency, scale)
+        return body
+
+    for mode, spec in MODES.items():
+        codes = [small[(mode, code)] for code in range(spec["codes"])]
+        active = spec["port"]
+        ratio = float(np.mean([abs(r["vector"][1 - active] / r["vector"][active]) for r in codes]))
+        middle = float(np.mean([r["frequency"] for r in codes]))
+        cells = ("core_lb", "core_hb") if mode == 0 else ("core_hb", "core_lb")
+        for code, result in enumerate(codes):
+            lines += core(f"core{mode}_{code}", f"f{mode}_{code}", cells[0], result["frequency"], 1.0)
+        lines += core(f"idle{mode}", f"f{mode}_0", cells[1], middle, ratio)
+        p3 = ratio if mode == 0 else 1.0
+        for index, vtune in enumerate(VTUNE_GRID):
+            for suffix, step in (("", 0.0), ("_stepped", VVAR_STEP_V)):
+                name = f"var{mode}_{index}{suffix}"
+                lines += [f"v{name}_tune {name}_tune 0 {vtune}",
+                          f"v{name}_ref {name}_ref 0 {op[f'f{mode}_0_vvar'] + step:.6g}"]
+                lines += sine(name, middle, p3, corner.vdd)
+                lines.append(f"x{name} {name}_p {name}_n {name}_tune {name}_ref 0 varactor")
+                plan[name] = (middle, p3)
+
+    lines.append(TRANSIENT_OPTIONS)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p"]
+    control += [f"let {name} = i(vm{name}_p) - i(vm{name}_n)" for name in plan]
+    control.append("let amp = v(amp)")
+    control += wrdata("large", ["amp"] + list(plan))
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", plan
+
+
+def sine(name, frequency, scale, vdd):
+    """Differential sine of peak scale * v(amp) around vdd, each side through an ammeter."""
+    return [
+        f"b{name}_p {name}_dp 0 v = {vdd} + {0.5 * scale:.6g} * v(amp) * sin({2 * math.pi * frequency:.8e} * time)",
+        f"b{name}_n {name}_dn 0 v = {vdd} - {0.5 * scale:.6g} * v(amp) * sin({2 * math.pi * frequency:.8e} * time)",
+        f"vm{name}_p {name}_dp {name}_p 0",
+        f"vm{name}_n {name}_dn {name}_n 0",
+    ]
+
+
+# netlist
+
+def subcircuit(netlist, cell):
+    """Instances of one subcircuit of the netlist as (name, nodes, model)."""
+    text = Path(netlist).read_text().lower()
+    text = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+    if not found:
+        raise ValueError(f"{netlist}: no subcircuit {cell}")
+    ports = found.group(1).split()
+    devices = []
+    for line in found.group(2).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].startswith("x") and len(words) > 2:
+            devices.append((words[0], words[1:-1], words[-1]))
+    return ports, devices
+
+
+def gate_resistors(netlist, cell):
+    """Gates that face the tank through a coupling capacitor, each with the resistors that bias it.
+
+    A gate faces the tank when a cap_cmim joins it to one of the cell's tank ports."""
+    ports, devices = subcircuit(netlist, cell)
+    tank = {"p", "n", "dp", "dn"} & set(ports)
+    gates = {nodes[1] for _, nodes, model in devices if model.startswith("sg13_lv_") and nodes[1] not in ports}
+    facing = {}
+    for gate in sorted(gates):
+        coupled = any(model.startswith("cap_cmim") and gate in nodes and set(nodes) & tank
+                      for _, nodes, model in devices)
+        if coupled:
+            facing[gate] = [name for name, nodes, model in devices if model.startswith("rppd") and gate in nodes[:2]]
+    return facing
+
+
+# noise and tuning sensitivity at the settings nearest the target
+
+def noise_file(path):
+    """Noise densities of an ngspice ascii raw file: total and each device's own, in V/sqrt(Hz)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: its deck did not write it")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split("\t")[2] for line in lines[start:start + count]]
+        values_at = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ngspice noise file ({error})") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{path}: garbled values")
+    density = dict(zip(names, values))
+    if "onoise_spectrum" not in density:
+        raise ValueError(f"{path}: no onoise_spectrum")
+    contributions = {name[len("onoise_"):]: value for name, value in density.items()
+                     if name.startswith("onoise_") and name != "onoise_spectrum"}
+    # a device's figure, whose parts extend its name
+    devices = {name: value for name, value in contributions.items()
+               if not any(name != other and name.startswith(other + "_") for other in contributions)}
+    total = density["onoise_spectrum"]
+    summed = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if total > 0 and abs(summed - total) > 0.02 * total:
+        raise ValueError(f"{path}: device contributions sum to {summed:.3g}, not {total:.3g}")
+    return total, devices
+
+
+def split_noise(path, resistors):
+    """Density at a gate from its own resistors, and from everything else (the line).
+
+    resistors are instance paths, such as xn0_var.x14."""
+    total, devices = noise_file(path)
+    own = sum(value ** 2 for name, value in devices.items()
+              if any(f".{resistor}." in name for resistor in resistors))
+    return math.sqrt(max(total ** 2 - own, 0.0)), math.sqrt(own)
+
+
+SENSED = ("vg_lb", "vg_hb", "vb_lb", "vb_hb", "vmid_lb", "vmid_hb")
+
+
+def noise_deck(corner, blocks, candidates, facing):
+    """.noise of every bias line and gate at the offset, the active core's noise current at the
+    carrier, and ac runs of the blocks with each line's dc value stepped."""
+    lines = corner.preamble("tidetank model: bias-line noise, core noise and tuning sensitivity")
+    lines += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    lines += div2_lines()
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "op"]
+    step = SENSE_STEP_V
+    for index, (setting, result) in enumerate(candidates):
+        n = f"n{index}"
+        lines += fixture(n, setting.mode, setting.lb, setting.hb)
+        lb_bits = " ".join("vdd" if b else "0" for b in bits(setting.lb, 4))
+        hb_bits = " ".join("vdd" if b else "0" for b in bits(setting.hb, 3))
+        lines += driven(f"{n}_blb", f"x{n}_blb {{p}} {{n}} {lb_bits} {n}_vmid 0 bank_lb")
+        lines += driven(f"{n}_bhb", f"x{n}_bhb {{p}} {{n}} {hb_bits} {n}_vmid 0 bank_hb")
+        lines += [f"v{n}_tune {n}_tune 0 {setting.vtune:.6g}"]
+        lines += driven(f"{n}_var", f"x{n}_var {{p}} {{n}} {n}_tune {n}_vvar 0 varactor")
+        lines += driven(f"{n}_buf", f"x{n}_buf {{p}} {{n}} {n}_ckp {n}_ckn {n}_vb_buf vdd 0 buffer")
+        lines += [f"x{n}_div {n}_ckp {n}_ckn {n}_qp {n}_qn {n}_vb_div vdd 0 div2"]
+        own = "clb" if setting.mode == 0 else "chb"
+        lines += [f"b{n}_sense {n}_sense 0 v = (i(v{n}_{own}_p) - i(v{n}_{own}_n)) / 2"]
+
+        # copies on dc sources at the operating point, each line stepped up and down
+        op = {line: blocks.op[f"{setting.fixture}_{line}"] for line in OP_LINES}
+        for sign, delta in (("up", step), ("down", -step)):
+            s = f"{n}_{sign}"
+            for core in ("lb", "hb"):
+                lines += [f"v{s}_vg_{core} {s}_vg_{core} 0 {op[f'vg_{core}'] + delta:.6g}",
+                          f"v{s}_vg0_{core} {s}_vg0_{core} 0 {op[f'vg_{core}']:.6g}",
+                          f"v{s}_vb_{core} {s}_vb_{core} 0 {op[f'vb_{core}'] + delta:.6g}",
+                          f"v{s}_vb0_{core} {s}_vb0_{core} 0 {op[f'vb_{core}']:.6g}"]
+                lines += driven(f"{s}_vg_{core}", f"x{s}_vg_{core} {{p}} {{n}} {s}_vg_{core} {s}_vb0_{core} "
+                                                  f"{s}_tail_vg_{core} 0 core_{core}")
+                lines += driven(f"{s}_vb_{core}", f"x{s}_vb_{core} {{p}} {{n}} {s}_vg0_{core} {s}_vb_{core} "
+                                                  f"{s}_tail_vb_{core} 0 core_{core}")
+            lines += [f"v{s}_vmid {s}_vmid 0 {op['vmid'] + delta:.6g}"]
+            lines += driven(f"{s}_vmid_lb", f"x{s}_vmid_lb {{p}} {{n}} {lb_bits} {s}_vmid 0 bank_lb")
+            lines += driven(f"{s}_vmid_hb", f"x{s}_vmid_hb {{p}} {{n}} {hb_bits} {s}_vmid 0 bank_hb")
+
+        outputs = {"vvar": f"{n}_vvar", "vg_lb": f"{n}_vg_lb", "vg_hb": f"{n}_vg_hb", "vmid": f"{n}_vmid",
+                   "vb_lb": f"{n}_vb_lb", "vb_hb": f"{n}_vb_hb"}
+        for cell, instance in (("varactor", f"x{n}_var"), ("core_lb", f"x{n}_clb"), ("core_hb", f"x{n}_chb")):
+            for gate in facing[cell]:
+                outputs[f"{cell}_{gate}"] = f"{instance}.{gate}"
+        for label, node in outputs.items():
+            control += [f"noise v({node}) vnoise_in lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g} 1",
+                        f"write {n}_{label}.raw"]
+        control += [f"noise v({n}_sense) vnoise_in lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1", f"write {n}_core.raw"]
+
+    control.append("ac lin 3 {0:g} {1:g}".format(0.99 * TARGET_HZ, 1.01 * TARGET_HZ))
+    columns = []
+    for index, _ in enumerate(candidates):
+        for sign in ("up", "down"):
+            for what in SENSED:
+                name = f"n{index}_{sign}_{what}"
+                control.append(f"let {name}_c = imag(i(v{name}_n) - i(v{name}_p)) / (2 * pi * real(frequency))")
+                columns.append(f"{name}_c")
+    control += wrdata("sense", columns)
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def port_sensitivity(setting, blocks, large, result, step=1e-15):
+    """df/dC at p1 and at p3 of the solved network, in Hz/F."""
+    frequency, amplitudes = result["frequency"], result["amplitudes"]
+    admittances = port_admittances(setting, blocks, large, frequency, amplitudes)
+    gamma = -2 * math.pi * frequency * blocks.spiral(frequency).imag
+    capacitance = np.diag([y.imag for y in admittances]) / (2 * math.pi * frequency)
+    base, _ = two_node_resonance(gamma, capacitance)
+    slopes = []
+    for port in range(2):
+        moved = capacitance.copy()
+        moved[port, port] += step
+        slopes.append((two_node_resonance(gamma, moved)[0] - base) / step)
+    return slopes
+
+
+def phase_noise(corner, blocks, large, candidates, facing):
+    """Phase noise of each candidate setting: the white Leeson term and each line's FM term."""
+    folder = corner.folder
+    sense = read_table(folder / "sense", [f"n{index}_{sign}_{what}_c" for index in range(len(candidates))
+                                          for sign in ("up", "down") for what in SENSED])
+    estimates = []
+    for index, (setting, result) in enumerate(candidates):
+        n = f"n{index}"
+
+        def slope(what):
+            up, down = sense[f"{n}_up_{what}_c"], sense[f"{n}_down_{what}_c"]
+            return float(np.interp(TARGET_HZ, sense["frequency"], (up - down) / (2 * SENSE_STEP_V)))
+
+        df_dc = port_sensitivity(setting, blocks, large, result)
+        stepped = solve(Setting(setting.mode, setting.code, setting.vtune, vvar_stepped=True), blocks, large)
+        sensitivity = {
+            "vvar": (stepped["frequency"] - result["frequency"]) / VVAR_STEP_V,
+            "vg_lb": df_dc[0] * slope("vg_lb"),
+            "vg_hb": df_dc[1] * slope("vg_hb"),
+            "vb_lb": df_dc[0] * slope("vb_lb"),
+            "vb_hb": df_dc[1] * slope("vb_hb"),
+            "vmid": df_dc[0] * slope("vmid_lb") + df_dc[1] * slope("vmid_hb"),
+        }
+
+        terms, densities = {}, {}
+        for line in ("vvar", "vg_lb", "vg_hb", "vmid", "vb_lb", "vb_hb"):
+            density, _ = noise_file(folder / f"{n}_{line}.raw")
+            label = {"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line)
+            terms[label] = fm_dbc(sensitivity[line], density, OFFSET_HZ)
+            densities[label] = density
+        for cell, line, instance in (("varactor", "vvar", f"x{n}_var"), ("core_lb", "vg_lb", f"x{n}_clb"),
+                                     ("core_hb", "vg_hb", f"x{n}_chb")):
+            for gate, resistors in facing[cell].items():
+                paths = [f"{instance}.{resistor}" for resistor in resistors]
+                _, own = split_noise(folder / f"{n}_{cell}_{gate}.raw", paths)
+                # one gate of the pair moves half as much capacitance as the line that feeds both
+                terms[f"{cell}_r{gate[-1]}"] = fm_dbc(sensitivity[line] / 2, own, OFFSET_HZ)
+                densities[f"{cell}_r{gate[-1]}"] = own
+
+        core_density, _ = noise_file(folder / f"{n}_core.raw")
+        differential = result["loss"] / 2
+        tank_density = 4 * BOLTZMANN * corner.temperature * differential
+        factor = 1 + core_density ** 2 / tank_density
+        signal_power = result["swing"] ** 2 * differential / 2
+        white = leeson_dbc(factor, signal_power, TARGET_HZ, result["q"], OFFSET_HZ, corner.temperature)
+        total = power_sum_dbc(white, *terms.values())
+        estimates.append({"setting": setting, "result": result, "white": white, "terms": terms,
+                          "total": total, "factor": factor, "densities": densities,
+                          "sensitivity": {{"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line): value
+                                          for line, value in sensitivity.items()}})
+    return estimates
+
+
+# transistor transients for the agreement
+
+def agreement_deck(corner, mode):
+    root = corner.root
+    lines = corner.preamble(f"tidetank model: vco, buffer and divider at vtune {VTUNE_MID} V, mode {mode}")
+    for name in ("tank", "vco"):
+        lines.append(f".include {root / 'spice' / (name + '.spice')}")
+    lines += div2_lines()
+    text = (root / "spice/tidetank.spice").read_text()
+    body = re.search(r"^\.subckt tidetank .*?^\.ends tidetank", text, re.M | re.S)
+    if not body:
+        raise ValueError("spice/tidetank.spice holds no subcircuit tidetank")
+    lines.append(body.group(0))
+    lines.append(f".include {root / 'build/noise/kick.spice'}")
+    lines += [".param code=0", ".func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}",
+              "iref 0 iref 50u", "rref iref 0 1meg",
+              "ven en_s 0 {vdd}", "ren en_s en 1k",
+              f"vmode mode_s 0 {{vdd*{mode}}}", "rmode mode_s mode 1k"]
+    for bit in range(4):
+        level = f"{{vdd*bit(code, {bit})}}" if mode == 0 else "0"
+        lines += [f"vlb{bit} lb{bit}_s 0 {level}", f"rlb{bit} lb{bit}_s lb{bit} 1k"]
+    for bit in range(3):
+        level = "{vdd}" if mode == 0 else f"{{vdd*bit(code, {bit})}}"
+        lines += [f"vhb{bit} hb{bit}_s 0 {level}", f"rhb{bit} hb{bit}_s hb{bit} 1k"]
+    lines += [f"vvt vtune_s 0 {VTUNE_MID}", "rvt vtune_s vtune 1k",
+              "xdut vdd 0 en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref div_p div_n tidetank",
+              "xkick xdut.p1 xdut.p2 kick",
+              ".ic v(div_p)={vdd-0.1} v(div_n)={vdd-0.3}",
+              ".save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)", TRANSIENT_OPTIONS]
+    ports = ("p1", "p2") if mode == 0 else ("p3", "p4")
+    codes = " ".join(str(code) for code in range(MODES[mode]["codes"]))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"foreach code {codes}",
+               "  alterparam code=$code", "  reset", f"  tran 1p {AGREEMENT_STOP_S:.4e} 0 2p",
+               f"  let vtank = v(xdut.{ports[0]}) - v(xdut.{ports[1]})",
+               f"  wrdata agree{mode}_$code vtank", "end", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def settled_tank(time, signal, cycles=AGREEMENT_CYCLES):
+    """Frequency and swing once both hold over two windows of cycles; None otherwise."""
+    found = measure.settled(time, signal, cycles, tolerance=SWING_TOLERANCE)
+    if found is None:
+        return None
+    edges = measure.crossings(time, signal)
+    late = cycles / (edges[-1] - edges[-1 - cycles])
+    early = cycles / (edges[-1 - cycles] - edges[-1 - 2 * cycles])
+    if abs(late - early) > FREQUENCY_TOLERANCE * late:
+        return None
+    return found[0], found[1]
+
+
+def run_agreement(corner, outcome):
+    try:
+        for mode in MODES:
+            deck = corner.folder / f"agree{mode}.sp"
+            deck.write_text(agreement_deck(corner, mode))
+            run_deck(deck, corner.folder)
+        outcome["done"] = True
+    except Exception as error:
+        outcome["error"] = error
+
+
+# flow
+
+def small_signal(blocks):
+    results = {}
+    for mode, spec in MODES.items():
+        for code in range(spec["codes"]):
+            results[(mode, code)] = solve(Setting(mode, code, VTUNE_MID), blocks)
+    return results
+
+
+def agreement(corner, curves):
+    """Largest frequency error of the model against the transients, and of its swing, in percent."""
+    frequency_error, swing_error, figures = 0.0, 0.0, {}
+    for mode, spec in MODES.items():
+        for code in range(spec["codes"]):
+            path = corner.folder / f"agree{mode}_{code}"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing: the agreement deck did not write it")
+            data = waves.read(path)
+            found = settled_tank(data["time"], waves.column(data, "vtank"))
+            name = f"{spec['name']}{code}"
+            if found is None:
+                figures[f"tran_{name}_ghz"] = FAILING["ghz"]
+                frequency_error = swing_error = FAILING["pct"]
+                continue
+            model = curves[(mode, code)][VTUNE_MID]
+            figures[f"tran_{name}_ghz"] = found[0] / 1e9
+            if frequency_error != FAILING["pct"]:
+                frequency_error = max(frequency_error, abs(model["frequency"] / found[0] - 1) * 100)
+                swing_error = max(swing_error, abs(model["swing"] / found[1] - 1) * 100)
+    return frequency_error, swing_error, figures
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m tidetank.model").parse_args(argv)
+    corner = Corner(os.environ)
+    folder = corner.folder
+    figures = {}
+
+    # the transients need no block figure, so they run beside the blocks at tt
+    outcome = {}
+    transients = None
+    if corner.name == "tt":
+        transients = threading.Thread(target=run_agreement, args=(corner, outcome), daemon=True)
+        transients.start()
+
+    # small-signal blocks, then the cores and the varactor at the predicted swing
+    deck, ac_names, op_names = blocks_deck(corner)
+    (folder / "blocks.sp").write_text(deck)
+    run_deck(folder / "blocks.sp", folder)
+    blocks = Blocks(folder, ac_names, op_names)
+    small = small_signal(blocks)
+    figures["hb_top_small_signal_ghz"] = solve(Setting(1, 0, VTUNE_HIGH), blocks)["frequency"] / 1e9
+
+    deck, plan = large_deck(corner, blocks, small)
+    (folder / "large.sp").write_text(deck)
+    run_deck(folder / "large.sp", folder)
+    large = Large(plan, folder)
+
+    # every code over vtune
+    curves = {}
+    for mode, spec in MODES.items():
+        for code in range(spec["codes"]):
+            curves[(mode, code)] = {vtune: solve(Setting(mode, code, vtune), blocks, large) for vtune in VTUNE_GRID}
+
+    for mode, spec in MODES.items():
+        name = spec["name"]
+        codes = range(spec["codes"])
+        bottom = [curves[(mode, code)][VTUNE_LOW]["frequency"] for code in codes]
+        top = [curves[(mode, code)][VTUNE_HIGH]["frequency"] for code in codes]
+        figures[f"{name}_code_overlap_mhz"] = code_overlap_hz(bottom, top) / 1e6
+        last = spec["codes"] - 1
+        figures[f"{name}_low_ghz"] = curves[(mode, last)][VTUNE_LOW]["frequency"] / 1e9
+        figures[f"{name}_high_ghz"] = curves[(mode, 0)][VTUNE_HIGH]["frequency"] / 1e9
+        figures[f"{name}_low_swing_v"] = curves[(mode, last)][VTUNE_LOW]["swing"]
+        figures[f"{name}_high_swing_v"] = curves[(mode, 0)][VTUNE_HIGH]["swing"]
+
+    # in each mode that reaches the target, the code that meets it nearest mid-vtune
+    candidates, tuning = [], {}
+    for mode, spec in MODES.items():
+        reach = {}
+        for code in range(spec["codes"]):
+            frequencies = [curves[(mode, code)][vtune]["frequency"] for vtune in VTUNE_GRID]
+            vtune = crossing_vtune(VTUNE_GRID, frequencies, TARGET_HZ)
+            if vtune is not None:
+                reach[code] = vtune
+        if reach:
+            code = min(reach, key=lambda code: abs(reach[code] - VTUNE_MID))
+            vtune = reach[code]
+            setting = Setting(mode, code, vtune)
+            candidates.append((setting, solve(setting, blocks, large)))
+            step = 0.02
+            higher = solve(Setting(mode, code, min(vtune + step, VTUNE_HIGH)), blocks, large)["frequency"]
+            lower = solve(Setting(mode, code, max(vtune - step, VTUNE_LOW)), blocks, large)["frequency"]
+            tuning[(mode, code)] = (higher - lower) / (min(vtune + step, VTUNE_HIGH) - max(vtune - step, VTUNE_LOW))
+
+    estimates = []
+    if candidates:
+        facing = {cell: gate_resistors(corner.netlist, cell) for cell in ("varactor", "core_lb", "core_hb")}
+        (folder / "noise.sp").write_text(noise_deck(corner, blocks, candidates, facing))
+        run_deck(folder / "noise.sp", folder)
+        estimates = phase_noise(corner, blocks, large, candidates, facing)
+
+    by_mode = {mode: None for mode in MODES}
+    worst = {}
+    for estimate in estimates:
+        mode = estimate["setting"].mode
+        if by_mode[mode] is None or estimate["total"] > by_mode[mode]:
+            by_mode[mode], worst[mode] = estimate["total"], estimate
+    for mode, spec in MODES.items():
+        figures[f"pn_{spec['name']}_4g4_dbc"] = FAILING["dbc"] if by_mode[mode] is None else by_mode[mode]
+    chosen = worse_of_modes(by_mode)
+    if chosen is None:
+        figures["pn_4g4_dbc"] = FAILING["dbc"]
+    else:
+        estimate = worst[chosen[0]]
+        setting, result = estimate["setting"], estimate["result"]
+        figures["pn_4g4_dbc"] = estimate["total"]
+        figures["pn_white_dbc"] = estimate["white"]
+        for term, value in estimate["terms"].items():
+            figures[f"pn_fm_{term}_dbc"] = value
+        for line, value in estimate["sensitivity"].items():
+            figures[f"pn_k_{line}_mhz_per_v"] = value / 1e6
+        for term, value in estimate["densities"].items():
+            figures[f"pn_s_{term}_nv"] = value * 1e9
+        figures["pn_noise_factor"] = estimate["factor"]
+        figures["pn_q"] = result["q"]
+        figures["pn_swing_v"] = result["swing"]
+        figures["pn_code"] = setting.code
+        figures["pn_mode"] = setting.mode
+        figures["pn_vtune_v"] = setting.vtune
+        figures["pn_tuning_gain_mhz_per_v"] = tuning[(setting.mode, setting.code)] / 1e6
+        if corner.name == "tt":
+            core = "clb" if setting.mode == 0 else "chb"
+            power = corner.vdd * blocks.op[f"{setting.fixture}_{core}_i"]
+            figures["core_power_mw"] = power * 1e3
+            figures["fomt_dbc"] = fomt_dbc(estimate["total"], TARGET_HZ, OFFSET_HZ, TUNING_RANGE_PCT, power)
+
+    if transients is not None:
+        transients.join()
+        if "error" in outcome:
+            raise outcome["error"]
+        error, swing_error, extra = agreement(corner, curves)
+        figures["freq_error_pct"] = error
+        figures["swing_error_pct"] = swing_error
+        figures.update(extra)
+        for mode, spec in MODES.items():
+            for code in range(spec["codes"]):
+                figures[f"model_{spec['name']}{code}_ghz"] = curves[(mode, code)][VTUNE_MID]["frequency"] / 1e9
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -157,17 +157,25 @@ def read_table(stem, names):
     return data
 
 
+RUNNING = set()
+
+
 def run_deck(deck, folder):
     """Run one ngspice deck in folder; an error in its log fails the model."""
     log = Path(folder) / (Path(deck).stem + ".log")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        RUNNING.add(process)
+        try:
+            code = process.wait()
+        finally:
+            RUNNING.discard(process)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"{deck}: ngspice failed ({done.returncode}): {'; '.join(errors[:3])}")
+    if code != 0 or errors:
+        raise RuntimeError(f"{deck}: ngspice failed ({code}): {'; '.join(errors[:3])}")
     return text
 
 
@@ -892,7 +900,15 @@ def agreement(corner, curves):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m tidetank.model").parse_args(argv)
-    corner = Corner(os.environ)
+    try:
+        return predict(Corner(os.environ))
+    finally:
+        # a failure leaves no transient running behind it
+        for process in list(RUNNING):
+            process.kill()
+
+
+def predict(corner):
     folder = corner.folder
     figures = {}
 

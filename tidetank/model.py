@@ -23,14 +23,14 @@ OFFSET_HZ = 1e6
 TUNING_RANGE_PCT = 66.7
 LB_CODES, HB_CODES = 16, 8
 
-# mode: active core, its port, the bank it sweeps, and the held code of the other bank
+# mode: its core's node (0 for p1, 1 for p3), the codes it sweeps, and the held code of the other bank
 MODES = {
     0: {"name": "lb", "port": 0, "codes": LB_CODES, "held": 7},
     1: {"name": "hb", "port": 1, "codes": HB_CODES, "held": 0},
 }
 
 # printed where the model has nothing to give
-FAILING = {"mhz": -99999.0, "dbc": 99.0, "pct": 99.0, "ghz": 0.0, "v": 0.0}
+FAILING = {"dbc": 99.0, "pct": 99.0, "ghz": 0.0}
 
 # large-signal drive: differential peak of each level at the active port, in V
 LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
@@ -41,8 +41,8 @@ AGREEMENT_STOP_S = 20e-9
 AGREEMENT_CYCLES = 10
 FREQUENCY_TOLERANCE, SWING_TOLERANCE = 1e-3, 1e-2
 
-# the transients run at reltol 1e-3, half the cpu time of the sign-off's 1e-4, which moved
-# lb 0 at tt by 0.007%
+# the transients run at reltol 1e-3, which takes less cpu time than the sign-off's 1e-4 and
+# moved lb 0 at tt by 0.007%
 TRANSIENT_OPTIONS = ".options reltol=1e-3"
 
 # step of a bias line's dc value for its tuning sensitivity: small-signal for the cores and
@@ -151,7 +151,7 @@ def read_table(stem, names):
         scale = next(iter(part))
         if data and not np.array_equal(part[scale], data[next(iter(data))]):
             raise ValueError(f"{path}: its scale differs from that of {paths[0]}")
-        data.update(part if data else part)
+        data.update(part)
     for name in names:
         waves.column(data, name)
     return data
@@ -233,9 +233,9 @@ def settings():
     for mode, spec in MODES.items():
         for code in range(spec["codes"]):
             if mode == 0:
-                yield mode, code, 7, code
+                yield mode, code, spec["held"], code
             else:
-                yield mode, 0, code, code
+                yield mode, spec["held"], code, code
 
 
 OP_LINES = ("vb_lb", "vb_hb", "vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar",
@@ -266,8 +266,10 @@ def blocks_deck(corner):
         code_bits = " ".join("vdd" if b else "0" for b in bits(code, 3))
         lines += driven(f"bhb{code}", f"xbhb{code} {{p}} {{n}} {code_bits} f1_{code}_vmid 0 bank_hb")
         ac_names.append(f"bhb{code}")
-    lines += driven("blb_held", "xblb_held {p} {n} 0 0 0 0 f1_0_vmid 0 bank_lb")
-    lines += driven("bhb_held", "xbhb_held {p} {n} vdd vdd vdd f0_7_vmid 0 bank_hb")
+    held_lb = " ".join("vdd" if b else "0" for b in bits(MODES[1]["held"], 4))
+    held_hb = " ".join("vdd" if b else "0" for b in bits(MODES[0]["held"], 3))
+    lines += driven("blb_held", f"xblb_held {{p}} {{n}} {held_lb} f1_0_vmid 0 bank_lb")
+    lines += driven("bhb_held", f"xbhb_held {{p}} {{n}} {held_hb} f0_0_vmid 0 bank_hb")
     ac_names += ["blb_held", "bhb_held"]
 
     # varactor over vtune and buffer with its divider, in each mode
@@ -387,8 +389,8 @@ class Setting:
     def __init__(self, mode, code, vtune, vvar_stepped=False):
         self.mode, self.code, self.vtune = mode, code, vtune
         self.vvar_stepped = vvar_stepped
-        self.lb = code if mode == 0 else 0
-        self.hb = 7 if mode == 0 else code
+        self.lb = code if mode == 0 else MODES[mode]["held"]
+        self.hb = MODES[mode]["held"] if mode == 0 else code
         self.active = MODES[mode]["port"]
 
     @property
@@ -651,8 +653,9 @@ def noise_file(path):
     contributions = {name[len("onoise_"):]: value for name, value in density.items()
                      if name.startswith("onoise_") and name != "onoise_spectrum"}
     # a device's figure, whose parts extend its name
-    devices = {name: value for name, value in contributions.items()
-               if not any(name != other and name.startswith(other + "_") for other in contributions)}
+    def part(name):
+        return any(name[:index] in contributions for index, letter in enumerate(name) if letter == "_")
+    devices = {name: value for name, value in contributions.items() if not part(name)}
     total = density["onoise_spectrum"]
     summed = math.sqrt(sum(value ** 2 for value in devices.values()))
     if total > 0 and abs(summed - total) > 0.02 * total:

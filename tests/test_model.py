@@ -216,3 +216,34 @@ def test_missing_or_garbled_noise_file_fails(tmp_path):
     path.write_text(NOISE.format(total="5.0e-08").replace("Values:", "Values"))
     with pytest.raises(ValueError):
         model.noise_file(path)
+
+
+CELLS = """* cells
+.subckt varactor p n vtune vref vss
+X0 vtune gp vtune vss sg13_lv_nmos w=5u l=1.5u m=10
+X2 gn vref vss rppd l=20u w=0.5u
+X3 vtune gn vtune vss sg13_lv_nmos w=5u l=1.5u m=10
+X5 n gn cap_cmim l=36.5u w=36.5u
+X7 p gp cap_cmim l=36.5u w=36.5u
+X14 gp vref vss rppd l=20u w=0.5u
+.ends varactor
+.subckt core_lb dp dn vg vb tail vss
+X0 tail vb vss vss sg13_lv_nmos w=5u l=0.5u m=110
+X2 tail gn dn vss sg13_lv_nmos w=2u l=0.13u m=40
+X3 dp gp tail vss sg13_lv_nmos w=2u l=0.13u m=40
+X18 vg gp vss rppd l=19u w=0.5u
+X55 dp gn cap_cmim l=20u w=20u
+X94 vg gn vss rppd l=19u w=0.5u
+X158 dn gp cap_cmim l=20u w=20u
+.ends
+"""
+
+
+def test_gates_facing_the_tank_and_their_resistors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    assert model.gate_resistors(netlist, "varactor") == {"gn": ["x2"], "gp": ["x14"]}
+    # the tail device's gate is a port and faces no tank
+    assert model.gate_resistors(netlist, "core_lb") == {"gn": ["x94"], "gp": ["x18"]}
+    with pytest.raises(ValueError):
+        model.gate_resistors(netlist, "core_hb")

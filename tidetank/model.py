@@ -777,20 +777,28 @@ def phase_noise(corner, blocks, large, candidates, facing):
             "vmid": df_dc[0] * slope("vmid_lb") + df_dc[1] * slope("vmid_hb"),
         }
 
+        # a line is read at the gates it feeds, after their own filter, and its gates' own
+        # resistors are terms of their own
         terms, densities = {}, {}
+        gated = {"vvar": ("varactor", f"x{n}_var"), "vg_lb": ("core_lb", f"x{n}_clb"),
+                 "vg_hb": ("core_hb", f"x{n}_chb")}
         for line in ("vvar", "vg_lb", "vg_hb", "vmid", "vb_lb", "vb_hb"):
-            density, _ = noise_file(folder / f"{n}_{line}.raw")
             label = {"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line)
+            cell, instance = gated.get(line, (None, None))
+            if cell is None or not facing[cell]:
+                density, _ = noise_file(folder / f"{n}_{line}.raw")
+            else:
+                at_gates = []
+                for gate, resistors in facing[cell].items():
+                    paths = [f"{instance}.{resistor}" for resistor in resistors]
+                    line_part, own = split_noise(folder / f"{n}_{cell}_{gate}.raw", paths)
+                    at_gates.append(line_part)
+                    # one gate of the pair moves half as much capacitance as the line that feeds both
+                    terms[f"{cell}_r{gate[-1]}"] = fm_dbc(sensitivity[line] / 2, own, OFFSET_HZ)
+                    densities[f"{cell}_r{gate[-1]}"] = own
+                density = math.sqrt(sum(value ** 2 for value in at_gates) / len(at_gates))
             terms[label] = fm_dbc(sensitivity[line], density, OFFSET_HZ)
             densities[label] = density
-        for cell, line, instance in (("varactor", "vvar", f"x{n}_var"), ("core_lb", "vg_lb", f"x{n}_clb"),
-                                     ("core_hb", "vg_hb", f"x{n}_chb")):
-            for gate, resistors in facing[cell].items():
-                paths = [f"{instance}.{resistor}" for resistor in resistors]
-                _, own = split_noise(folder / f"{n}_{cell}_{gate}.raw", paths)
-                # one gate of the pair moves half as much capacitance as the line that feeds both
-                terms[f"{cell}_r{gate[-1]}"] = fm_dbc(sensitivity[line] / 2, own, OFFSET_HZ)
-                densities[f"{cell}_r{gate[-1]}"] = own
 
         core_density, _ = noise_file(folder / f"{n}_core.raw")
         differential = result["loss"] / 2

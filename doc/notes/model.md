@@ -68,13 +68,13 @@ Every bias line and every resistor that reaches a gate facing the tank adds freq
 
     L_fm = 10 log10[K^2 S^2 / (2 df^2)],
 
-with S the density at 1 MHz from .noise of the setting's bias at the node that the line feeds, and K the tank's sensitivity to that line.
+with S the density at 1 MHz from .noise of the setting's bias and blocks at the node that the line feeds (at the gates for a line that feeds gates, so their own filter counts), and K the tank's sensitivity to that line.
 
 | term | S at 1 MHz | K |
 |---|---|---|
 | pn_fm_vvar_dbc | varactor gate, all but its own gate resistors | the model re-solved with the large-signal varactor measured at vvar + 20 mV |
 | pn_fm_varactor_rp_dbc, pn_fm_varactor_rn_dbc | varactor gate, its own gate resistors | half that of vvar |
-| pn_fm_vg_lb_dbc, pn_fm_vg_hb_dbc | vg_lb, vg_hb at gate_bias | df/dC at the core's node times its small-signal dC/dvg |
+| pn_fm_vg_lb_dbc, pn_fm_vg_hb_dbc | core gates, all but their own gate resistors | df/dC at the core's node times its small-signal dC/dvg |
 | pn_fm_core_lb_rp_dbc and the other core gate resistors | core gate, its own gate resistor | half that of vg |
 | pn_fm_vmid_dbc | vmid | df/dC1 dC_bank_lb/dvmid + df/dC3 dC_bank_hb/dvmid |
 | pn_fm_tail_lb_dbc, pn_fm_tail_hb_dbc | vb_lb, vb_hb | df/dC at the core's node times its small-signal dC/dvb |
@@ -93,5 +93,6 @@ At tt the bench also simulates, beside its block decks, the VCO with its buffer 
 - The core's noise is linearised at its dc operating point, so F does not follow its conduction angle.
 - The sensitivities of the core and bank lines come from small-signal capacitance. A tail line also moves the swing, and through it the large-signal varactor, which is not counted.
 - The bank hold resistors are counted only through vmid, not as terms of their own.
+- The cores are driven by a pure differential sine on ideal sources, so the tank's common-mode response at twice the frequency is not seen by them.
 - The large-signal tables take G and C as frequency independent between the drive frequency and the setting's, and hold the drive's peak ratio between p1 and p3 at its mode's mean.
 - A gate-bias loop slower than a level (0.6 ns) is not captured by the large-signal tables.

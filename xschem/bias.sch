@@ -52,16 +52,10 @@ C {lab_pin.sym} 620 -30 0 0 {name=l400 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l401 lab=trim}
 C {lab_pin.sym} 620 30 0 0 {name=l402 lab=trim}
 C {lab_pin.sym} 620 0 0 0 {name=l403 lab=vdd}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {19.6 kohm} 820 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20.6 kohm, on whatever en is, so that vbp and the lines copied from it sit at the same point with en low} 820 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l404 lab=trim}
-C {lab_pin.sym} 800 30 0 0 {name=l405 lab=trim_low}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {off with en} 960 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 -30 0 0 {name=l406 lab=trim_low}
-C {lab_pin.sym} 980 0 0 1 {name=l407 lab=en}
-C {lab_pin.sym} 1020 30 0 0 {name=l408 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l409 lab=vss}
+C {lab_pin.sym} 800 30 0 0 {name=l405 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M68 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {14 uA into vbp at tt, 0.36 of the 39 uA} 1160 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l410 lab=vdd}

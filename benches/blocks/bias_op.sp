@@ -59,6 +59,8 @@ echo "mode0_gate_bias_ua = $&gate_ua"
 echo "mode0_hb_on = $&v(hb_on)"
 echo "vmid = $&v(vmid)"
 echo "vvar = $&v(vvar)"
+set vmid_on = "$&v(vmid)"
+set vvar_on = "$&v(vvar)"
 echo "vbp = $&v(vbp)"
 echo "iref_v = $&v(iref)"
 alter vmode dc = $&v(vdd)
@@ -82,4 +84,15 @@ echo "mode1_hb_line_ua = $&hb_line_ua"
 echo "mode1_bias_ua = $&bias_ua"
 echo "mode1_gate_bias_ua = $&gate_ua"
 echo "mode1_hb_on = $&v(hb_on)"
+
+* en low: vvar and vmid must not move, so a transient from this point starts settled
+alter vmode dc = 0
+alter ven dc = 0
+op
+let vvar_en_shift_mv = ($&v(vvar) - $vvar_on) * 1000
+let vmid_en_shift_mv = ($&v(vmid) - $vmid_on) * 1000
+echo "en_low_vvar = $&v(vvar)"
+echo "en_low_vmid = $&v(vmid)"
+echo "vvar_en_shift_mv = $&vvar_en_shift_mv"
+echo "vmid_en_shift_mv = $&vmid_en_shift_mv"
 .endc

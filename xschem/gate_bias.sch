@@ -108,12 +108,12 @@ C {lab_pin.sym} 900 770 0 0 {name=l61 lab=vmid_set}
 C {lab_pin.sym} 900 830 0 0 {name=l62 lab=vss}
 
 T {quiet copy of vbp for the gate and varactor lines: vbp carries the reference mirror's noise and the legs' gain of about 5 onto every line, and nothing moves it during a run} 1200 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R6 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {50 kohm} 1320 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=R6 w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {200 kohm} 1320 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -30 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 1300 30 0 0 {name=l71 lab=vbp_quiet}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C9 model=cap_cmim w=57.75u l=57.75u m=1 spiceprefix=X}
-T {4 x 5 pF to vdd, corner 160 kHz, so supply steps reach the pmos gates as they reach their sources} 1460 50 0 0 0.2 0.2 {}
+T {4 x 5 pF to vdd, corner 40 kHz, so supply steps reach the pmos gates as they reach their sources} 1460 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -30 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 1500 30 0 0 {name=l73 lab=vbp_quiet}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C10 model=cap_cmim w=57.75u l=57.75u m=1 spiceprefix=X}
@@ -149,3 +149,12 @@ C {lab_pin.sym} 1500 930 0 0 {name=l89 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C16 model=cap_cmim w=57.75u l=57.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l90 lab=vmid}
 C {lab_pin.sym} 1600 930 0 0 {name=l91 lab=vss}
+
+T {replica source of vg_hb held at 1 MHz: only vbp sets it, so nothing moves it during a run} 1200 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=C17 model=cap_cmim w=57.75u l=57.75u m=1 spiceprefix=X}
+T {2 x 5 pF, 160 ns with R2} 1260 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 1270 0 0 {name=l92 lab=rep_hb}
+C {lab_pin.sym} 1300 1330 0 0 {name=l93 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 1300 0 0 {name=C18 model=cap_cmim w=57.75u l=57.75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1270 0 0 {name=l94 lab=rep_hb}
+C {lab_pin.sym} 1400 1330 0 0 {name=l95 lab=vss}

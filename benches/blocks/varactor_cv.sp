@@ -14,6 +14,8 @@ iref 0 iref 50u
 rref iref 0 1meg
 xbias vdd 0 iref vdd vdd vb_lb vb_hb vb_buf vb_div vbp hb_on vdd vdd vdd vdd vdd vdd vdd bias
 xgate vdd 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
+rtail_lb tail_lb 0 1g
+rtail_hb tail_hb 0 1g
 vtune vtune 0 0.2
 
 * the cell as netlisted, quasi-static
@@ -38,6 +40,14 @@ xmn vtune gni vtune vss sg13_lv_nmos w=160u l=0.4u ng=50 rfmode={rf}
 xrn gn bn vss rppd w=0.5e-6 l=95e-6 m=1 b=0
 rbn bn vref 1.54meg
 .ends
+
+* the ports sit at vdd through the spiral; 1 Gohm gives them that dc point alone
+rdc_p p vdd 1g
+rdc_n n vdd 1g
+rdc_p_qs p_qs vdd 1g
+rdc_n_qs n_qs vdd 1g
+rdc_p_nqs p_nqs vdd 1g
+rdc_n_nqs n_nqs vdd 1g
 
 x_qs p_qs n_qs vtune vvar 0 varactor_ref rf=0
 i_qs n_qs p_qs dc 0 ac 1

@@ -108,6 +108,10 @@ pair_unit [expr {-$inner}] n {}
 pair_unit $inner n h
 pair_unit $outer p h
 
+# each drain stripe has two cuts a level up to its strap and three contacts
+set drains [expr {2 * (($fingers + 1) / 2)}]
+report "drain stripes" [list [expr {2 * $drains}] [expr {2 * $drains}]] [expr {3 * $drains}]
+
 # dummies: gate, source and drain on the substrate tap
 foreach side {-1 1} {
     set x [expr {$side * ($pair_edge - $dummy / 2.0)}]
@@ -118,12 +122,17 @@ foreach side {-1 1} {
 set span [expr {2 * $unit + 1.5 * $gap}]
 set middle [expr {$unit + $gap / 2.0}]
 rect metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
+
+# dp risers: a via wall from third to fifth metal over the inner end of each outer
+# unit, from its drain strap up to the bridge
+set riser_w 1.6
 foreach side {-1 1} {
     rect metal3 [expr {$side * $span}] [lindex $drain_strap 0] [expr {$side * ($span - $unit)}] [lindex $drain_strap 1]
-    rect metal3 [expr {$side * ($span - $unit)}] [lindex $drain_strap 0] [expr {$side * ($span - $unit + 0.6)}] [lindex $bridge 1]
-    stack [expr {$side * ($span - $unit + 0.3)}] [between $bridge] 0.2 0.2 3 5
+    set riser_cuts [wall [expr {$side * ($span - $unit)}] [lindex $drain_strap 0] \
+        [expr {$side * ($span - $unit + $riser_w)}] [lindex $bridge 1] 3 5]
 }
-set reach [expr {$span - $unit + 0.6}]
+report "dp risers" [list [expr {2 * $riser_cuts}] [expr {2 * $riser_cuts}]]
+set reach [expr {$span - $unit + $riser_w}]
 rect metal5 -$reach [lindex $bridge 0] $reach [lindex $bridge 1]
 rect metal4 [expr {-$middle - 1.7}] [lindex $gate_line_p 0] [expr {$middle + 1.7}] [lindex $gate_line_p 1]
 rect metal4 -0.7 [lindex $gate_line_n 0] [expr {$middle + 1.4}] [lindex $gate_line_n 1]
@@ -207,23 +216,25 @@ set link [expr {$cap_x - $cap_w / 2.0 + 1.5}]
 set link_top [expr {$plate_bottom + 0.6 + 1.5}]
 
 # C1: top plate to dn, bottom plate to gp
-set riser 1.8
+set riser 2.2
 rect metal3 [expr {-$link - 0.6}] [lindex $drain_strap 1] [expr {-$link + 0.6}] [expr {$riser + 0.6}]
-rect metal6 [expr {-$link - 1.3}] [expr {$riser - 1.3}] [expr {-$link + 1.3}] $link_top
-stack -$link $riser 1.0 1.0 3 6
+rect metal6 [expr {-$link - 1.3}] [expr {$riser - 1.7}] [expr {-$link + 1.3}] $link_top
+stack -$link $riser 2.0 1.4 3 6
+report "dn to C1" [list [cuts 2.0 1.4] [cuts 2.0 1.4] [list top [topcuts 2.0 1.4]]]
 set turn [expr {$plate_bottom - 0.5}]
 set x [expr {-$middle - 1.2}]
 rect metal4 [expr {$x - 0.2}] [between $gate_line_p] [expr {$x + 0.2}] $turn
-stack $x $turn 0.2 0.2 4 5
-rect metal5 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] [expr {$plate_bottom + 0.5}]
+set turn_cuts [wall [expr {$x - 0.45}] [expr {$turn - 1.0}] [expr {$x + 0.45}] [expr {$plate_bottom + 0.5}] 4 5]
+report "gp turn" [list $turn_cuts]
 
 # C2: top plate to dp, bottom plate to gn
 rect metal6 [expr {$link - 1.3}] [expr {[between $bridge] - 1.3}] [expr {$link + 1.3}] $link_top
-stack $link [between $bridge] 1.0 1.0 5 6
+stack $link [between $bridge] 2.0 1.0 5 6
+report "dp to C2" [list [list top [topcuts 2.0 1.0]]]
 set x [expr {$middle + 1.2}]
 rect metal4 [expr {$x - 0.2}] [between $gate_line_n] [expr {$x + 0.2}] $turn
-stack $x $turn 0.2 0.2 4 5
-rect metal5 [expr {$x - 0.2}] $turn [expr {$x + 0.2}] [expr {$plate_bottom + 0.5}]
+set turn_cuts [wall [expr {$x - 0.45}] [expr {$turn - 1.0}] [expr {$x + 0.45}] [expr {$plate_bottom + 0.5}] 4 5]
+report "gn turn" [list $turn_cuts]
 
 # gate bias resistors from vg, one to each plate
 set res_bottom [expr {$plate_bottom + 2.0}]

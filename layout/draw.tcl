@@ -108,3 +108,64 @@ proc contacts {w k end} {
     }
     return [list [expr {$edge - $length}] $edge]
 }
+
+# cuts that Magic's output rules place in a via area of w by h (border 5 nm, 0.19 um
+# cuts at 0.22 um spacing, or 0.29 um once the area is 1.42 um across both ways)
+proc cuts {w h} {
+    set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
+    set count 1
+    foreach size [list $w $h] {
+        set count [expr {$count * max(0, int(($size - 0.01 + $space) / (0.19 + $space) + 1e-6))}]
+    }
+    return $count
+}
+
+# metal low to metal high over a rectangle, with a via area on every level inset by
+# 0.1 um for the end caps; returns the cuts of one level
+proc wall {x0 y0 x1 y1 low high} {
+    set left [expr {min($x0, $x1)}]
+    set right [expr {max($x0, $x1)}]
+    set bottom [expr {min($y0, $y1)}]
+    set top [expr {max($y0, $y1)}]
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $left $bottom $right $top
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$left + 0.1}] [expr {$bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+    }
+    return [cuts [expr {$right - $left - 0.2}] [expr {$top - $bottom - 0.2}]]
+}
+
+# cuts of one TopVia1 area (0.42 um cuts at 0.42 um spacing, 0.1 um border)
+proc topcuts {w h} {
+    set count 1
+    foreach size [list $w $h] {
+        set count [expr {$count * max(0, int(($size - 0.2 + 0.42) / 0.84 + 1e-6))}]
+    }
+    return $count
+}
+
+# series resistance of an RF path from the kit's extraction tables: 9 ohm a Via1 to
+# Via4 cut, 2.2 ohm a TopVia1 cut and 17 ohm a diffusion contact; vias lists the cuts
+# of each level in series, a TopVia1 level as "top N"
+proc report {name vias {contacts 0}} {
+    set ohm 0.0
+    set counts {}
+    foreach level $vias {
+        if {[lindex $level 0] eq "top"} {
+            set ohm [expr {$ohm + 2.2 / [lindex $level 1]}]
+            lappend counts T[lindex $level 1]
+        } else {
+            set ohm [expr {$ohm + 9.0 / $level}]
+            lappend counts $level
+        }
+    }
+    set line [format "rf path %-14s" $name]
+    if {$counts ne {}} {
+        append line [format " cuts %-20s vias %.3f ohm" [join $counts /] $ohm]
+    }
+    if {$contacts > 0} {
+        append line [format " %d diffusion contacts %.3f ohm" $contacts [expr {17.0 / $contacts}]]
+    }
+    puts $line
+}

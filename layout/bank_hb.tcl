@@ -7,9 +7,10 @@ set cap_l 14.8
 set switch_w 64
 set switch_ng 16
 set switch_l 0.13
-set pull_w 2
+set pull_unit 1.5
 set pull_l 0.13
-set pulldowns 0       ;# MDPk, MDNk under each switch; the schematics carry none at present
+set driver_first 1
+set driver_second 4
 set res_w 0.5
 set res_l 77
 set hold_w 1
@@ -30,7 +31,7 @@ set sn_span [contacts $finger $reach 1]
 
 # columns from the axis outward: switch, spines, gate lines, plates, hold resistors
 set spine_in [expr {$half + 0.35}]
-set spine_out [expr {$spine_in + 0.4}]
+set spine_out [expr {$spine_in + 1.3}]
 proc slot {k} {
     global spine_out
     return [expr {$spine_out + 1.15 + ($k >> 1) * 0.7}]
@@ -113,48 +114,48 @@ for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
     rect poly [expr {$x - 0.15}] [expr {$first - 0.15}] [expr {$x + 0.15}] [expr {$last + 0.15}]
     rect pc [expr {$x - 0.08}] [expr {$first - 0.08}] [expr {$x + 0.08}] [expr {$last + 0.08}]
 
-    # pull-downs below the switch: sp drain, vss in the middle, sn drain
-    if {$pulldowns} {
-        set pull_top [expr {$first - 0.15 - 1.0}]
-        set pull_y [expr {$pull_top - $pull_w / 2.0}]
-        fingers x -0.51 $pull_y 2 $pull_w $pull_l [contacts $pull_w 3 1] [contacts $pull_w 3 -1] 0.5 0.18
-        set jog [expr {$first - 0.15 - 0.5}]
-        foreach s {-1 1} {
-            set x [expr {$s * 0.51}]
-            rect metal1 [expr {$x - 0.08}] [expr {$pull_y + [lindex [contacts $pull_w 3 1] 1]}] [expr {$x + 0.08}] [expr {$jog + 0.1}]
-            rect metal1 [expr {$s * 0.43}] [expr {$jog - 0.1}] [expr {$s * $spine_in}] [expr {$jog + 0.1}]
-        }
-        set bar [expr {$pull_top - $pull_w - 0.5}]
-        rect poly -0.32 $bar 0.32 [expr {$bar + 0.3}]
-        rect poly [expr {$gs * 0.32}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$bar + 0.3}]
-        rect poly [expr {$gs * ([slot $k] - 0.15)}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$first - 0.15}]
-        rect pc [expr {$gs * [slot $k] - 0.08}] [expr {$bar + 0.07}] [expr {$gs * [slot $k] + 0.08}] [expr {$first - 0.08}]
-        stack 0 [expr {$pull_y - 0.5}] 0.2 0.2 1 4
-        dict set ground_top $k [expr {$pull_y - 0.3}]
-        set tap [expr {$bar - 0.55}]
-    } else {
-        set jog [expr {$first - 0.05}]
-        set tap [expr {$first - 0.65}]
-        dict set ground_top $k [expr {$tap + 0.2}]
+    # pull-downs below the switch: sp drain, vss in the middle, sn drain, each
+    # contacted on its half of the finger only
+    set pull_w [expr {$pull_unit * $units}]
+    set pull_k [expr {max(1, (int(($pull_w - 0.14 + 0.18) / 0.34 + 1e-6) + 1) / 2)}]
+    set upper [contacts $pull_w $pull_k 1]
+    set lower [contacts $pull_w $pull_k -1]
+    set pull_top [expr {$first - 0.15 - 1.0}]
+    set pull_y [expr {$pull_top - $pull_w / 2.0}]
+    fingers x -0.51 $pull_y 2 $pull_w $pull_l $upper $lower 0.5 0.18
+    set jog [expr {$first - 0.15 - 0.5}]
+    foreach s {-1 1} {
+        set x [expr {$s * 0.51}]
+        rect metal1 [expr {$x - 0.08}] [expr {$pull_y + [lindex $upper 1]}] [expr {$x + 0.08}] [expr {$jog + 0.1}]
+        rect metal1 [expr {$s * 0.43}] [expr {$jog - 0.1}] [expr {$s * $spine_in}] [expr {$jog + 0.1}]
     }
+    set bar [expr {$pull_top - $pull_w - 0.5}]
+    rect poly -0.32 $bar 0.32 [expr {$bar + 0.3}]
+    rect poly [expr {$gs * 0.32}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$bar + 0.3}]
+    rect poly [expr {$gs * ([slot $k] - 0.15)}] $bar [expr {$gs * ([slot $k] + 0.15)}] [expr {$first - 0.15}]
+    rect pc [expr {$gs * [slot $k] - 0.08}] [expr {$bar + 0.07}] [expr {$gs * [slot $k] + 0.08}] [expr {$first - 0.08}]
+    set ground [expr {$pull_y + [lindex $lower 0] - 0.35}]
+    rect metal1 -0.08 $ground 0.08 [expr {$pull_y + [lindex $lower 1] + 0.05}]
+    stack 0 $ground 0.2 0.2 1 4
+    dict set ground_top $k [expr {$ground + 0.2}]
+    set tap [expr {$bar - 0.55}]
+    report "bit $k pull" {} $pull_k
 
     # substrate tap under the switch
     ptap -1.2 [expr {$tap - 0.15}] 1.2 [expr {$tap + 0.15}]
     stack 0 $tap 0.2 0.2 1 4
     dict set switch_bottom $k [expr {$tap - 0.15}]
 
-    # spines on first metal, tabs up to the plates
+    # spines: a via wall from first to fifth metal over the whole switch, and a
+    # fifth-metal band from the wall to the plate
     foreach s {-1 1} {
         set x0 [expr {$s * $spine_in}]
         set x1 [expr {$s * $spine_out}]
-        rect metal1 $x0 [expr {$jog - 0.1}] $x1 [expr {$last + 0.08}]
-        set tabs [expr {max(1, int(($last - $jog) / 6.0) + 1)}]
-        for {set t 0} {$t < $tabs} {incr t} {
-            set y [expr {$jog + ($t + 0.5) * ($last - $jog) / $tabs}]
-            set y [expr {min(max($y, $bottom - 0.2), $top + 0.2)}]
-            stack [expr {$s * ($spine_in + 0.2)}] $y 0.2 0.2 1 5
-            rect metal5 [expr {$s * $spine_in}] [expr {$y - 0.3}] [expr {$s * $plate_in}] [expr {$y + 0.3}]
-        }
+        set count [wall $x0 [expr {$jog - 0.1}] $x1 [expr {$last + 0.08}] 1 5]
+        rect metal5 $x0 [expr {$jog - 0.1}] [expr {$s * $plate_in}] [expr {$last + 0.08}]
+        set stripes [expr {$n / 2 + ($s > 0 ? 1 : 0)}]
+        set contacts [expr {$stripes * $reach}]
+        report "bit $k [expr {$s < 0 ? "sp" : "sn"}]" [list $count $count $count $count] $contacts
     }
 
     # hold resistors hang from the outer plate edges
@@ -174,14 +175,27 @@ for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
 set array_bottom [expr {$top + 2.0}]
 
 # hold rows below the array: the hold node between both resistors, a pmos from vmid
-# and an nmos to vss
+# and an nmos to vss near the axis, and the bit's driver to the right
 set hold_pitch [expr {$hold_l + 0.38}]
 set hold_gate [expr {$hold_w / 2.0 + 0.22}]
 set vmid_x -2.2
-set rows_top [expr {$array_bottom - 2.0}]
+set row_pitch 9.0
+set rows_top [expr {$array_bottom - 6.0}]
+set last_tap [expr {$rows_top - ($bits - 1) * $row_pitch - 4.1}]
+set driver_n 1.0
+set driver_p 2.0
+set left [expr {[slot [expr {$bits - 1}]] + 2.0}]
+set right $left
 for {set k 0} {$k < $bits} {incr k} {
-    set bus [expr {$rows_top - $k * 5.0}]
-    set y [expr {$bus - 1.8}]
+    set units [expr {1 << $k}]
+    set first [expr {max(1, $units / $driver_first)}]
+    set second [expr {$units * $driver_second}]
+    set right [expr {max($right, $left + ($first + $second) * 0.51 + 2.1)}]
+}
+set vdd_x [expr {$right + 0.3}]
+for {set k 0} {$k < $bits} {incr k} {
+    set bus [expr {$rows_top - $k * $row_pitch}]
+    set y [expr {$bus - 2.2}]
     set tap [expr {$y - 1.9}]
     set reach_bus [expr {[res_x $k] + 0.7}]
     rect metal3 -$reach_bus [expr {$bus - 0.3}] $reach_bus [expr {$bus + 0.3}]
@@ -196,10 +210,10 @@ for {set k 0} {$k < $bits} {incr k} {
 
     # gate line down to the row on second metal, then across to both gates
     set gs [side $k]
-    set x [expr {$gs * [slot $k]}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - $hold_gate}] [expr {$x + 0.15}] $array_bottom
-    stack $x [expr {$y - $hold_gate}] 0.2 0.2 1 2
-    rect metal1 $x [expr {$y - $hold_gate - 0.08}] [expr {-$gs * 1.6}] [expr {$y - $hold_gate + 0.08}]
+    set gate [expr {$gs * [slot $k]}]
+    rect metal2 [expr {$gate - 0.15}] [expr {$y - $hold_gate - 0.15}] [expr {$gate + 0.15}] $array_bottom
+    stack $gate [expr {$y - $hold_gate}] 0.2 0.2 1 2
+    rect metal1 $gate [expr {$y - $hold_gate - 0.08}] [expr {-$gs * 1.6}] [expr {$y - $hold_gate + 0.08}]
 
     # pmos on the left in its own well
     device sg13_lv_pmos -1.6 $y w $hold_w l $hold_l nf 1 guard 0 viagate 0
@@ -220,12 +234,39 @@ for {set k 0} {$k < $bits} {incr k} {
     rect metal2 [expr {1.6 - $hold_pitch / 2.0 - 0.1}] $y [expr {1.6 - $hold_pitch / 2.0 + 0.1}] [expr {$bus + 0.3}]
     rect via2 [expr {1.6 - $hold_pitch / 2.0 - 0.1}] [expr {$bus - 0.2}] [expr {1.6 - $hold_pitch / 2.0 + 0.1}] [expr {$bus + 0.2}]
     rect metal2 [expr {1.6 + $hold_pitch / 2.0 - 0.1}] [expr {$tap - 0.2}] [expr {1.6 + $hold_pitch / 2.0 + 0.1}] $y
-    ptap 1.0 [expr {$tap - 0.5}] 2.6 [expr {$tap + 0.5}]
+    ptap 1.0 [expr {$tap - 0.5}] $vdd_x [expr {$tap + 0.5}]
     rect via1 [expr {1.6 + $hold_pitch / 2.0 - 0.1}] [expr {$tap - 0.1}] [expr {1.6 + $hold_pitch / 2.0 + 0.1}] [expr {$tap + 0.1}]
     stack 1.25 $tap 0.2 0.2 1 4
     rect metal4 -0.2 [expr {$tap - 0.2}] 1.45 [expr {$tap + 0.2}]
+
+    # driver on the substrate tap of the row: an inverter from the pin, then one
+    # sized for the switch gates, whose output runs back to the gate line on third metal
+    set units [expr {1 << $k}]
+    set first [expr {max(1, $units / $driver_first)}]
+    set second [expr {$units * $driver_second}]
+    set driver_y [expr {$tap + 0.9 + $driver_n / 2.0}]
+    lassign [inverter $left $driver_y $first $driver_n $driver_p] mid out
+    pin b$k metal1 [expr {$left - 0.58}] [expr {$mid - 0.13}] [expr {$left - 0.32}] [expr {$mid + 0.13}]
+    set next [expr {$left + $first * 0.51 + 1.3}]
+    rect metal1 [expr {$left + 0.43}] [expr {$out - 0.1}] [expr {$next - 0.32}] [expr {$out + 0.1}]
+    rect metal1 [expr {$next - 0.58}] [expr {$mid - 0.13}] [expr {$next - 0.32}] [expr {$out + 0.1}]
+    inverter $next $driver_y $second $driver_n $driver_p
+    set end [expr {$next + $second * 0.51 + 0.6}]
+    rect metal1 [expr {$next + 0.43}] [expr {$out - 0.1}] [expr {$end + 0.2}] [expr {$out + 0.1}]
+    stack $end $out 0.2 0.2 1 3
+    rect metal3 $gate [expr {$out - 0.15}] $end [expr {$out + 0.15}]
+    stack $gate $out 0.2 0.2 2 3
+
+    # supply rail over an nwell tap, joined from row to row on second metal
+    set rail [expr {$driver_y + $driver_n / 2.0 + 1.6 + $driver_p + 0.4}]
+    rect nwell [expr {$left - 1.2}] [expr {$driver_y + $driver_n / 2.0 + 0.8}] [expr {$vdd_x + 0.7}] [expr {$rail + 1.4}]
+    rect nsd [expr {$left - 0.8}] $rail $vdd_x [expr {$rail + 1.0}]
+    rect nsc [expr {$left - 0.73}] [expr {$rail + 0.07}] [expr {$vdd_x - 0.07}] [expr {$rail + 0.93}]
+    rect metal1 [expr {$left - 0.8}] $rail [expr {$vdd_x + 0.3}] [expr {$rail + 1.0}]
+    stack $vdd_x [expr {$rail + 0.5}] 0.2 0.2 1 2
+    dict set rail_y $k [expr {$rail + 0.5}]
 }
-set last_tap [expr {$rows_top - ($bits - 1) * 5.0 - 3.7}]
+rect metal2 [expr {$vdd_x - 0.2}] [dict get $rail_y [expr {$bits - 1}]] [expr {$vdd_x + 0.2}] [dict get $rail_y 0]
 
 # gate lines on first metal from each switch down to the rows
 for {set k 0} {$k < $bits} {incr k} {
@@ -236,18 +277,15 @@ for {set k 0} {$k < $bits} {incr k} {
 
 # ground line on fourth metal down the axis
 rect metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 [dict get $ground_top [expr {$bits - 1}]]
-rect metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 3.7 + 0.2}]
+rect metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 4.1 + 0.2}]
 
 # ports in the schematic's order
 set y0 [expr {[dict get $group_bottom 0] + 0.2}]
 set y1 [expr {[dict get $group_top [expr {$bits - 1}]] - 0.2}]
 pin p metal6 -$strip_out $y0 -$strip_in $y1
 pin n metal6 $strip_in $y0 $strip_out $y1
-for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-    set x [expr {[side $k] * [slot $k]}]
-    pin b$k metal2 [expr {$x - 0.15}] [expr {$array_bottom - 1.0}] [expr {$x + 0.15}] $array_bottom
-}
-pin vmid metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 3.7 + 0.2}]
+pin vmid metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 4.1 + 0.2}]
+pin vdd metal2 [expr {$vdd_x - 0.2}] [dict get $rail_y [expr {$bits - 1}]] [expr {$vdd_x + 0.2}] [dict get $rail_y 0]
 pin vss metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 [expr {$last_tap + 0.8}]
 
 finish $cell

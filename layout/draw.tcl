@@ -78,11 +78,11 @@ proc frect {stack layer u0 v0 u1 v1} {
 # of the finger only; stripe i sits at u0 + i * pitch, and contacts and first metal
 # cover v from lo to hi of the even or odd entry ({} leaves a stripe bare);
 # the gates reach gate_lo below and gate_hi above the diffusion
-proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18}} {
+proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18} {type n}} {
     set pitch [expr {$l + 0.38}]
     set half [expr {$w / 2.0}]
     set last [expr {$u0 + $n * $pitch}]
-    frect $stack ndiff [expr {$u0 - 0.15}] [expr {$v0 - $half}] [expr {$last + 0.15}] [expr {$v0 + $half}]
+    frect $stack ${type}diff [expr {$u0 - 0.15}] [expr {$v0 - $half}] [expr {$last + 0.15}] [expr {$v0 + $half}]
     for {set j 0} {$j < $n} {incr j} {
         set u [expr {$u0 + ($j + 0.5) * $pitch}]
         frect $stack poly [expr {$u - $l / 2.0}] [expr {$v0 - $half - $gate_lo}] \
@@ -93,7 +93,7 @@ proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18}} {
         set span [expr {$i % 2 == 0 ? $even : $odd}]
         if {$span eq {}} continue
         lassign $span lo hi
-        frect $stack ndc [expr {$u - 0.08}] [expr {$v0 + $lo}] [expr {$u + 0.08}] [expr {$v0 + $hi}]
+        frect $stack ${type}dc [expr {$u - 0.08}] [expr {$v0 + $lo}] [expr {$u + 0.08}] [expr {$v0 + $hi}]
         frect $stack metal1 [expr {$u - 0.08}] [expr {$v0 + $lo - 0.05}] [expr {$u + 0.08}] [expr {$v0 + $hi + 0.05}]
     }
     return $pitch
@@ -168,4 +168,38 @@ proc report {name vias {contacts 0}} {
         append line [format " %d diffusion contacts %.3f ohm" $contacts [expr {17.0 / $contacts}]]
     }
     puts $line
+}
+
+# inverter of n fingers with gates vertical: nmos fingers of wn centred on y, pmos
+# fingers of wp above, sources out to a vss rail below and a vdd rail above; the
+# input is a poly contact left of the first finger at the height returned first, the
+# output a first-metal bar over the gap at the height returned second
+proc inverter {x y n wn wp} {
+    set gap 1.6
+    set pitch 0.51
+    set yp [expr {$y + $wn / 2.0 + $gap + $wp / 2.0}]
+    set mid [expr {$y + $wn / 2.0 + $gap / 2.0}]
+    set nspan [list [expr {0.07 - $wn / 2.0}] [expr {$wn / 2.0 - 0.07}]]
+    set pspan [list [expr {0.07 - $wp / 2.0}] [expr {$wp / 2.0 - 0.07}]]
+    fingers x $x $y $n $wn 0.13 $nspan $nspan 0.18 [expr {$gap / 2.0 + 0.15}] n
+    fingers x $x $yp $n $wp 0.13 $pspan $pspan [expr {$gap / 2.0 + 0.15}] 0.18 p
+    set right [expr {$x + ($n - 0.5) * $pitch + 0.065}]
+    rect poly [expr {$x - 0.6}] [expr {$mid - 0.45}] $right [expr {$mid - 0.15}]
+    rect poly [expr {$x - 0.6}] [expr {$mid - 0.45}] [expr {$x - 0.3}] [expr {$mid + 0.15}]
+    rect pc [expr {$x - 0.53}] [expr {$mid - 0.08}] [expr {$x - 0.37}] [expr {$mid + 0.08}]
+    rect metal1 [expr {$x - 0.58}] [expr {$mid - 0.13}] [expr {$x - 0.32}] [expr {$mid + 0.25}]
+    set out [expr {$mid + 0.35}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set u [expr {$x + $i * $pitch}]
+        if {$i % 2 == 1} {
+            rect metal1 [expr {$u - 0.08}] [expr {$y - $wn / 2.0 + 0.02}] [expr {$u + 0.08}] [expr {$yp + $wp / 2.0 - 0.02}]
+        } else {
+            rect metal1 [expr {$u - 0.08}] [expr {$y - $wn / 2.0 - 0.5}] [expr {$u + 0.08}] $y
+            rect metal1 [expr {$u - 0.08}] $yp [expr {$u + 0.08}] [expr {$yp + $wp / 2.0 + 0.5}]
+        }
+    }
+    if {$n > 1} {
+        rect metal1 [expr {$x + $pitch - 0.08}] [expr {$out - 0.1}] [expr {$x + ($n - ($n % 2 == 0 ? 1 : 0)) * $pitch + 0.08}] [expr {$out + 0.1}]
+    }
+    return [list $mid $out]
 }

@@ -11,17 +11,17 @@ r_high high vdd 1k
 r_low low 0 1k
 
 * low band: all off, lsb alone, all on
-x_lb_off lb_off_p lb_off_n low low low low vmid 0 bank_lb
-x_lb_lsb lb_lsb_p lb_lsb_n low low low high vmid 0 bank_lb
-x_lb_on lb_on_p lb_on_n high high high high vmid 0 bank_lb
+x_lb_off lb_off_p lb_off_n low low low low vmid vdd 0 bank_lb
+x_lb_lsb lb_lsb_p lb_lsb_n low low low high vmid vdd 0 bank_lb
+x_lb_on lb_on_p lb_on_n high high high high vmid vdd 0 bank_lb
 i_lb_off lb_off_n lb_off_p dc 0 ac 1
 i_lb_lsb lb_lsb_n lb_lsb_p dc 0 ac 1
 i_lb_on lb_on_n lb_on_p dc 0 ac 1
 
 * high band
-x_hb_off hb_off_p hb_off_n low low low vmid 0 bank_hb
-x_hb_lsb hb_lsb_p hb_lsb_n low low high vmid 0 bank_hb
-x_hb_on hb_on_p hb_on_n high high high vmid 0 bank_hb
+x_hb_off hb_off_p hb_off_n low low low vmid vdd 0 bank_hb
+x_hb_lsb hb_lsb_p hb_lsb_n low low high vmid vdd 0 bank_hb
+x_hb_on hb_on_p hb_on_n high high high vmid vdd 0 bank_hb
 i_hb_off hb_off_n hb_off_p dc 0 ac 1
 i_hb_lsb hb_lsb_n hb_lsb_p dc 0 ac 1
 i_hb_on hb_on_n hb_on_p dc 0 ac 1

@@ -15,7 +15,7 @@ vclb_n clb_n 0 dc {vdd} ac 0.5 180
 xclb clb_p clb_n xdut.xvco.vg_lb xdut.vb_lb xdut.xvco.tail_lb 0 core_lb
 vblb_p blb_p 0 dc {vdd} ac 0.5
 vblb_n blb_n 0 dc {vdd} ac 0.5 180
-xblb blb_p blb_n 0 0 0 0 xdut.xvco.vmid 0 bank_lb
+xblb blb_p blb_n 0 0 0 0 xdut.xvco.vmid vdd 0 bank_lb
 
 * inner ports
 vchb_p chb_p 0 dc {vdd} ac 0.5
@@ -23,7 +23,7 @@ vchb_n chb_n 0 dc {vdd} ac 0.5 180
 xchb chb_p chb_n xdut.xvco.vg_hb xdut.vb_hb xdut.xvco.tail_hb 0 core_hb
 vbhb_p bhb_p 0 dc {vdd} ac 0.5
 vbhb_n bhb_n 0 dc {vdd} ac 0.5 180
-xbhb bhb_p bhb_n 0 0 0 xdut.xvco.vmid 0 bank_hb
+xbhb bhb_p bhb_n 0 0 0 xdut.xvco.vmid vdd 0 bank_hb
 vvar_p var_p 0 dc {vdd} ac 0.5
 vvar_n var_n 0 dc {vdd} ac 0.5 180
 xvar var_p var_n vtune xdut.xvco.vvar 0 varactor

@@ -18,10 +18,10 @@ vlb_ind_n lb_ind_n 0 dc {vdd} ac 0.5 180
 xlb_ind lb_ind_p lb_ind_n lb_ind_3 lb_ind_4 vdd 0 ind5
 vlb_bank_p lb_bank_p 0 dc {vdd} ac 0.5
 vlb_bank_n lb_bank_n 0 dc {vdd} ac 0.5 180
-xlb_bank lb_bank_p lb_bank_n vdd vdd vdd vdd xip_lb.xvco.vmid 0 bank_lb
+xlb_bank lb_bank_p lb_bank_n vdd vdd vdd vdd xip_lb.xvco.vmid vdd 0 bank_lb
 vlb_other_p lb_other_p 0 dc {vdd} ac 0.5
 vlb_other_n lb_other_n 0 dc {vdd} ac 0.5 180
-xlb_other lb_other_p lb_other_n vdd vdd vdd xip_lb.xvco.vmid 0 bank_hb
+xlb_other lb_other_p lb_other_n vdd vdd vdd xip_lb.xvco.vmid vdd 0 bank_hb
 xlb_other_var lb_other_p lb_other_n vtune xip_lb.xvco.vvar 0 varactor
 xlb_other_core lb_other_p lb_other_n xip_lb.xvco.vg_hb xip_lb.vb_hb xip_lb.xvco.tail_hb 0 core_hb
 xlb_other_buf lb_other_p lb_other_n lb_ck_p lb_ck_n xip_lb.vb_buf vdd 0 buffer
@@ -33,7 +33,7 @@ vhb_ind_n hb_ind_n 0 dc {vdd} ac 0.5 180
 xhb_ind hb_ind_1 hb_ind_2 hb_ind_p hb_ind_n vdd 0 ind5
 vhb_bank_p hb_bank_p 0 dc {vdd} ac 0.5
 vhb_bank_n hb_bank_n 0 dc {vdd} ac 0.5 180
-xhb_bank hb_bank_p hb_bank_n vdd vdd vdd xip_hb.xvco.vmid 0 bank_hb
+xhb_bank hb_bank_p hb_bank_n vdd vdd vdd xip_hb.xvco.vmid vdd 0 bank_hb
 vhb_var_p hb_var_p 0 dc {vdd} ac 0.5
 vhb_var_n hb_var_n 0 dc {vdd} ac 0.5 180
 xhb_var hb_var_p hb_var_n vtune xip_hb.xvco.vvar 0 varactor
@@ -43,7 +43,7 @@ xhb_buf hb_buf_p hb_buf_n hb_ck_p hb_ck_n xip_hb.vb_buf vdd 0 buffer
 xhb_div hb_ck_p hb_ck_n hb_q_p hb_q_n xip_hb.vb_div vdd 0 div2
 vhb_outer_bank_p hb_outer_bank_p 0 dc {vdd} ac 0.5
 vhb_outer_bank_n hb_outer_bank_n 0 dc {vdd} ac 0.5 180
-xhb_outer_bank hb_outer_bank_p hb_outer_bank_n 0 0 0 0 xip_hb.xvco.vmid 0 bank_lb
+xhb_outer_bank hb_outer_bank_p hb_outer_bank_n 0 0 0 0 xip_hb.xvco.vmid vdd 0 bank_lb
 vhb_outer_core_p hb_outer_core_p 0 dc {vdd} ac 0.5
 vhb_outer_core_n hb_outer_core_n 0 dc {vdd} ac 0.5 180
 xhb_outer_core hb_outer_core_p hb_outer_core_n xip_hb.xvco.vg_lb xip_hb.vb_lb xip_hb.xvco.tail_lb 0 core_lb

@@ -11,6 +11,7 @@ set pull_unit 0.5
 set pull_l 0.13
 set driver_first 4
 set driver_second 1
+set order {3 1 0 2}
 set res_w 0.5
 set res_l 77
 set hold_w 1
@@ -31,7 +32,7 @@ set sn_span [contacts $finger $reach 1]
 
 # columns from the axis outward: switch, spines, gate lines, plates, hold resistors
 set spine_in [expr {$half + 0.35}]
-set spine_out [expr {$spine_in + 1.3}]
+set spine_out [expr {$spine_in + 0.9}]
 proc slot {k} {
     global spine_out
     return [expr {$spine_out + 1.15 + ($k >> 1) * 0.7}]
@@ -49,16 +50,39 @@ set strip [format %.2f [expr {100.0 * 2.6 / ($cap_w - 0.4)}]]
 set strip_in [expr {$mim_in + $cap_w - 2.8}]
 set strip_out [expr {$columns > 1 ? $mim_in + $cap_pitch + 2.8 : $mim_in + $cap_w - 0.2}]
 set plate_out [expr {$mim_in + $columns * $cap_pitch}]
+
+# hold resistors outside the plates, the top group's outermost, so that no plate's
+# strap crosses the resistor of a group above it
 proc res_x {k} {
-    global plate_out mim_in cap_pitch columns
-    if {(1 << $k) < $columns} {
-        return [expr {$mim_in + $cap_pitch + 1.0}]
-    }
-    set lone [expr {$columns > 1 ? 1 : 0}]
-    return [expr {$plate_out + 1.0 + ($k - $lone) * 1.4}]
+    global plate_out order
+    set position [lsearch $order $k]
+    return [expr {$plate_out + 1.0 + ([llength $order] - 1 - $position) * 1.4}]
 }
 
-# groups from the top, most significant bit first, each switch beside its own plates
+# dummy units above and below the array, both plates on vss through the ground line
+set dummy_gap 2.0
+proc dummies {top} {
+    global columns mim_in cap_pitch cap_w cap_l strip plate_in strip_out
+    set y [expr {$top - $cap_l / 2.0}]
+    foreach s {-1 1} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$s * ($mim_in + $column * $cap_pitch + $cap_w / 2.0)}]
+            set far [expr {$columns == 1 || $column == 0}]
+            device cap_cmim $x $y w $cap_w l $cap_l ccov [expr {($s < 0) == $far ? "+" : "-"}]$strip
+        }
+        set edge [expr {$mim_in + $columns * $cap_pitch}]
+        rect metal5 [expr {$s * ($plate_in - 1.6)}] [expr {$top - $cap_l - 0.6}] [expr {$s * $edge}] [expr {$top + 0.6}]
+        rect metal6 [expr {$s * ($plate_in - 1.6)}] [expr {$top - $cap_l + 0.2}] [expr {$s * $strip_out}] [expr {$top - 0.2}]
+        stack [expr {$s * ($plate_in - 0.9)}] $y 1.0 1.0 5 6
+    }
+    rect metal5 [expr {1.0 - $plate_in}] [expr {$y - 0.5}] [expr {$plate_in - 1.0}] [expr {$y + 0.5}]
+    wall -0.5 [expr {$y - 0.5}] 0.5 [expr {$y + 0.5}] 4 5
+    return $y
+}
+set dummy_top [dummies [expr {$dummy_gap + $cap_l}]]
+
+# groups from the top in the order given, the least significant bit inside the
+# array, each switch beside its own plates
 set top 0.0
 set group_top {}
 set group_bottom {}
@@ -66,7 +90,7 @@ set switch_bottom {}
 set gate_top {}
 set ground_top {}
 set res_bottom_y {}
-for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
+foreach k $order {
     set units [expr {1 << $k}]
     set rows [expr {($units + $columns - 1) / $columns}]
     set bottom [expr {$top - $rows * $cap_l - ($rows - 1) * 0.6}]
@@ -146,13 +170,20 @@ for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
     stack 0 $tap 0.2 0.2 1 4
     dict set switch_bottom $k [expr {$tap - 0.15}]
 
-    # spines: a via wall from first to fifth metal over the whole switch, and a
-    # fifth-metal band from the wall to the plate
+    # spines: a via wall from first to fifth metal over the whole switch, and
+    # fifth-metal tabs from the wall to the plate; tabs rather than a sheet keep
+    # the switch nodes' capacitance to the gate lines underneath low
     foreach s {-1 1} {
         set x0 [expr {$s * $spine_in}]
         set x1 [expr {$s * $spine_out}]
         set count [wall $x0 [expr {$jog - 0.1}] $x1 [expr {$last + 0.08}] 1 5]
-        rect metal5 $x0 [expr {$jog - 0.1}] [expr {$s * $plate_in}] [expr {$last + 0.08}]
+        set low [expr {max($jog, $bottom - 0.1)}]
+        set high [expr {min($last, $top + 0.1)}]
+        set tabs [expr {max(1, int(($high - $low) / 3.0 + 0.5))}]
+        for {set t 0} {$t < $tabs} {incr t} {
+            set y [expr {$low + ($t + 0.5) * ($high - $low) / $tabs}]
+            rect metal5 $x0 [expr {$y - 0.5}] [expr {$s * $plate_in}] [expr {$y + 0.5}]
+        }
         set stripes [expr {$n / 2 + ($s > 0 ? 1 : 0)}]
         set contacts [expr {$stripes * $reach}]
         report "bit $k [expr {$s < 0 ? "sp" : "sn"}]" [list $count $count $count $count] $contacts
@@ -172,7 +203,8 @@ for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
 
     set top [expr {min($bottom - 2.0, [dict get $switch_bottom $k] - 0.3)}]
 }
-set array_bottom [expr {$top + 2.0}]
+set dummy_bottom [dummies [expr {$top + 2.0 - $dummy_gap}]]
+set array_bottom [expr {$top + 2.0 - $dummy_gap - $cap_l - 1.0}]
 
 # hold rows below the array: the hold node between both resistors, a pmos from vmid
 # and an nmos to vss near the axis, and the bit's driver to the right
@@ -276,12 +308,12 @@ for {set k 0} {$k < $bits} {incr k} {
 }
 
 # ground line on fourth metal down the axis
-rect metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 [dict get $ground_top [expr {$bits - 1}]]
+rect metal4 -0.2 [expr {$last_tap - 0.2}] 0.2 $dummy_top
 rect metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 4.1 + 0.2}]
 
 # ports in the schematic's order
-set y0 [expr {[dict get $group_bottom 0] + 0.2}]
-set y1 [expr {[dict get $group_top [expr {$bits - 1}]] - 0.2}]
+set y0 [expr {[tcl::mathfunc::min {*}[dict values $group_bottom]] + 0.2}]
+set y1 [expr {[tcl::mathfunc::max {*}[dict values $group_top]] - 0.2}]
 pin p metal6 -$strip_out $y0 -$strip_in $y1
 pin n metal6 $strip_in $y0 $strip_out $y1
 pin vmid metal4 [expr {$vmid_x - 0.3}] [expr {$last_tap - 0.2}] [expr {$vmid_x + 0.3}] [expr {$rows_top - 4.1 + 0.2}]

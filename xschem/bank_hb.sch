@@ -108,12 +108,12 @@ C {lab_pin.sym} 2470 500 0 0 {name=l92 lab=vss}
 
 T {pull-downs take the switch nodes to vss within a tank period when the bit is set} 660 640 0 0 0.2 0.2 {}
 T {driver for each bit, so the switch gates get sharp edges whatever the pin's source} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MDP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MDP2 l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=lMDP2_t lab=sp2}
 C {lab_pin.sym} 720 730 0 0 {name=lMDP2_b lab=vss}
 C {lab_pin.sym} 680 700 0 1 {name=lMDP2_g lab=g2}
 C {lab_pin.sym} 720 700 0 0 {name=lMDP2_w lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 700 0 0 {name=MDN2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 700 0 0 {name=MDN2 l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 670 0 0 {name=lMDN2_t lab=sn2}
 C {lab_pin.sym} 870 730 0 0 {name=lMDN2_b lab=vss}
 C {lab_pin.sym} 830 700 0 1 {name=lMDN2_g lab=g2}
@@ -138,12 +138,12 @@ C {lab_pin.sym} 920 1020 0 0 {name=lMBN2_t lab=g2}
 C {lab_pin.sym} 920 1080 0 0 {name=lMBN2_b lab=vss}
 C {lab_pin.sym} 880 1050 0 1 {name=lMBN2_g lab=nb2}
 C {lab_pin.sym} 920 1050 0 0 {name=lMBN2_w lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MDP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MDP1 l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=lMDP1_t lab=sp1}
 C {lab_pin.sym} 1420 730 0 0 {name=lMDP1_b lab=vss}
 C {lab_pin.sym} 1380 700 0 1 {name=lMDP1_g lab=g1}
 C {lab_pin.sym} 1420 700 0 0 {name=lMDP1_w lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 700 0 0 {name=MDN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 700 0 0 {name=MDN1 l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 670 0 0 {name=lMDN1_t lab=sn1}
 C {lab_pin.sym} 1570 730 0 0 {name=lMDN1_b lab=vss}
 C {lab_pin.sym} 1530 700 0 1 {name=lMDN1_g lab=g1}
@@ -168,12 +168,12 @@ C {lab_pin.sym} 1620 1020 0 0 {name=lMBN1_t lab=g1}
 C {lab_pin.sym} 1620 1080 0 0 {name=lMBN1_b lab=vss}
 C {lab_pin.sym} 1580 1050 0 1 {name=lMBN1_g lab=nb1}
 C {lab_pin.sym} 1620 1050 0 0 {name=lMBN1_w lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MDP0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MDP0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 0 {name=lMDP0_t lab=sp0}
 C {lab_pin.sym} 2120 730 0 0 {name=lMDP0_b lab=vss}
 C {lab_pin.sym} 2080 700 0 1 {name=lMDP0_g lab=g0}
 C {lab_pin.sym} 2120 700 0 0 {name=lMDP0_w lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 700 0 0 {name=MDN0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 700 0 0 {name=MDN0 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 670 0 0 {name=lMDN0_t lab=sn0}
 C {lab_pin.sym} 2270 730 0 0 {name=lMDN0_b lab=vss}
 C {lab_pin.sym} 2230 700 0 1 {name=lMDN0_g lab=g0}

@@ -2,7 +2,7 @@
 
 ## Design
 
-A differential unit is a cap_cmim from the port to the switch node, an sg13_lv_nmos switch between the two switch nodes, and a second cap_cmim to the other port. Units of one bit share their switch nodes (spK, snK). An off switch has both nodes held at vmid through 10 kohm rppd from a hold node, and the bit's pull-down nmos takes the hold node to vss when the bit is asserted. The bit pins drive the switch gates directly.
+A differential unit is a cap_cmim from the port to the switch node, an sg13_lv_nmos switch between the two switch nodes, and a second cap_cmim to the other port. Units of one bit share their switch nodes (spK, snK). An off switch has both nodes held at vmid through rppd from a hold node, and the bit's pull-down nmos takes the hold node to vss when the bit is asserted. This section describes the first circuit; the hold resistors, the pull-downs on the switch nodes and the bit drivers of the present banks are in doc/notes/bank-code-step.md.
 
 Each cap_cmim has its bottom plate on the switch node. The bottom-plate parasitic is estimated at 5% of the unit with cap_cpara, because the kit's cap_cmim model carries none. On the switch node this parasitic is in series with the unit when off. On the port side it would add 5% of every unit to the fixed tank capacitance.
 

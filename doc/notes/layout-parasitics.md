@@ -67,4 +67,4 @@ Two cuts were left out on purpose. Fewer contacts per stripe in the pairs would 
 
 ## Pull-downs
 
-The bank scripts draw the pull-downs MDPk and MDNk as a two-finger device under each switch (sp drain, vss in the middle, sn drain) when `pulldowns` is 1. They passed DRC and LVS against the schematics that carried them (build/work/layout2/old). The present schematics carry none, so the scripts leave them out.
+The bank scripts draw the pull-downs MDPk and MDNk as a two-finger device under each switch (sp drain, vss in the middle, sn drain), each finger as wide as the schematic's pull-down (doc/notes/bank-code-step.md).

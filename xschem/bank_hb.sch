@@ -106,8 +106,8 @@ C {lab_pin.sym} 2470 530 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2430 500 0 0 {name=l91 lab=g0}
 C {lab_pin.sym} 2470 500 0 0 {name=l92 lab=vss}
 
-T {pull-downs take the switch nodes to vss within a tank period when the bit is set} 660 640 0 0 0.2 0.2 {}
-T {driver for each bit, so the switch gates get sharp edges whatever the pin's source} 660 840 0 0 0.2 0.2 {}
+T {pull-downs of 4.5 um a unit take the switch nodes to vss when the bit is set; wider ones shorten the dip at a code step but add capacitance at p3} 660 640 0 0 0.2 0.2 {}
+T {driver for each bit, the second inverter 4 um nmos a unit, so the switch gates get edges of tens of ps whatever the pin's source} 660 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MDP2 l=0.13u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=lMDP2_t lab=sp2}
 C {lab_pin.sym} 720 730 0 0 {name=lMDP2_b lab=vss}

@@ -137,8 +137,8 @@ C {lab_pin.sym} 2470 530 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2430 500 0 0 {name=l91 lab=g0}
 C {lab_pin.sym} 2470 500 0 0 {name=l92 lab=vss}
 
-T {pull-downs take the switch nodes to vss within a tank period when the bit is set} -40 640 0 0 0.2 0.2 {}
-T {driver for each bit, so the switch gates get sharp edges whatever the pin's source} -40 840 0 0 0.2 0.2 {}
+T {pull-downs of 0.5 um a unit take the switch nodes to vss when the bit is set; kept small because every fF at p1 costs the high-band top} -40 640 0 0 0.2 0.2 {}
+T {driver for each bit, the second inverter 1 um nmos a unit, so the switch gates get edges of tens of ps whatever the pin's source} -40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MDP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lMDP3_t lab=sp3}
 C {lab_pin.sym} 20 730 0 0 {name=lMDP3_b lab=vss}

@@ -78,11 +78,11 @@ proc frect {stack layer u0 v0 u1 v1} {
 # of the finger only; stripe i sits at u0 + i * pitch, and contacts and first metal
 # cover v from lo to hi of the even or odd entry ({} leaves a stripe bare);
 # the gates reach gate_lo below and gate_hi above the diffusion
-proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18}} {
+proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18} {type n}} {
     set pitch [expr {$l + 0.38}]
     set half [expr {$w / 2.0}]
     set last [expr {$u0 + $n * $pitch}]
-    frect $stack ndiff [expr {$u0 - 0.15}] [expr {$v0 - $half}] [expr {$last + 0.15}] [expr {$v0 + $half}]
+    frect $stack ${type}diff [expr {$u0 - 0.15}] [expr {$v0 - $half}] [expr {$last + 0.15}] [expr {$v0 + $half}]
     for {set j 0} {$j < $n} {incr j} {
         set u [expr {$u0 + ($j + 0.5) * $pitch}]
         frect $stack poly [expr {$u - $l / 2.0}] [expr {$v0 - $half - $gate_lo}] \
@@ -93,7 +93,7 @@ proc fingers {stack u0 v0 n w l even odd {gate_lo 0.18} {gate_hi 0.18}} {
         set span [expr {$i % 2 == 0 ? $even : $odd}]
         if {$span eq {}} continue
         lassign $span lo hi
-        frect $stack ndc [expr {$u - 0.08}] [expr {$v0 + $lo}] [expr {$u + 0.08}] [expr {$v0 + $hi}]
+        frect $stack ${type}dc [expr {$u - 0.08}] [expr {$v0 + $lo}] [expr {$u + 0.08}] [expr {$v0 + $hi}]
         frect $stack metal1 [expr {$u - 0.08}] [expr {$v0 + $lo - 0.05}] [expr {$u + 0.08}] [expr {$v0 + $hi + 0.05}]
     }
     return $pitch
@@ -107,4 +107,99 @@ proc contacts {w k end} {
         return [list [expr {-$edge}] [expr {-$edge + $length}]]
     }
     return [list [expr {$edge - $length}] $edge]
+}
+
+# cuts that Magic's output rules place in a via area of w by h (border 5 nm, 0.19 um
+# cuts at 0.22 um spacing, or 0.29 um once the area is 1.42 um across both ways)
+proc cuts {w h} {
+    set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
+    set count 1
+    foreach size [list $w $h] {
+        set count [expr {$count * max(0, int(($size - 0.01 + $space) / (0.19 + $space) + 1e-6))}]
+    }
+    return $count
+}
+
+# metal low to metal high over a rectangle, with a via area on every level inset by
+# 0.1 um for the end caps; returns the cuts of one level
+proc wall {x0 y0 x1 y1 low high} {
+    set left [expr {min($x0, $x1)}]
+    set right [expr {max($x0, $x1)}]
+    set bottom [expr {min($y0, $y1)}]
+    set top [expr {max($y0, $y1)}]
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $left $bottom $right $top
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$left + 0.1}] [expr {$bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
+    }
+    return [cuts [expr {$right - $left - 0.2}] [expr {$top - $bottom - 0.2}]]
+}
+
+# cuts of one TopVia1 area (0.42 um cuts at 0.42 um spacing, 0.1 um border)
+proc topcuts {w h} {
+    set count 1
+    foreach size [list $w $h] {
+        set count [expr {$count * max(0, int(($size - 0.2 + 0.42) / 0.84 + 1e-6))}]
+    }
+    return $count
+}
+
+# series resistance of an RF path from the kit's extraction tables: 9 ohm a Via1 to
+# Via4 cut, 2.2 ohm a TopVia1 cut and 17 ohm a diffusion contact; vias lists the cuts
+# of each level in series, a TopVia1 level as "top N"
+proc report {name vias {contacts 0}} {
+    set ohm 0.0
+    set counts {}
+    foreach level $vias {
+        if {[lindex $level 0] eq "top"} {
+            set ohm [expr {$ohm + 2.2 / [lindex $level 1]}]
+            lappend counts T[lindex $level 1]
+        } else {
+            set ohm [expr {$ohm + 9.0 / $level}]
+            lappend counts $level
+        }
+    }
+    set line [format "rf path %-14s" $name]
+    if {$counts ne {}} {
+        append line [format " cuts %-20s vias %.3f ohm" [join $counts /] $ohm]
+    }
+    if {$contacts > 0} {
+        append line [format " %d diffusion contacts %.3f ohm" $contacts [expr {17.0 / $contacts}]]
+    }
+    puts $line
+}
+
+# inverter of n fingers with gates vertical: nmos fingers of wn centred on y, pmos
+# fingers of wp above, sources out to a vss rail below and a vdd rail above; the
+# input is a poly contact left of the first finger at the height returned first, the
+# output a first-metal bar over the gap at the height returned second
+proc inverter {x y n wn wp} {
+    set gap 1.6
+    set pitch 0.51
+    set yp [expr {$y + $wn / 2.0 + $gap + $wp / 2.0}]
+    set mid [expr {$y + $wn / 2.0 + $gap / 2.0}]
+    set nspan [list [expr {0.07 - $wn / 2.0}] [expr {$wn / 2.0 - 0.07}]]
+    set pspan [list [expr {0.07 - $wp / 2.0}] [expr {$wp / 2.0 - 0.07}]]
+    fingers x $x $y $n $wn 0.13 $nspan $nspan 0.18 [expr {$gap / 2.0 + 0.15}] n
+    fingers x $x $yp $n $wp 0.13 $pspan $pspan [expr {$gap / 2.0 + 0.15}] 0.18 p
+    set right [expr {$x + ($n - 0.5) * $pitch + 0.065}]
+    rect poly [expr {$x - 0.6}] [expr {$mid - 0.45}] $right [expr {$mid - 0.15}]
+    rect poly [expr {$x - 0.6}] [expr {$mid - 0.45}] [expr {$x - 0.3}] [expr {$mid + 0.15}]
+    rect pc [expr {$x - 0.53}] [expr {$mid - 0.08}] [expr {$x - 0.37}] [expr {$mid + 0.08}]
+    rect metal1 [expr {$x - 0.58}] [expr {$mid - 0.13}] [expr {$x - 0.32}] [expr {$mid + 0.25}]
+    set out [expr {$mid + 0.35}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set u [expr {$x + $i * $pitch}]
+        if {$i % 2 == 1} {
+            rect metal1 [expr {$u - 0.08}] [expr {$y - $wn / 2.0 + 0.02}] [expr {$u + 0.08}] [expr {$yp + $wp / 2.0 - 0.02}]
+        } else {
+            rect metal1 [expr {$u - 0.08}] [expr {$y - $wn / 2.0 - 0.5}] [expr {$u + 0.08}] $y
+            rect metal1 [expr {$u - 0.08}] $yp [expr {$u + 0.08}] [expr {$yp + $wp / 2.0 + 0.5}]
+        }
+    }
+    if {$n > 1} {
+        rect metal1 [expr {$x + $pitch - 0.08}] [expr {$out - 0.1}] [expr {$x + ($n - ($n % 2 == 0 ? 1 : 0)) * $pitch + 0.08}] [expr {$out + 0.1}]
+    }
+    return [list $mid $out]
 }

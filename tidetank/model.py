@@ -260,16 +260,16 @@ def blocks_deck(corner):
     # banks at each code of their own mode, and at the held code of the other
     for code in range(LB_CODES):
         code_bits = " ".join("vdd" if b else "0" for b in bits(code, 4))
-        lines += driven(f"blb{code}", f"xblb{code} {{p}} {{n}} {code_bits} f0_{code}_vmid 0 bank_lb")
+        lines += driven(f"blb{code}", f"xblb{code} {{p}} {{n}} {code_bits} f0_{code}_vmid vdd 0 bank_lb")
         ac_names.append(f"blb{code}")
     for code in range(HB_CODES):
         code_bits = " ".join("vdd" if b else "0" for b in bits(code, 3))
-        lines += driven(f"bhb{code}", f"xbhb{code} {{p}} {{n}} {code_bits} f1_{code}_vmid 0 bank_hb")
+        lines += driven(f"bhb{code}", f"xbhb{code} {{p}} {{n}} {code_bits} f1_{code}_vmid vdd 0 bank_hb")
         ac_names.append(f"bhb{code}")
     held_lb = " ".join("vdd" if b else "0" for b in bits(MODES[1]["held"], 4))
     held_hb = " ".join("vdd" if b else "0" for b in bits(MODES[0]["held"], 3))
-    lines += driven("blb_held", f"xblb_held {{p}} {{n}} {held_lb} f1_0_vmid 0 bank_lb")
-    lines += driven("bhb_held", f"xbhb_held {{p}} {{n}} {held_hb} f0_0_vmid 0 bank_hb")
+    lines += driven("blb_held", f"xblb_held {{p}} {{n}} {held_lb} f1_0_vmid vdd 0 bank_lb")
+    lines += driven("bhb_held", f"xbhb_held {{p}} {{n}} {held_hb} f0_0_vmid vdd 0 bank_hb")
     ac_names += ["blb_held", "bhb_held"]
 
     # varactor over vtune and buffer with its divider, in each mode
@@ -689,8 +689,8 @@ def noise_deck(corner, blocks, candidates, facing):
         lines += fixture(n, setting.mode, setting.lb, setting.hb)
         lb_bits = " ".join("vdd" if b else "0" for b in bits(setting.lb, 4))
         hb_bits = " ".join("vdd" if b else "0" for b in bits(setting.hb, 3))
-        lines += driven(f"{n}_blb", f"x{n}_blb {{p}} {{n}} {lb_bits} {n}_vmid 0 bank_lb")
-        lines += driven(f"{n}_bhb", f"x{n}_bhb {{p}} {{n}} {hb_bits} {n}_vmid 0 bank_hb")
+        lines += driven(f"{n}_blb", f"x{n}_blb {{p}} {{n}} {lb_bits} {n}_vmid vdd 0 bank_lb")
+        lines += driven(f"{n}_bhb", f"x{n}_bhb {{p}} {{n}} {hb_bits} {n}_vmid vdd 0 bank_hb")
         lines += [f"v{n}_tune {n}_tune 0 {setting.vtune:.6g}"]
         lines += driven(f"{n}_var", f"x{n}_var {{p}} {{n}} {n}_tune {n}_vvar 0 varactor")
         lines += driven(f"{n}_buf", f"x{n}_buf {{p}} {{n}} {n}_ckp {n}_ckn {n}_vb_buf vdd 0 buffer")
@@ -712,8 +712,8 @@ def noise_deck(corner, blocks, candidates, facing):
                 lines += driven(f"{s}_vb_{core}", f"x{s}_vb_{core} {{p}} {{n}} {s}_vg0_{core} {s}_vb_{core} "
                                                   f"{s}_tail_vb_{core} 0 core_{core}")
             lines += [f"v{s}_vmid {s}_vmid 0 {op['vmid'] + delta:.6g}"]
-            lines += driven(f"{s}_vmid_lb", f"x{s}_vmid_lb {{p}} {{n}} {lb_bits} {s}_vmid 0 bank_lb")
-            lines += driven(f"{s}_vmid_hb", f"x{s}_vmid_hb {{p}} {{n}} {hb_bits} {s}_vmid 0 bank_hb")
+            lines += driven(f"{s}_vmid_lb", f"x{s}_vmid_lb {{p}} {{n}} {lb_bits} {s}_vmid vdd 0 bank_lb")
+            lines += driven(f"{s}_vmid_hb", f"x{s}_vmid_hb {{p}} {{n}} {hb_bits} {s}_vmid vdd 0 bank_hb")
 
         outputs = {"vvar": f"{n}_vvar", "vg_lb": f"{n}_vg_lb", "vg_hb": f"{n}_vg_hb", "vmid": f"{n}_vmid",
                    "vb_lb": f"{n}_vb_lb", "vb_hb": f"{n}_vb_hb"}

@@ -65,3 +65,19 @@ The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb 
 | 3 | as 2, bank_hb's hold resistors back at 10 kohm | 0.221 V, 0.048 V | 2 |
 
 The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. The pull-downs are not drawn in the bank layouts, so the schematics left them out again for the sign-off, and the code-step rows stand in signoff/pending. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back (build/work/lead/a11-mode).
+
+## Model and settled benches
+
+The model bench on the cells of this revision, `signoff sim signoff/tidetank.toml model` at each corner (tank core extracted for the block benches and the transients):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lb_code_overlap_mhz | 39.3 | 27.7 | 35.3 | 46.0 |
+| hb_code_overlap_mhz | 99.2 | 68.0 | 93.8 | 118.2 |
+| pn_4g4_dbc (estimate) | -85.7 | -98.4 | -88.0 | -85.1 |
+| freq_error_pct | 1.19 | | | |
+| CPU time | 23 min | 2.1 min | 2.0 min | 1.7 min |
+
+The doubled-MSB fault of bank_lb took lb_code_overlap_mhz to -434 MHz at tt. The model's 24 transients at tt make it the costliest bench, and the fault reruns them, so the model and its fault together take about 50 CPU-minutes against the 30 aimed at.
+
+With en held high from the operating point, the ends bench took 842 s of CPU time for ss_cold and ff_cold (35 ns transients), function 642 s for tt and ss_cold, startup 129 s for two samples at ss_cold (stopped after the crossing) and modestep 357 s at ss_hot. From these, a whole CI run is estimated at about 170 CPU-minutes, above the 150 aimed at. The whole of `.ci/run` was not run on this revision.

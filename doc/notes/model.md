@@ -96,3 +96,37 @@ At tt the bench also simulates, beside its block decks, the VCO with its buffer 
 - The cores are driven by a pure differential sine on ideal sources, so the tank's common-mode response at twice the frequency is not seen by them.
 - The large-signal tables take G and C as frequency independent between the drive frequency and the setting's, and hold the drive's peak ratio between p1 and p3 at its mode's mean.
 - A gate-bias loop slower than a level (0.6 ns) is not captured by the large-signal tables.
+
+## Results
+
+Model figures from `signoff sim signoff/tidetank.toml model --corner CORNER --out build/work/model/final_CORNER -j 1`. The five drawn cells come from their merged extraction and the rest from schematics. At tt the agreement transients simulate the same netlists.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lb_code_overlap_mhz | 39.3 | 27.7 | 35.3 | 46.0 |
+| hb_code_overlap_mhz | 99.2 | 68.0 | 93.8 | 118.2 |
+| lb_low_ghz, lb_high_ghz | 3.039, 4.406 | 2.924, 4.261 | 2.924, 4.281 | 3.178, 4.574 |
+| hb_low_ghz, hb_high_ghz | 4.159, 6.416 | 4.039, 6.327 | 4.036, 6.376 | 4.312, 6.480 |
+| hb_top_small_signal_ghz | 6.418 | 6.377 | 6.360 | 6.468 |
+| end swings lb 15, lb 0, hb 7, hb 0 (V) | 1.19, 1.14, 0.81, 0.71 | 0.93, 0.96, 0.67, 0.66 | 0.99, 0.98, 0.67, 0.62 | 1.31, 1.25, 0.90, 0.79 |
+| pn_lb_4g4_dbc | -93.2 | does not reach | does not reach | -88.0 |
+| pn_hb_4g4_dbc (pn_4g4_dbc) | -85.7 | -98.4 | -88.0 | -85.1 |
+| pn_white_dbc | -120.0 | -117.4 | -119.5 | -122.3 |
+| pn_fm_vvar_dbc | -85.7 | -98.6 | -88.0 | -85.1 |
+| pn_fm_varactor_rp_dbc (each side) | -115.3 | -118.4 | -116.6 | -117.0 |
+| pn_fm_vg_lb_dbc, pn_fm_vg_hb_dbc | -117.3, -115.3 | -128.1, -126.5 | -127.2, -127.1 | -115.1, -113.0 |
+| pn_fm_tail_hb_dbc | -116.9 | -117.3 | -118.5 | -116.6 |
+
+The vvar line sets the phase noise at every corner, and the row misses -108 dBc/Hz by 10 to 22 dB. At tt fomt_dbc is -166.0 with 8.07 mW of core power at hb 6, and freq_error_pct is 1.19% (hb 0: 6.026 GHz in the model against 6.099 GHz in the transient; lb 15: 3.080 against 3.049 GHz). swing_error_pct is 22.3%.
+
+With the doubled MSB of bank_lb (tests/faults/bank_lb_msb.patch on a copy, build/work/model/msb_CORNER), lb_code_overlap_mhz is -443 MHz at ss_hot, -439 at ss_cold and -439 at ff_cold.
+
+| run | CPU time |
+|---|---|
+| model at tt (final_tt) | 1369 s |
+| model at ss_hot, ss_cold, ff_cold | 124, 118, 98 s |
+| fault at tt (msb_tt) | 1522 s |
+| fault at ss_hot, ss_cold, ff_cold | 121, 133, 124 s |
+| total, both runs at all four corners | 3609 s (60 min) |
+
+The 24 transients take about 22 CPU-minutes of each tt run, so the model and its fault take twice the 30 CPU-minutes they were budgeted.

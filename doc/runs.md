@@ -78,6 +78,6 @@ The model bench on the cells of this revision, `signoff sim signoff/tidetank.tom
 | freq_error_pct | 1.19 | | | |
 | CPU time | 23 min | 2.1 min | 2.0 min | 1.7 min |
 
-The doubled-MSB fault of bank_lb took lb_code_overlap_mhz to -434 MHz at tt. The model's 24 transients at tt make it the costliest bench, and the fault reruns them, so the model and its fault together take about 50 CPU-minutes against the 30 aimed at.
+The doubled-MSB fault of bank_lb took lb_code_overlap_mhz to -434 MHz at tt. The model's 24 transients at tt make it the costliest bench, and the fault reruns them, so the model and its fault together took 60 CPU-minutes (3609 s of user time over the four corners, doc/notes/model.md) against the 30 aimed at.
 
-With en held high from the operating point, the ends bench took 842 s of CPU time for ss_cold and ff_cold (35 ns transients), function 642 s for tt and ss_cold, startup 129 s for two samples at ss_cold (stopped after the crossing) and modestep 357 s at ss_hot. From these, a whole CI run is estimated at about 170 CPU-minutes, above the 150 aimed at. The whole of `.ci/run` was not run on this revision.
+With en held high from the operating point, the ends bench took 842 s of CPU time for ss_cold and ff_cold (35 ns transients), function 642 s for tt and ss_cold, startup 129 s for two samples at ss_cold (stopped after the crossing) and modestep 357 s at ss_hot. From these, a whole CI run is estimated at about 180 CPU-minutes, above the 150 aimed at. The whole of `.ci/run` was not run on this revision.

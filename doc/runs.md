@@ -34,7 +34,7 @@ Merging the fingers of Magic's extraction (doc/notes/merged-extraction.md) makes
 
 ## Start-up over mismatch
 
-`signoff sim signoff/tidetank.toml startup --schematic --corner ss_cold --samples 12` (build/work/lead/a10-start): lb 15 reaches 0.4 V in 8.30 to 9.45 ns after en and settles at 0.82 to 0.95 V, and hb 7 in 11.8 to 14.0 ns, settling at 0.58 to 0.69 V.
+`signoff sim signoff/tidetank.toml startup --schematic --corner ss_cold --samples 12`: lb 15 reaches 0.4 V in 8.30 to 9.45 ns after en and settles at 0.82 to 0.95 V, and hb 7 in 11.8 to 14.0 ns, settling at 0.58 to 0.69 V.
 
 ## Divider sweep
 
@@ -42,7 +42,7 @@ Merging the fingers of Magic's extraction (doc/notes/merged-extraction.md) makes
 
 ## Crossings
 
-Each block's shortest bench was run on the schematic at ss, 1.08 V, -40 C (the ss_cold corner, build/work/lead/cross-sscold) and at ff, 1.08 V, 125 C (the ff_cold corner with `--at vdd=1.08 --at temp=125`, build/work/lead/cross-ffhot).
+Each block's shortest bench was run on the schematic at ss, 1.08 V, -40 C (the ss_cold corner) and at ff, 1.08 V, 125 C (the ff_cold corner with `--at vdd=1.08 --at temp=125`).
 
 | bench | blocks | ss, 1.08 V, -40 C | ff, 1.08 V, 125 C |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb 
 | 2 | 40 kohm hold resistors and a pull-down from each bit's switch nodes to vss | 0.221 V (lb), 0.043 V (hb) | 2 |
 | 3 | as 2, bank_hb's hold resistors back at 10 kohm | 0.221 V, 0.048 V | 2 |
 
-The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. The pull-downs are not drawn in the bank layouts, so the schematics left them out again for the sign-off, and the code-step rows stand in signoff/pending. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back (build/work/lead/a11-mode).
+The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. The pull-downs are not drawn in the bank layouts, so the schematics left them out again for the sign-off, and the code-step rows stand in signoff/pending. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back.
 
 ## Model and settled benches
 

@@ -15,4 +15,4 @@ The mode-step bench (`benches/modestep.sp`, `signoff sim signoff/tidetank.toml m
 
 The banks then gained a pull-down device from each switch's drain and source to vss, gated by the same bit. A rerun of the code-step bench at ss_hot on the schematic (`signoff sim signoff/tidetank.toml codestep --corner ss_hot --schematic`) no longer loses the tank for long, and the divider halves the tank after every step. The swing still collapses for a few nanoseconds at the first step: lb_min_v = 0.221 V (about 1 ns after lb 7 to 8, back above 0.7 V within 4 ns) and hb_min_v = 0.048 V (about 1.5 ns after hb 3 to 4, back above 0.5 V within 6 ns), against the 0.4 V of the codestep rows. The step back costs less (0.64 V and 0.35 V at their lowest). The turn-on of the new units is still the loss, so their drain and source must reach vss faster than the tank swing decays, within about one nanosecond at ss_hot. The bench is rerun with each bank change.
 
-Returning bank_hb's hold resistors to 10 kohm with the pull-downs in place changed the hb dip only from 0.043 V to 0.048 V (build/work/lead/a9-code), so the bias path is not what limits the high band. The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state. The pull-downs were not drawn in the bank layouts, so the schematics left them out again before the sign-off. On the extracted core without them, the tank stops at the up steps of both modes at ss_hot and restarts after the step back (build/work/lead/full).
+Returning bank_hb's hold resistors to 10 kohm with the pull-downs in place changed the hb dip only from 0.043 V to 0.048 V, so the bias path is not what limits the high band. The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state. The pull-downs were not drawn in the bank layouts, so the schematics left them out again before the sign-off. On the extracted core without them, the tank stops at the up steps of both modes at ss_hot and restarts after the step back.

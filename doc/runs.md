@@ -63,5 +63,48 @@ The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb 
 | 1 | 10 kohm hold resistors | the tank died for 40 ns after the first step in both modes | 0 |
 | 2 | 40 kohm hold resistors and a pull-down from each bit's switch nodes to vss | 0.221 V (lb), 0.043 V (hb) | 2 |
 | 3 | as 2, bank_hb's hold resistors back at 10 kohm | 0.221 V, 0.048 V | 2 |
+| 4 | a driver in each bit, pull-downs of 0.5 um (bank_lb) and 1.5 um (bank_hb) a unit, schematic (build/work/banks/cs-sch1) | 0.322 V, 0.169 V | 2 |
+| 5 | as 4 with bank_hb's pull-downs at 4.5 um a unit, drawn, extracted core (build/work/banks/codestep-x) | 0.364 V, 0.342 V | 2 |
 
-The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. The pull-downs are not drawn in the bank layouts, so the schematics left them out again for the sign-off, and the code-step rows stand in signoff/pending. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back (build/work/lead/a11-mode).
+The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. Attempts 1 to 3 ran without the pull-downs in the layouts, and on the extracted core of that revision the tank stopped at both up steps. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back (build/work/lead/a11-mode).
+
+The loss at a step depends on the phase of the tank at the pin edge (doc/notes/bank-code-step.md). A copy of the code-step deck with both steps delayed by a shift and the bank nodes saved (build/work/banks/exp/codestep_phase.sp, run through a configuration that adds it as a bench, `--at shift=...`) gave on the extracted core at ss_hot:
+
+| shift of both steps | lb_min_v | hb_min_v | divider ratios | run |
+|---|---|---|---|---|
+| 0 (the code-step bench) | 0.364 V | 0.342 V | 2 | build/work/banks/codestep-x |
+| 60 ps | 0.373 V | 0.341 V | 2 | build/work/banks/phase-60p |
+| 120 ps | 0.355 V | 0.338 V | 2 | build/work/banks/phase-120p |
+| 180 ps | 0.372 V | 0.347 V | 2 | build/work/banks/phase-180p |
+
+The low-band period is about 0.28 ns and the high-band period about 0.2 ns at these codes, so the four shifts cover both tanks at four phases.
+
+## Resistance-and-capacitance extraction
+
+rc/tidetank-rc.toml has Magic extract the five drawn cells with resistance (`parasitics = "rc"`) and runs the loss and loop-gain block benches on them. Two more configurations under build/work/banks extract only the banks with resistance. The landed drawing was run from a clone of the landed revision (build/work/banks/base), the present one from this tree. The loss is the loop-gain bench's load conductance at the oscillation frequency, and the bank columns are the loss bench's bank terms at lb 15 and hb 7. All runs at ss_hot.
+
+| drawing | cells with resistance | lb loop gain | hb loop gain | lb loss | hb loss | bank_lb | bank_hb | run |
+|---|---|---|---|---|---|---|---|---|
+| landed | none | 1.528 | 1.564 | 5.57 mS | 7.97 mS | 1.92 mS | 2.27 mS | build/work/banks/base-c |
+| landed | banks | 0.886 | 0.848 | 9.61 mS | 14.70 mS | 4.42 mS | 8.91 mS | build/work/banks/base-rc-banks |
+| landed | all five | 0.624 | 0.434 | 10.67 mS | 18.86 mS | 4.42 mS | 8.91 mS | build/work/banks/base-rc |
+| present | none | 1.540 | 1.580 | 5.52 mS | 7.89 mS | 1.89 mS | 2.19 mS | build/work/banks/c4 |
+| present | banks | 1.412 | 1.422 | 6.02 mS | 8.77 mS | 2.22 mS | 3.06 mS | build/work/banks/rc4-banks |
+| present | all five | 0.963 | 0.694 | 7.04 mS | 12.58 mS | 2.22 mS | 3.06 mS | build/work/banks/rc4 |
+
+With all five cells extracted with resistance the varactor adds 3.7 mS at p3 and each core loses about a fifth of its negative conductance (8.50 to 6.78 mS in core_lb, 12.47 to 8.74 mS in core_hb), mostly through its vss net (doc/notes/layout-rf-paths.md). Magic's resistance extraction ran on every cell, the varactor included.
+
+## Capacitance of the present drawing
+
+The cmin block bench at tt on the extracted core (build/work/banks/cmin4, against build/work/banks/base-cmin for the landed drawing):
+
+| contributor | landed | present | change |
+|---|---|---|---|
+| core_lb, off, at p1 | 211.9 fF | 214.4 fF | +2.5 fF |
+| core_hb, on, at p3 | 420.4 fF | 423.1 fF | +2.6 fF |
+| bank_lb, all off, at p1 | 164.6 fF | 185.3 fF | +20.7 fF |
+| bank_hb, all off, at p3 | 301.8 fF | 340.0 fF | +38.2 fF |
+| C_min referred to p1 | 747.6 fF | 785.3 fF | +37.7 fF |
+| top from the two-node estimate | 6.513 GHz | 6.355 GHz | -2.4% |
+
+The bank_lb drawing with the landed spines in place of the via walls (build/work/banks/var/B, cmin in build/work/banks/var/cminB-run) gives 173.4 fF, so the walls account for 11.9 fF of bank_lb's 20.7 fF. The pull-downs account for 5.9 fF on the schematic, and the dummy rows, drivers and the longer switch nodes for the rest. In bank_hb the pull-downs of 4.5 um a unit account for 22.4 fF on the schematic.

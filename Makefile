@@ -144,6 +144,22 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice signoff/tankcore.
 	@head -1 build/merged/magic/$*.spice | grep -q "extracted by Magic" || { echo "build/merged/magic/$*.spice is no Magic extraction"; exit 1; }
 	$(PYTHON) -m tidetank.merge build/merged/magic/$*.spice $@
 
+# code steps at three more phases of the tank, outside CI: CI runs the code-step bench at
+# shift 0 only. The low-band period is about 0.28 ns and the high band's 0.2 ns there.
+PHASES := build/run/codestep-phases
+PHASE_SHIFTS := 60p 120p 180p
+
+.PHONY: codestep-phases
+codestep-phases: all
+	@rm -rf $(PHASES) && mkdir -p $(PHASES)
+	for shift in $(PHASE_SHIFTS); do \
+	  signoff sim signoff/tidetank.toml codestep --corner ss_hot --at shift=$$shift -j 1 \
+	    --out $(PHASES)/$$shift > $(PHASES)/$$shift.log; \
+	  grep -q '^lb_min_v = ' $(PHASES)/$$shift/spec/codestep/*/post.log \
+	    && grep -q '^hb_min_v = ' $(PHASES)/$$shift/spec/codestep/*/post.log \
+	    || { cat $(PHASES)/$$shift.log; exit 1; }; done
+	grep -H '_min_v\|_divides\|ratio' $(PHASES)/*/spec/codestep/*/post.log
+
 # passives against transistors, outside CI: each block's shortest bench at both crossings.
 # signoff sim exits 1 when a row is missed, so the figures are read from each run's post and log.
 CROSSINGS := build/run/crossings

@@ -3,8 +3,9 @@
 .param mode=0 lbcode=8 hbcode=7 vt=0.55 ton=0.1n enable=1
 * held=1 has en high already at the operating point, so every bias line starts settled
 .param held=0
-* logic pins step to the step codes at tstep and back at tback; the defaults lie past every run
-.param stepmode=0 steplb=8 stephb=7 tstep=1 tback=2
+* logic pins step to the step codes at tstep and back at tback; the defaults lie past every run.
+* shift delays both steps, to meet the tank at another phase
+.param stepmode=0 steplb=8 stephb=7 tstep=1 tback=2 shift=0
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 vvdd vdd 0 {vdd}
@@ -13,29 +14,29 @@ rref iref 0 1meg
 
 ven en_s 0 pulse({vdd*enable*held} {vdd*enable} {ton} 50p 50p 1 2)
 ren en_s en 1k
-vmode mode_s 0 pwl(0 {vdd*mode} {tstep} {vdd*mode} {tstep+50p} {vdd*stepmode}
-+ {tback} {vdd*stepmode} {tback+50p} {vdd*mode})
+vmode mode_s 0 pwl(0 {vdd*mode} {tstep+shift} {vdd*mode} {tstep+shift+50p} {vdd*stepmode}
++ {tback+shift} {vdd*stepmode} {tback+shift+50p} {vdd*mode})
 rmode mode_s mode 1k
-vlb3 lb3_s 0 pwl(0 {vdd*bit(lbcode, 3)} {tstep} {vdd*bit(lbcode, 3)} {tstep+50p} {vdd*bit(steplb, 3)}
-+ {tback} {vdd*bit(steplb, 3)} {tback+50p} {vdd*bit(lbcode, 3)})
+vlb3 lb3_s 0 pwl(0 {vdd*bit(lbcode, 3)} {tstep+shift} {vdd*bit(lbcode, 3)} {tstep+shift+50p} {vdd*bit(steplb, 3)}
++ {tback+shift} {vdd*bit(steplb, 3)} {tback+shift+50p} {vdd*bit(lbcode, 3)})
 rlb3 lb3_s lb3 1k
-vlb2 lb2_s 0 pwl(0 {vdd*bit(lbcode, 2)} {tstep} {vdd*bit(lbcode, 2)} {tstep+50p} {vdd*bit(steplb, 2)}
-+ {tback} {vdd*bit(steplb, 2)} {tback+50p} {vdd*bit(lbcode, 2)})
+vlb2 lb2_s 0 pwl(0 {vdd*bit(lbcode, 2)} {tstep+shift} {vdd*bit(lbcode, 2)} {tstep+shift+50p} {vdd*bit(steplb, 2)}
++ {tback+shift} {vdd*bit(steplb, 2)} {tback+shift+50p} {vdd*bit(lbcode, 2)})
 rlb2 lb2_s lb2 1k
-vlb1 lb1_s 0 pwl(0 {vdd*bit(lbcode, 1)} {tstep} {vdd*bit(lbcode, 1)} {tstep+50p} {vdd*bit(steplb, 1)}
-+ {tback} {vdd*bit(steplb, 1)} {tback+50p} {vdd*bit(lbcode, 1)})
+vlb1 lb1_s 0 pwl(0 {vdd*bit(lbcode, 1)} {tstep+shift} {vdd*bit(lbcode, 1)} {tstep+shift+50p} {vdd*bit(steplb, 1)}
++ {tback+shift} {vdd*bit(steplb, 1)} {tback+shift+50p} {vdd*bit(lbcode, 1)})
 rlb1 lb1_s lb1 1k
-vlb0 lb0_s 0 pwl(0 {vdd*bit(lbcode, 0)} {tstep} {vdd*bit(lbcode, 0)} {tstep+50p} {vdd*bit(steplb, 0)}
-+ {tback} {vdd*bit(steplb, 0)} {tback+50p} {vdd*bit(lbcode, 0)})
+vlb0 lb0_s 0 pwl(0 {vdd*bit(lbcode, 0)} {tstep+shift} {vdd*bit(lbcode, 0)} {tstep+shift+50p} {vdd*bit(steplb, 0)}
++ {tback+shift} {vdd*bit(steplb, 0)} {tback+shift+50p} {vdd*bit(lbcode, 0)})
 rlb0 lb0_s lb0 1k
-vhb2 hb2_s 0 pwl(0 {vdd*bit(hbcode, 2)} {tstep} {vdd*bit(hbcode, 2)} {tstep+50p} {vdd*bit(stephb, 2)}
-+ {tback} {vdd*bit(stephb, 2)} {tback+50p} {vdd*bit(hbcode, 2)})
+vhb2 hb2_s 0 pwl(0 {vdd*bit(hbcode, 2)} {tstep+shift} {vdd*bit(hbcode, 2)} {tstep+shift+50p} {vdd*bit(stephb, 2)}
++ {tback+shift} {vdd*bit(stephb, 2)} {tback+shift+50p} {vdd*bit(hbcode, 2)})
 rhb2 hb2_s hb2 1k
-vhb1 hb1_s 0 pwl(0 {vdd*bit(hbcode, 1)} {tstep} {vdd*bit(hbcode, 1)} {tstep+50p} {vdd*bit(stephb, 1)}
-+ {tback} {vdd*bit(stephb, 1)} {tback+50p} {vdd*bit(hbcode, 1)})
+vhb1 hb1_s 0 pwl(0 {vdd*bit(hbcode, 1)} {tstep+shift} {vdd*bit(hbcode, 1)} {tstep+shift+50p} {vdd*bit(stephb, 1)}
++ {tback+shift} {vdd*bit(stephb, 1)} {tback+shift+50p} {vdd*bit(hbcode, 1)})
 rhb1 hb1_s hb1 1k
-vhb0 hb0_s 0 pwl(0 {vdd*bit(hbcode, 0)} {tstep} {vdd*bit(hbcode, 0)} {tstep+50p} {vdd*bit(stephb, 0)}
-+ {tback} {vdd*bit(stephb, 0)} {tback+50p} {vdd*bit(hbcode, 0)})
+vhb0 hb0_s 0 pwl(0 {vdd*bit(hbcode, 0)} {tstep+shift} {vdd*bit(hbcode, 0)} {tstep+shift+50p} {vdd*bit(stephb, 0)}
++ {tback+shift} {vdd*bit(stephb, 0)} {tback+shift+50p} {vdd*bit(hbcode, 0)})
 rhb0 hb0_s hb0 1k
 vvt vtune_s 0 {vt}
 rvt vtune_s vtune 1k

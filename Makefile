@@ -161,7 +161,9 @@ codestep-phases: all
 	grep -H '_min_v\|_divides\|ratio' $(PHASES)/*/spec/codestep/*/post.log
 
 # passives against transistors, outside CI: each block's shortest bench at both crossings.
-# signoff sim exits 1 when a row is missed, so the figures are read from each run's post and log.
+# signoff sim exits 1 when a row is missed, so the figures are read from each run's log, and
+# any run that printed an error fails the target. bias_op reads device values from the tail
+# devices, which only the schematic keeps under their names, so it runs on the schematic.
 CROSSINGS := build/run/crossings
 CROSSING_BENCHES := loopgain divider bias_op cmin loss
 
@@ -169,8 +171,11 @@ CROSSING_BENCHES := loopgain divider bias_op cmin loss
 crossings: all
 	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/tidetank.toml $$bench --corner ss_hot_bcs,ff_cold_wcs --samples 0 -j 2 \
+	  netlist=$$([ $$bench = bias_op ] && echo --schematic); \
+	  signoff sim crossings/tidetank.toml $$bench --corner ss_hot_bcs,ff_cold_wcs --samples 0 -j 2 $$netlist \
 	    --out $(CROSSINGS)/$$bench > $(CROSSINGS)/$$bench.log; \
-	  grep -q 'ss_hot_bcs' $(CROSSINGS)/$$bench.log && grep -q 'ff_cold_wcs' $(CROSSINGS)/$$bench.log \
+	  grep -q "^$$bench ss_hot_bcs: [a-z]" $(CROSSINGS)/$$bench.log \
+	    && grep -q "^$$bench ff_cold_wcs: [a-z]" $(CROSSINGS)/$$bench.log \
+	    && ! grep -qi 'error\|not measured\|no value' $(CROSSINGS)/$$bench.log \
 	    || { cat $(CROSSINGS)/$$bench.log; exit 1; }; done
 	cat $(CROSSINGS)/*.log

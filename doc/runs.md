@@ -52,7 +52,19 @@ Each block's shortest bench was run on the schematic at ss, 1.08 V, -40 C (the s
 | cmin | banks, varactor, cores | C_min 612 fF | C_min 603 fF |
 | loss | banks, inductor, buffer | 7.80 mS at hb 7 | 7.21 mS at hb 7 |
 
-Every block works at both crossings. The third crossing, passives against transistors (ss devices with bcs resistors and capacitors, ff devices with wcs), was not run, because `signoff sim` sets only supply, temperature and parameters, and the project keeps no corner table of its own. It stands in signoff/pending.
+Every block works at both crossings.
+
+The third crossing sets passives against transistors. crossings/tidetank.toml adds two corners to the sign-off configuration: ss devices at 1.08 V and 125 C with the bcs resistors, capacitors and bipolar models (ss_hot_bcs), and ff devices at 1.32 V and -40 C with wcs (ff_cold_wcs). `make crossings` runs each block's shortest bench at both, with the tank core extracted (bias_op on the schematic, because it reads the tail devices by name). On the merged cells with the via walls, bank drivers and the 0.4 um varactor, before the tail retrim (build/run/crossings, 24.6 CPU-minutes):
+
+| bench | blocks | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|
+| loopgain | core_lb, core_hb, tank | 1.613 (lb 15), 1.621 (hb 7) | 2.411, 2.202 |
+| divider | buffer, div2 | ratio 2, 0.321 V out | ratio 2, 0.486 V out |
+| bias_op | bias, gate_bias, core tails (schematic) | core_lb 6.31 mA, its tail 5 mV short of saturation; core_hb 7.04 mA with 65 mV | core_lb 7.18 mA, core_hb 7.91 mA, 0.22 V and 0.27 V |
+| cmin | banks, varactor, cores | C_min 841 fF, two-node top 6.03 GHz | C_min 862 fF, 5.95 GHz |
+| loss | banks, inductor, buffer | 4.43 mS (lb 15), 7.50 mS (hb 7) | 4.11 mS, 7.25 mS |
+
+Every block works at both. The slow crossing leaves core_lb's tail at the edge of saturation in mode 0.
 
 ## Code and mode steps
 

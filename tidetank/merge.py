@@ -1,14 +1,26 @@
-"""Parallel MOS fingers of an extracted netlist merged into m copies of one finger.
+"""Parallel MOS fingers of an extracted netlist merged into m copies of one finger, and
+series chains of poly resistor segments into one resistor.
 
 Merging into one instance with ng fingers would be wrong here: the kit's
 sg13_lv_nmos divides its outer fringe capacitance by ng, which drops about a
-quarter of a core finger's gate capacitance. m copies simulate as the fingers do."""
+quarter of a core finger's gate capacitance. m copies simulate as the fingers do.
+
+A bias chain of n segments becomes about n/4 resistors of the summed lengths. The
+capacitances of each joint that is dropped move to the nearest joint that is kept, and
+capacitors that then join the same two nets are summed. Moving them to the chain's ends
+instead put the couplings from the ports onto the filtered bias node and moved the
+high-band top by 2.7%. The heads of the joints (about 70 ohm each for rppd at 0.5 um) are
+dropped, which is far below the megohms of the chains this serves."""
 
 import argparse
 import re
 import sys
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+RESISTOR_MODEL = re.compile(r"^(rppd|rsil|rhigh)$")
+# a chain keeps every fourth joint from its second, so that no kept node lies within a
+# segment of a chain end and every joint's capacitance stays as far from ac ground
+JOINT_STEP, JOINT_OFFSET = 4, 2
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$")
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -195,6 +207,137 @@ def merge(text):
     return "\n".join(out) + "\n", before, len(groups)
 
 
+class Segment:
+    def __init__(self, entry, tokens):
+        where = f"line {entry['line']}"
+        if len(tokens) < 5:
+            raise NetlistError(f"{where}: a resistor instance needs three nodes and a model")
+        self.name, self.ends, self.body, self.model = tokens[0], [tokens[1], tokens[2]], tokens[3], tokens[4]
+        self.params = {}
+        for token in tokens[5:]:
+            key, equals, value = token.partition("=")
+            if not equals:
+                raise NetlistError(f"{where}: {token!r} is no name=value parameter")
+            self.params[key.lower()] = value
+        if "l" not in self.params or "w" not in self.params:
+            raise NetlistError(f"{where}: {self.name} has no w or l")
+        self.length = number(self.params["l"], where)
+        self.kind = (self.model.lower(), self.body.lower(),
+                     tuple(sorted((k, v.lower()) for k, v in self.params.items() if k != "l")))
+
+
+def collapse_chains(text):
+    """Netlist text with each series chain of resistor segments as one resistor, the number
+    of segments in chains and the number of chains."""
+    lines = logical_lines(text)
+    out, body, segments, chains = [], [], 0, 0
+    for entry in lines:
+        lower = entry["text"].strip().lower()
+        if lower.startswith(".subckt"):
+            out.extend(entry["raw"])
+            body = [entry["text"].split()]
+            continue
+        if lower.startswith(".ends") and body:
+            new, count, found = collapse_subcircuit(body)
+            out.extend(new)
+            segments, chains = segments + count, chains + found
+            out.extend(entry["raw"])
+            body = []
+            continue
+        if body:
+            body.append((entry, entry["text"].split()))
+            continue
+        out.extend(entry["raw"])
+    return "\n".join(out) + "\n", segments, chains
+
+
+def collapse_subcircuit(body):
+    header, items = body[0], body[1:]
+    pinned = {node.lower() for node in header[2:] if "=" not in node}
+    resistors, uses = {}, {}
+    for index, (entry, tokens) in enumerate(items):
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower().startswith("x") and len(tokens) > 4 and RESISTOR_MODEL.match(tokens[4].lower()):
+            segment = Segment(entry, tokens)
+            resistors[index] = segment
+            pinned.add(segment.body.lower())
+            for node in segment.ends:
+                uses.setdefault(node.lower(), []).append(index)
+        elif tokens[0].lower().startswith("c") and len(tokens) == 4:
+            continue
+        else:
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            pinned.update(node.lower() for node in nodes)
+
+    # a joint meets exactly two segments of one kind and only capacitors besides
+    joints = {node for node, users in uses.items() if len(users) == 2 and node not in pinned
+              and resistors[users[0]].kind == resistors[users[1]].kind}
+    mapping, merged, removed = {}, {}, set()
+    for start, segment in resistors.items():
+        if start in removed:
+            continue
+        ends = [node.lower() for node in segment.ends]
+        if all(end in joints for end in ends) or not any(end in joints for end in ends):
+            continue
+        # walk from the pinned end through every joint
+        node = ends[0] if ends[1] in joints else ends[1]
+        anchor, chain, path = node, [], []
+        current = start
+        while True:
+            chain.append(current)
+            here = [n.lower() for n in resistors[current].ends]
+            node = here[1] if here[0] == node else here[0]
+            if node not in joints:
+                break
+            path.append(node)
+            current = next(user for user in uses[node] if user != current)
+        kept = [k for k in range(1, len(chain)) if (k - JOINT_OFFSET) % JOINT_STEP == 0]
+        if not kept:
+            continue
+        removed.update(chain)
+        for k, joint in enumerate(path, 1):
+            if k not in kept:
+                mapping[joint] = path[min(kept, key=lambda j: abs(j - k)) - 1]
+        bounds = [0] + kept + [len(chain)]
+        nodes = [anchor] + [path[k - 1] for k in kept] + [node]
+        for piece, (first, last) in enumerate(zip(bounds, bounds[1:])):
+            total = sum(resistors[chain[i]].length for i in range(first, last))
+            merged[chain[first]] = (resistors[chain[first]], nodes[piece], nodes[piece + 1], total)
+
+    if not merged:
+        return [line for entry, tokens in items for line in entry["raw"]], 0, 0
+
+    lines, capacitors, order = [], {}, []
+    for index, (entry, tokens) in enumerate(items):
+        if index in merged:
+            segment, anchor, end, total = merged[index]
+            params = " ".join(f"{k}={engineering(total) if k == 'l' else v}" for k, v in segment.params.items())
+            lines.append(f"{segment.name} {anchor} {end} {segment.body} {segment.model} {params}")
+        elif index in removed:
+            continue
+        elif tokens and tokens[0].lower().startswith("c") and len(tokens) == 4:
+            a, b = (mapping.get(node.lower(), node.lower()) for node in tokens[1:3])
+            if a == b:
+                continue
+            key = tuple(sorted((a, b)))
+            if key not in capacitors:
+                capacitors[key] = [tokens[0], 0.0]
+                order.append(key)
+                lines.append(key)
+            capacitors[key][1] += number(tokens[3], f"line {entry['line']}")
+        else:
+            lines.extend(entry["raw"])
+    out = []
+    for line in lines:
+        if isinstance(line, tuple):
+            name, value = capacitors[line]
+            out.append(f"{name} {line[0]} {line[1]} {value:.6g}")
+        else:
+            out.append(line)
+    return out, len(removed), len(merged)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tidetank.merge")
     parser.add_argument("netlist", help="extracted subcircuit")
@@ -204,12 +347,15 @@ def main(argv=None):
         with open(arguments.netlist) as stream:
             text = stream.read()
         merged, before, after = merge(text)
+        merged, segments, chains = collapse_chains(merged)
     except (OSError, NetlistError) as error:
         print(f"merge: {arguments.netlist}: {error}", file=sys.stderr)
         return 1
     with open(arguments.out, "w") as stream:
         stream.write(merged)
     print(f"merge: {arguments.netlist}: {before} MOS instances into {after}")
+    if chains:
+        print(f"merge: {arguments.netlist}: {segments} resistor segments into {chains}")
     return 0
 
 

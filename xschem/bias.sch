@@ -166,7 +166,7 @@ C {lab_pin.sym} 180 1200 0 1 {name=l98 lab=lb_on_b}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=vss}
 T {core_hb line base, 40 uA at hb 0, keeps p1 inside the off core_lb's stress window at tt and ff_cold} 760 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=27u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 780 1000 0 1 {name=l102 lab=vbp}
 C {lab_pin.sym} 820 1030 0 0 {name=l103 lab=src_hb}
@@ -313,9 +313,9 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l209 lab=lb0_b}
 C {lab_pin.sym} 1980 1800 0 1 {name=l210 lab=lb0}
 C {lab_pin.sym} 2020 1830 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 2020 1800 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M54 l=0.5u w=22.9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M54 l=0.5u w=20.6u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 2380 1500 0 1 {name=l214 lab=vbp}
+C {lab_pin.sym} 2380 1500 0 1 {name=l214 lab=vbq}
 C {lab_pin.sym} 2420 1530 0 0 {name=l215 lab=leg_hb2}
 C {lab_pin.sym} 2420 1500 0 0 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -333,9 +333,9 @@ C {lab_pin.sym} 2620 1770 0 0 {name=l225 lab=hb2_b}
 C {lab_pin.sym} 2580 1800 0 1 {name=l226 lab=hb2}
 C {lab_pin.sym} 2620 1830 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 2620 1800 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=M58 l=0.5u w=11.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=M58 l=0.5u w=10.3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 2980 1500 0 1 {name=l230 lab=vbp}
+C {lab_pin.sym} 2980 1500 0 1 {name=l230 lab=vbq}
 C {lab_pin.sym} 3020 1530 0 0 {name=l231 lab=leg_hb1}
 C {lab_pin.sym} 3020 1500 0 0 {name=l232 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1500 0 0 {name=M59 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -353,10 +353,10 @@ C {lab_pin.sym} 3220 1770 0 0 {name=l241 lab=hb1_b}
 C {lab_pin.sym} 3180 1800 0 1 {name=l242 lab=hb1}
 C {lab_pin.sym} 3220 1830 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 3220 1800 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=5.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=5.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {7.1 uA a code step, 90 uA at hb 7: core_hb 3.4 to 7.6 mA at tt} 3560 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3620 1470 0 0 {name=l245 lab=vdd}
-C {lab_pin.sym} 3580 1500 0 1 {name=l246 lab=vbp}
+C {lab_pin.sym} 3580 1500 0 1 {name=l246 lab=vbq}
 C {lab_pin.sym} 3620 1530 0 0 {name=l247 lab=leg_hb0}
 C {lab_pin.sym} 3620 1500 0 0 {name=l248 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1500 0 0 {name=M63 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -374,3 +374,19 @@ C {lab_pin.sym} 3820 1770 0 0 {name=l257 lab=hb0_b}
 C {lab_pin.sym} 3780 1800 0 1 {name=l258 lab=hb0}
 C {lab_pin.sym} 3820 1830 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 3820 1800 0 0 {name=l260 lab=vss}
+T {hb code legs, from a steeper trim so that the swing at hb 7 holds from ss_hot to ff_cold} 1360 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M69 l=0.5u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l420 lab=vbq}
+C {lab_pin.sym} 1380 0 0 1 {name=l421 lab=iref}
+C {lab_pin.sym} 1420 30 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l423 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M70 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 0 {name=l424 lab=vbq}
+C {lab_pin.sym} 1580 0 0 1 {name=l425 lab=vbq}
+C {lab_pin.sym} 1620 -30 0 0 {name=l426 lab=vdd}
+C {lab_pin.sym} 1620 0 0 0 {name=l427 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M71 l=0.5u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l428 lab=vdd}
+C {lab_pin.sym} 1780 0 0 1 {name=l429 lab=trim}
+C {lab_pin.sym} 1820 30 0 0 {name=l430 lab=vbq}
+C {lab_pin.sym} 1820 0 0 0 {name=l431 lab=vdd}

@@ -165,7 +165,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l97 lab=vb_lb}
 C {lab_pin.sym} 180 1200 0 1 {name=l98 lab=lb_on_b}
 C {lab_pin.sym} 220 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l100 lab=vss}
-T {core_hb line base, 40 uA at hb 0, keeps p1 inside the off core_lb's stress window at tt and ff_cold} 760 1050 0 0 0.2 0.2 {}
+T {core_hb line base, 34 uA at hb 0 at tt, holds p3 under 0.65 V at hb 0 at every corner} 760 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=M26 l=0.5u w=27u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 780 1000 0 1 {name=l102 lab=vbp}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 3180 1800 0 1 {name=l242 lab=hb1}
 C {lab_pin.sym} 3220 1830 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} 3220 1800 0 0 {name=l244 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=M62 l=0.5u w=5.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {7.1 uA a code step, 90 uA at hb 7: core_hb 3.4 to 7.6 mA at tt} 3560 1550 0 0 0.2 0.2 {}
+T {6.3 uA a code step at tt, 78 uA at hb 7 at tt, 54 uA at ff_cold, 95 uA at ss_hot} 3560 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3620 1470 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 3580 1500 0 1 {name=l246 lab=vbq}
 C {lab_pin.sym} 3620 1530 0 0 {name=l247 lab=leg_hb0}

@@ -10,7 +10,7 @@ CELLS := core_lb core_hb bank_lb bank_hb varactor gate_bias bias buffer latch
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist noise test pytest signoff sim repeat dead clean
+.PHONY: all netlist noise test pytest signoff sim repeat dead clean datasheet
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -83,6 +83,13 @@ dead: all
 	grep -qx 'junction_max_v = 99' $(DEAD)
 	! grep -E '^[a-z_]+_(swing_v|ratio|tail_v) = [^0]' $(DEAD)
 	@echo "dead: every figure at its failing value"
+
+# datasheet from the folders that signoff run leaves (figures, model curves, function power)
+DATASHEET_RUNS ?= build/signoff/tidetank build/signoff/tankcore
+DATASHEET_OUT ?= doc
+
+datasheet:
+	$(PYTHON) -m tidetank.datasheet $(DATASHEET_RUNS) --out $(DATASHEET_OUT)
 
 # datasheet curve from the waveforms of make sim
 doc/function_tt.png: tools/plot_function.py build/run/function/spec/function/tt/function_lb.txt

@@ -1,12 +1,12 @@
 """Frequency, swing and phase noise of tidetank from its blocks, simulated at one corner."""
 
 import argparse
+import json
 import math
 import os
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,9 @@ VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.2, 0.55, 0.9
 VTUNE_GRID = (0.2, 0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9)
 TARGET_HZ = 4.4e9
 OFFSET_HZ = 1e6
+# offsets of the phase noise curve, 5 a decade, which holds OFFSET_HZ
+OFFSETS_PER_DECADE = 5
+OFFSETS_HZ = tuple(1e5 * 10 ** (index / OFFSETS_PER_DECADE) for index in range(2 * OFFSETS_PER_DECADE + 1))
 TUNING_RANGE_PCT = 66.7
 LB_CODES, HB_CODES = 16, 8
 
@@ -36,9 +39,13 @@ FAILING = {"dbc": 99.0, "pct": 99.0, "ghz": 0.0}
 LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
 RAMP_S, LEVEL_S, EDGE_S = 0.5e-9, 0.6e-9, 0.15e-9
 
-# agreement transients: stop time chosen from a first run at tt, and the settled test
-AGREEMENT_STOP_S = 20e-9
+# agreement transients: each starts at the predicted swing and stops at the first of these
+# times at which both frequency and swing have settled
+AGREEMENT_STOPS_S = (11e-9, 22e-9)
 AGREEMENT_CYCLES = 10
+# a largest step of 4 ps moved lb 0 at tt by 0.28%
+AGREEMENT_STEP_S = 2e-12
+START_EDGE_S = 10e-12
 FREQUENCY_TOLERANCE, SWING_TOLERANCE = 1e-3, 1e-2
 
 # the transients run at reltol 1e-3, which takes less cpu time than the sign-off's 1e-4 and
@@ -631,23 +638,31 @@ def gate_resistors(netlist, cell):
 
 # noise and tuning sensitivity at the settings nearest the target
 
-def noise_file(path):
-    """Noise densities of an ngspice ascii raw file: total and each device's own, in V/sqrt(Hz)."""
+def noise_points(path):
+    """Every point of an ngspice ascii noise file: (frequency, total, each device's own), in V/sqrt(Hz)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: its deck did not write it")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [line.split("\t")[2] for line in lines[start:start + count]]
         values_at = lines.index("Values:") + 1
-        values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
+        values = [float(line.split()[-1]) for line in lines[values_at:] if line.strip()]
     except (StopIteration, ValueError, IndexError) as error:
         raise ValueError(f"{path}: not an ngspice noise file ({error})") from None
-    if len(values) != count or not all(math.isfinite(value) for value in values):
+    if points < 1 or len(values) != count * points or not all(math.isfinite(value) for value in values):
         raise ValueError(f"{path}: garbled values")
-    density = dict(zip(names, values))
+    found = []
+    for point in range(points):
+        density = dict(zip(names, values[point * count:(point + 1) * count]))
+        found.append((density[names[0]], *device_noise(path, density)))
+    return found
+
+
+def device_noise(path, density):
     if "onoise_spectrum" not in density:
         raise ValueError(f"{path}: no onoise_spectrum")
     contributions = {name[len("onoise_"):]: value for name, value in density.items()
@@ -663,11 +678,24 @@ def noise_file(path):
     return total, devices
 
 
-def split_noise(path, resistors):
+def noise_file(path, at=None):
+    """Total noise density and each device's own at frequency at, or at the file's one point."""
+    points = noise_points(path)
+    if at is None:
+        if len(points) != 1:
+            raise ValueError(f"{path}: {len(points)} points, and no frequency was asked for")
+        return points[0][1:]
+    frequency, total, devices = min(points, key=lambda point: abs(point[0] / at - 1))
+    if abs(frequency / at - 1) > 1e-3:
+        raise ValueError(f"{path}: no point at {at:g} Hz")
+    return total, devices
+
+
+def split_noise(path, resistors, at=None):
     """Density at a gate from its own resistors, and from everything else (the line).
 
     resistors are instance paths, such as xn0_var.x14."""
-    total, devices = noise_file(path)
+    total, devices = noise_file(path, at)
     own = sum(value ** 2 for name, value in devices.items()
               if any(f".{resistor}." in name for resistor in resistors))
     return math.sqrt(max(total ** 2 - own, 0.0)), math.sqrt(own)
@@ -721,8 +749,9 @@ def noise_deck(corner, blocks, candidates, facing):
             for gate in facing[cell]:
                 outputs[f"{cell}_{gate}"] = f"{instance}.{gate}"
         for label, node in outputs.items():
-            control += [f"noise v({node}) vnoise_in lin 1 {OFFSET_HZ:g} {OFFSET_HZ:g} 1",
-                        f"write {n}_{label}.raw"]
+            # a sweep leaves its integrated noise as the current plot, so the densities are the one before
+            control += [f"noise v({node}) vnoise_in dec {OFFSETS_PER_DECADE} {OFFSETS_HZ[0]:g} {OFFSETS_HZ[-1]:g} 1",
+                        "setplot previous", f"write {n}_{label}.raw"]
         control += [f"noise v({n}_sense) vnoise_in lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1", f"write {n}_core.raw"]
 
     control.append("ac lin 3 {0:g} {1:g}".format(0.99 * TARGET_HZ, 1.01 * TARGET_HZ))
@@ -779,26 +808,31 @@ def phase_noise(corner, blocks, large, candidates, facing):
 
         # a line is read at the gates it feeds, after their own filter, and its gates' own
         # resistors are terms of their own
-        terms, densities = {}, {}
-        gated = {"vvar": ("varactor", f"x{n}_var"), "vg_lb": ("core_lb", f"x{n}_clb"),
-                 "vg_hb": ("core_hb", f"x{n}_chb")}
-        for line in ("vvar", "vg_lb", "vg_hb", "vmid", "vb_lb", "vb_hb"):
-            label = {"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line)
-            cell, instance = gated.get(line, (None, None))
-            if cell is None or not facing[cell]:
-                density, _ = noise_file(folder / f"{n}_{line}.raw")
-            else:
-                at_gates = []
-                for gate, resistors in facing[cell].items():
-                    paths = [f"{instance}.{resistor}" for resistor in resistors]
-                    line_part, own = split_noise(folder / f"{n}_{cell}_{gate}.raw", paths)
-                    at_gates.append(line_part)
-                    # one gate of the pair moves half as much capacitance as the line that feeds both
-                    terms[f"{cell}_r{gate[-1]}"] = fm_dbc(sensitivity[line] / 2, own, OFFSET_HZ)
-                    densities[f"{cell}_r{gate[-1]}"] = own
-                density = math.sqrt(sum(value ** 2 for value in at_gates) / len(at_gates))
-            terms[label] = fm_dbc(sensitivity[line], density, OFFSET_HZ)
-            densities[label] = density
+        spectrum = {}
+        for offset in OFFSETS_HZ:
+            densities, gains = {}, {}
+            gated = {"vvar": ("varactor", f"x{n}_var"), "vg_lb": ("core_lb", f"x{n}_clb"),
+                     "vg_hb": ("core_hb", f"x{n}_chb")}
+            for line in ("vvar", "vg_lb", "vg_hb", "vmid", "vb_lb", "vb_hb"):
+                label = {"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line)
+                cell, instance = gated.get(line, (None, None))
+                if cell is None or not facing[cell]:
+                    density, _ = noise_file(folder / f"{n}_{line}.raw", offset)
+                else:
+                    at_gates = []
+                    for gate, resistors in facing[cell].items():
+                        paths = [f"{instance}.{resistor}" for resistor in resistors]
+                        line_part, own = split_noise(folder / f"{n}_{cell}_{gate}.raw", paths, offset)
+                        at_gates.append(line_part)
+                        # one gate of the pair moves half as much capacitance as the line that feeds both
+                        gains[f"{cell}_r{gate[-1]}"] = sensitivity[line] / 2
+                        densities[f"{cell}_r{gate[-1]}"] = own
+                    density = math.sqrt(sum(value ** 2 for value in at_gates) / len(at_gates))
+                gains[label] = sensitivity[line]
+                densities[label] = density
+            spectrum[offset] = {term: fm_dbc(gains[term], densities[term], offset) for term in densities}
+            if offset == OFFSET_HZ:
+                terms, judged = spectrum[offset], densities
 
         core_density, _ = noise_file(folder / f"{n}_core.raw")
         differential = result["loss"] / 2
@@ -807,8 +841,11 @@ def phase_noise(corner, blocks, large, candidates, facing):
         signal_power = result["swing"] ** 2 * differential / 2
         white = leeson_dbc(factor, signal_power, TARGET_HZ, result["q"], OFFSET_HZ, corner.temperature)
         total = power_sum_dbc(white, *terms.values())
+        for offset, fm in spectrum.items():
+            fm["white"] = leeson_dbc(factor, signal_power, TARGET_HZ, result["q"], offset, corner.temperature)
+            fm["total"] = power_sum_dbc(*fm.values())
         estimates.append({"setting": setting, "result": result, "white": white, "terms": terms,
-                          "total": total, "factor": factor, "densities": densities,
+                          "total": total, "factor": factor, "densities": judged, "spectrum": spectrum,
                           "sensitivity": {{"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line): value
                                           for line, value in sensitivity.items()}})
     return estimates
@@ -816,19 +853,17 @@ def phase_noise(corner, blocks, large, candidates, facing):
 
 # transistor transients for the agreement
 
-def agreement_deck(corner, mode):
+def agreement_deck(corner, mode, starts, stop):
+    """VCO with its buffer, the buffer loaded by the clock inputs of two latches as in div2.
+
+    Each code of starts (code: start current in A, predicted frequency in Hz) runs to stop
+    and writes its last two windows with a margin."""
     root = corner.root
-    lines = corner.preamble(f"tidetank model: vco, buffer and divider at vtune {VTUNE_MID} V, mode {mode}")
+    lines = corner.preamble(f"tidetank model: vco and buffer at vtune {VTUNE_MID} V, mode {mode}")
     for name in ("tank", "vco"):
         lines.append(f".include {root / 'spice' / (name + '.spice')}")
-    lines += div2_lines()
-    text = (root / "spice/tidetank.spice").read_text()
-    body = re.search(r"^\.subckt tidetank .*?^\.ends tidetank", text, re.M | re.S)
-    if not body:
-        raise ValueError("spice/tidetank.spice holds no subcircuit tidetank")
-    lines.append(body.group(0))
-    lines.append(f".include {root / 'build/noise/kick.spice'}")
-    lines += [".param code=0", ".func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}",
+    lines += [line for line in agreement_top(root) if line]
+    lines += [".param code=0 start=0", ".func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}",
               "iref 0 iref 50u", "rref iref 0 1meg",
               "ven en_s 0 {vdd}", "ren en_s en 1k",
               f"vmode mode_s 0 {{vdd*{mode}}}", "rmode mode_s mode 1k"]
@@ -838,18 +873,47 @@ def agreement_deck(corner, mode):
     for bit in range(3):
         level = "{vdd}" if mode == 0 else f"{{vdd*bit(code, {bit})}}"
         lines += [f"vhb{bit} hb{bit}_s 0 {level}", f"rhb{bit} hb{bit}_s hb{bit} 1k"]
-    lines += [f"vvt vtune_s 0 {VTUNE_MID}", "rvt vtune_s vtune 1k",
-              "xdut vdd 0 en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref div_p div_n tidetank",
-              "xkick xdut.p1 xdut.p2 kick",
-              ".ic v(div_p)={vdd-0.1} v(div_n)={vdd-0.3}",
-              ".save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4)", TRANSIENT_OPTIONS]
     ports = ("p1", "p2") if mode == 0 else ("p3", "p4")
-    codes = " ".join(str(code) for code in range(MODES[mode]["codes"]))
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"foreach code {codes}",
-               "  alterparam code=$code", "  reset", f"  tran 1p {AGREEMENT_STOP_S:.4e} 0 2p",
-               f"  let vtank = v(xdut.{ports[0]}) - v(xdut.{ports[1]})",
-               f"  wrdata agree{mode}_$code vtank", "end", ".endc", ".end"]
+
+    # the start current flows through the spiral at the operating point and steps off, which
+    # leaves the tank at its peak current with the bias lines at their operating point
+    lines += [f"vvt vtune_s 0 {VTUNE_MID}", "rvt vtune_s vtune 1k",
+              "xdut vdd 0 en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref tidetank_vco",
+              f"istart xdut.{ports[0]} xdut.{ports[1]} pwl(0 {{start}} {START_EDGE_S:.3e} 0)",
+              f".save v(xdut.{ports[0]}) v(xdut.{ports[1]})", TRANSIENT_OPTIONS]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code, (current, frequency) in starts.items():
+        begin = max(0.0, stop - (2 * AGREEMENT_CYCLES + 2) / (0.9 * frequency))
+        control += [f"alterparam code={code}", f"alterparam start={current:.6e}", "reset",
+                    f"tran 1p {stop:.4e} {begin:.4e} {AGREEMENT_STEP_S:.1e}",
+                    f"let vtank = v(xdut.{ports[0]}) - v(xdut.{ports[1]})",
+                    f"wrdata agree{mode}_{code} vtank"]
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def agreement_top(root):
+    """The tidetank subcircuit without its divider, whose clock inputs are loaded by two latches
+    holding static data, so the buffer drives the divider's input and nothing toggles."""
+    text = (root / "spice/tidetank.spice").read_text()
+    body = re.search(r"^\.subckt tidetank (.*?)\n(.*?)^\.ends tidetank", text, re.M | re.S)
+    if not body:
+        raise ValueError("spice/tidetank.spice holds no subcircuit tidetank")
+    ports = body.group(1).split()
+    lines, dividers = [], []
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if words and words[-1] == "div2":
+            dividers.append(words)
+        else:
+            lines.append(line)
+    if len(dividers) != 1 or len(dividers[0]) != 9:
+        raise ValueError("spice/tidetank.spice: tidetank holds no single div2 instance")
+    _, clock_p, clock_n, out_p, out_n, bias, vdd, vss, _ = dividers[0]
+    lines += [f"xload_m {vdd} {vss} {clock_p} {clock_n} load_mp load_mn {bias} {vdd} {vss} latch",
+              f"xload_s {vdd} {vss} {clock_n} {clock_p} load_sp load_sn {bias} {vdd} {vss} latch"]
+    kept = [port for port in ports if port not in (out_p, out_n)]
+    return [f".subckt tidetank_vco {' '.join(kept)}", *lines, ".ends tidetank_vco"]
 
 
 def settled_tank(time, signal, cycles=AGREEMENT_CYCLES):
@@ -865,15 +929,44 @@ def settled_tank(time, signal, cycles=AGREEMENT_CYCLES):
     return found[0], found[1]
 
 
-def run_agreement(corner, outcome):
-    try:
+def start_current(setting, blocks, large, result):
+    """Differential current through the spiral whose energy is that of the tank at the predicted
+    swing: I = w C A / 2, with C the half-circuit capacitance of the mode at the active port."""
+    frequency, amplitudes = result["frequency"], result["amplitudes"]
+    admittances = port_admittances(setting, blocks, large, frequency, amplitudes)
+    vector = result["vector"] / result["vector"][setting.active]
+    capacitance = sum(y.imag / (2 * math.pi * frequency) * v ** 2 for y, v in zip(admittances, vector))
+    return 2 * math.pi * frequency * capacitance * result["swing"] / 2
+
+
+def run_agreement(corner, starts):
+    """Transients of every code, each rerun to the next stop time until it settles.
+
+    starts maps (mode, code) to its start current and predicted frequency; returns each
+    setting's settled frequency and swing, or None where it never settled."""
+    found, waiting = {}, dict(starts)
+    for stop in AGREEMENT_STOPS_S:
         for mode in MODES:
-            deck = corner.folder / f"agree{mode}.sp"
-            deck.write_text(agreement_deck(corner, mode))
+            codes = {code: value for (each, code), value in waiting.items() if each == mode}
+            if not codes:
+                continue
+            deck = corner.folder / f"agree{mode}_{stop * 1e9:.0f}ns.sp"
+            deck.write_text(agreement_deck(corner, mode, codes, stop))
             run_deck(deck, corner.folder)
-        outcome["done"] = True
-    except Exception as error:
-        outcome["error"] = error
+            for code in codes:
+                path = corner.folder / f"agree{mode}_{code}"
+                if not path.is_file():
+                    raise FileNotFoundError(f"{path} is missing: the agreement deck did not write it")
+                data = waves.read(path)
+                result = settled_tank(data["time"], waves.column(data, "vtank"))
+                if result is not None:
+                    found[(mode, code)] = (*result, stop)
+                    del waiting[(mode, code)]
+        if not waiting:
+            break
+    for setting in waiting:
+        found[setting] = None
+    return found
 
 
 # flow
@@ -886,26 +979,22 @@ def small_signal(blocks):
     return results
 
 
-def agreement(corner, curves):
+def agreement(found, curves):
     """Largest frequency error of the model against the transients, and of its swing, in percent."""
     frequency_error, swing_error, figures = 0.0, 0.0, {}
     for mode, spec in MODES.items():
         for code in range(spec["codes"]):
-            path = corner.folder / f"agree{mode}_{code}"
-            if not path.is_file():
-                raise FileNotFoundError(f"{path} is missing: the agreement deck did not write it")
-            data = waves.read(path)
-            found = settled_tank(data["time"], waves.column(data, "vtank"))
             name = f"{spec['name']}{code}"
-            if found is None:
+            result = found[(mode, code)]
+            if result is None:
                 figures[f"tran_{name}_ghz"] = FAILING["ghz"]
                 frequency_error = swing_error = FAILING["pct"]
                 continue
             model = curves[(mode, code)][VTUNE_MID]
-            figures[f"tran_{name}_ghz"] = found[0] / 1e9
+            figures[f"tran_{name}_ghz"] = result[0] / 1e9
             if frequency_error != FAILING["pct"]:
-                frequency_error = max(frequency_error, abs(model["frequency"] / found[0] - 1) * 100)
-                swing_error = max(swing_error, abs(model["swing"] / found[1] - 1) * 100)
+                frequency_error = max(frequency_error, abs(model["frequency"] / result[0] - 1) * 100)
+                swing_error = max(swing_error, abs(model["swing"] / result[1] - 1) * 100)
     return frequency_error, swing_error, figures
 
 
@@ -922,13 +1011,6 @@ def main(argv=None):
 def predict(corner):
     folder = corner.folder
     figures = {}
-
-    # the transients need no block figure, so they run beside the blocks at tt
-    outcome = {}
-    transients = None
-    if corner.name == "tt":
-        transients = threading.Thread(target=run_agreement, args=(corner, outcome), daemon=True)
-        transients.start()
 
     # small-signal blocks, then the cores and the varactor at the predicted swing
     deck, ac_names, op_names = blocks_deck(corner)
@@ -1022,11 +1104,16 @@ def predict(corner):
             figures["core_power_mw"] = power * 1e3
             figures["fomt_dbc"] = fomt_dbc(estimate["total"], TARGET_HZ, OFFSET_HZ, TUNING_RANGE_PCT, power)
 
-    if transients is not None:
-        transients.join()
-        if "error" in outcome:
-            raise outcome["error"]
-        error, swing_error, extra = agreement(corner, curves)
+    # transients start at the predicted swing, so they follow the curves
+    transients = None
+    if corner.name == "tt":
+        starts = {}
+        for (mode, code), curve in curves.items():
+            result = curve[VTUNE_MID]
+            starts[(mode, code)] = (start_current(Setting(mode, code, VTUNE_MID), blocks, large, result),
+                                    result["frequency"])
+        transients = run_agreement(corner, starts)
+        error, swing_error, extra = agreement(transients, curves)
         figures["freq_error_pct"] = error
         figures["swing_error_pct"] = swing_error
         figures.update(extra)
@@ -1034,9 +1121,79 @@ def predict(corner):
             for code in range(spec["codes"]):
                 figures[f"model_{spec['name']}{code}_ghz"] = curves[(mode, code)][VTUNE_MID]["frequency"] / 1e9
 
+    chosen_estimate = None if chosen is None else worst[chosen[0]]
+    write_curves(corner, curves, transients, chosen_estimate, candidates)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+CURVES_FILE = "curves.json"
+
+
+def tuning_gain(curve):
+    """Tuning gain between adjacent points of the vtune grid, at their midpoints, in MHz/V."""
+    frequencies = [curve[vtune]["frequency"] for vtune in VTUNE_GRID]
+    return ([round((a + b) / 2, 4) for a, b in zip(VTUNE_GRID[:-1], VTUNE_GRID[1:])],
+            [(f1 - f0) / (v1 - v0) / 1e6 for v0, v1, f0, f1
+             in zip(VTUNE_GRID[:-1], VTUNE_GRID[1:], frequencies[:-1], frequencies[1:])])
+
+
+def write_curves(corner, curves, transients, estimate, candidates):
+    """The datasheet's curves, in curves.json in the run folder."""
+    data = {"corner": corner.name, "vdd_v": corner.vdd, "temperature_c": round(corner.temperature - 273.15, 2),
+            "vtune_v": list(VTUNE_GRID), "modes": {}, "transients": None, "phase_noise": None,
+            "tuning_gain": {}}
+    reaching = {setting.mode: setting.code for setting, _ in candidates}
+    for mode, spec in MODES.items():
+        codes = range(spec["codes"])
+        data["modes"][spec["name"]] = {
+            "held": spec["held"],
+            "frequency_ghz": [[curves[(mode, code)][v]["frequency"] / 1e9 for v in VTUNE_GRID] for code in codes],
+            "swing_v": [[curves[(mode, code)][v]["swing"] for v in VTUNE_GRID] for code in codes]}
+
+        # the code that reaches the target nearest mid-vtune, else the one nearest it at mid-vtune
+        code = reaching.get(mode)
+        if code is None:
+            code = min(codes, key=lambda code: abs(curves[(mode, code)][VTUNE_MID]["frequency"] - TARGET_HZ))
+        vtunes, gains = tuning_gain(curves[(mode, code)])
+        data["tuning_gain"][spec["name"]] = {"code": code, "reaches_target": mode in reaching,
+                                             "vtune_v": vtunes, "gain_mhz_per_v": gains}
+
+    if transients is not None:
+        data["transients"] = {"vtune_v": VTUNE_MID}
+        for mode, spec in MODES.items():
+            rows = []
+            for code in range(spec["codes"]):
+                found = transients[(mode, code)]
+                rows.append(None if found is None else {"frequency_ghz": found[0] / 1e9, "swing_v": found[1],
+                                                        "stop_ns": found[2] * 1e9})
+            data["transients"][spec["name"]] = rows
+
+    if estimate is not None:
+        setting = estimate["setting"]
+        spectrum = estimate["spectrum"]
+        terms = sorted({term for values in spectrum.values() for term in values} - {"total"})
+        data["phase_noise"] = {"mode": MODES[setting.mode]["name"], "code": setting.code,
+                               "vtune_v": setting.vtune, "carrier_ghz": TARGET_HZ / 1e9,
+                               "offset_hz": list(spectrum), "total_dbc": [values["total"] for values in spectrum.values()],
+                               "terms_dbc": {term: [None if values[term] == -math.inf else values[term]
+                                                             for values in spectrum.values()] for term in terms}}
+
+    # a term with no sensitivity is null, and any other value that is not a number fails
+    if not all_finite(data):
+        raise ValueError(f"{CURVES_FILE}: a curve holds a value that is not a number")
+    (corner.folder / CURVES_FILE).write_text(json.dumps(data, indent=1, allow_nan=False) + "\n")
+
+
+def all_finite(value):
+    if isinstance(value, float):
+        return math.isfinite(value)
+    if isinstance(value, dict):
+        return all(all_finite(item) for item in value.values())
+    if isinstance(value, (list, tuple)):
+        return all(all_finite(item) for item in value)
+    return True
 
 
 if __name__ == "__main__":

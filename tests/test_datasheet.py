@@ -1,0 +1,111 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tidetank import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def test_values_parse_with_their_corners():
+    rows = datasheet.read_values(CASES / "values.csv")
+    assert [row["row"] for row in rows][:2] == ["code_overlap_lb", "code_overlap_lb"]
+    assert rows[0]["value"] == pytest.approx(39.254)
+    assert rows[2]["unit"] == "" and rows[2]["netlist"] == "extracted"
+    corners = ["tt", "ss_hot"]
+    assert [datasheet.corner_of(row["where"], corners) for row in rows] == ["tt", "ss_hot", "ss_hot", "ss_hot", "ss_hot"]
+    with pytest.raises(datasheet.InputError):
+        datasheet.corner_of("ff_cold", corners)
+
+
+def test_values_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_values(tmp_path / "values.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncode_overlap_lb,tt,nan?,MHz,extracted\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_values(path)
+    path.write_text("row,value\ncode_overlap_lb,1\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_values(path)
+
+
+def test_table_rows_keep_their_status():
+    rows = datasheet.read_table(CASES / "table.md")
+    assert len(rows) == 4
+    assert rows[1]["Row"] == "loop gain of core_lb"
+    assert rows[1]["Status"] == "missed on the extracted"
+    assert rows[3]["Worst"] == "" and rows[3]["Status"] == "not measured"
+
+
+def test_table_with_a_short_row_fails(tmp_path):
+    path = tmp_path / "table.md"
+    text = (CASES / "table.md").read_text().replace("| 25.289 | 39.254 |", "| 25.289 |")
+    path.write_text(text)
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_table(path)
+
+
+def test_printed_power_and_a_missing_figure():
+    power = datasheet.read_printed(CASES / "post.log", datasheet.POWER_NAMES)
+    assert power == {"lb_power_mw": 8.52, "hb_power_mw": 9.1, "lb_largest_power_mw": 10.2,
+                     "hb_largest_power_mw": 11.4}
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_printed(CASES / "post.log", ["core_power_mw"])
+
+
+def test_pending_rows_and_reasons():
+    rows = datasheet.read_pending(CASES / "pending")
+    assert rows[0] == ("tidetank:spec:loop_gain_lb", "1.528 at ss_hot on the extracted core")
+    assert rows[1][0] == "datasheet"
+
+
+def test_pins_cover_every_port(tmp_path):
+    ports, pins = datasheet.read_pins(CASES / "README.md", CASES / "cell.spice")
+    assert ports == ["vdd", "vss", "lb3", "lb2", "lb1", "lb0", "out"]
+    assert pins[1] == ["lb3..lb0", "input", "bank bits"]
+    spice = tmp_path / "cell.spice"
+    spice.write_text((CASES / "cell.spice").read_text().replace(" out", " out en"))
+    with pytest.raises(datasheet.InputError):
+        datasheet.read_pins(CASES / "README.md", spice)
+
+
+def test_pin_ranges_expand():
+    assert datasheet.expand_pins("lb3..lb0") == ["lb3", "lb2", "lb1", "lb0"]
+    assert datasheet.expand_pins("div_p, div_n") == ["div_p", "div_n"]
+
+
+def test_config_reads_its_include():
+    config = datasheet.load_config(CASES / "config.toml")
+    assert config["name"] == "config"
+    assert [corner["name"] for corner in config["corners"]] == ["tt", "ss_hot"]
+    assert datasheet.limit_text(config["rows"]["code_overlap_lb"]) == "at least 1 MHz"
+    assert datasheet.limit_text(config["rows"]["divider_mismatch"]) == "1.999 to 2.001"
+
+
+def test_rows_by_corner_with_best_figure_and_status(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec/values.csv")
+    shutil.copy(CASES / "table.md", run / "spec/table.md")
+    [table] = datasheet.figure_rows([datasheet.Run(f"{run}={CASES / 'config.toml'}")])
+    rows = {entry["name"]: entry for entry in table["rows"]}
+    assert rows["code_overlap_lb"]["met"]
+    assert rows["code_overlap_lb"]["by_corner"] == {"tt": [39.254], "ss_hot": [25.289]}
+    assert datasheet.source_text(rows["code_overlap_lb"]["row"], rows["code_overlap_lb"]["netlists"]) \
+        == "model (extracted)"
+    assert not rows["loop_gain_lb"]["met"]
+    assert datasheet.status_cell(rows["loop_gain_lb"]).startswith("**unmet**, best 1.528")
+    assert rows["divider_mismatch"]["best"] == 2.0
+    assert datasheet.corner_cell(rows["divider_mismatch"]["by_corner"]["ss_hot"]) == "1.998 to 2 (2 runs)"
+    assert datasheet.status_cell(rows["model_agreement"]).startswith("**unmet**, not measured")
+
+
+def test_a_run_without_its_table_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec/values.csv")
+    with pytest.raises(datasheet.InputError):
+        datasheet.Run(f"{run}={CASES / 'config.toml'}")
+    assert datasheet.main([str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1

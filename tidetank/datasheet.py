@@ -1,0 +1,577 @@
+"""Writes doc/datasheet.md and its plots from sign-off run folders."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+DEFAULT_RUNS = ("build/signoff/tidetank", "build/signoff/tankcore")
+POWER_NAMES = ("lb_power_mw", "hb_power_mw", "lb_largest_power_mw", "hb_largest_power_mw")
+VOLTAGE_ROWS = ("device_voltage", "junction_voltage")
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+MODE_TITLES = {"lb": "mode 0 (low band, lb code, hb 7)", "hb": "mode 1 (high band, hb code, lb 0)"}
+
+
+class InputError(Exception):
+    pass
+
+
+# inputs
+
+def read_values(path):
+    """Rows of a run's spec/values.csv, each value a float."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != VALUE_COLUMNS:
+            raise InputError(f"{path}: columns {reader.fieldnames}, not {VALUE_COLUMNS}")
+        rows = []
+        for number, row in enumerate(reader, start=2):
+            try:
+                row["value"] = float(row["value"])
+            except (TypeError, ValueError):
+                raise InputError(f"{path}:{number}: {row['value']!r} is not a number") from None
+            if not row["row"] or not row["where"]:
+                raise InputError(f"{path}:{number}: no row or no corner")
+            rows.append(row)
+    return rows
+
+
+def read_table(path):
+    """Rows of a run's spec/table.md, keyed by the table's own column names."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise InputError(f"{path}: no table")
+    header = split_row(lines[0])
+    if header != TABLE_COLUMNS:
+        raise InputError(f"{path}: columns {header}, not {TABLE_COLUMNS}")
+    rows = []
+    for line in lines[2:]:
+        cells = split_row(line)
+        if len(cells) != len(header):
+            raise InputError(f"{path}: a row has {len(cells)} cells, not {len(header)}: {line}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def split_row(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def read_printed(path, names):
+    """Figures printed as 'name = value' in a bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise InputError(f"{path}: {match.group(1)} is {match.group(2)!r}, not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_pending(path):
+    """(key, reason) of every row of signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise InputError(f"{path}: a row without a reason: {line}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def read_pins(readme, spice, cell="tidetank"):
+    """The README's pin table, checked against the ports of the cell in its SPICE file."""
+    text = Path(readme).read_text()
+    section = re.search(r"^## Pins\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not section:
+        raise InputError(f"{readme}: no Pins section")
+    rows = [split_row(line) for line in section.group(1).splitlines() if line.startswith("|")]
+    if len(rows) < 3 or [cell.lower() for cell in rows[0]] != ["pin", "direction", "description"]:
+        raise InputError(f"{readme}: the Pins table has no pin, direction and description columns")
+    pins = rows[2:]
+    subckt = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", Path(spice).read_text(), re.M)
+    if not subckt:
+        raise InputError(f"{spice}: no subcircuit {cell}")
+    ports = subckt.group(1).split()
+    named = set()
+    for pin in pins:
+        named.update(expand_pins(pin[0]))
+    missing = [port for port in ports if port not in named]
+    if missing:
+        raise InputError(f"{readme}: the Pins table leaves out {', '.join(missing)}")
+    return ports, pins
+
+
+def expand_pins(text):
+    """Pin names of a table cell: 'vdd, vss' and ranges such as 'lb3..lb0'."""
+    names = []
+    for part in re.split(r"[,\s]+", text.strip()):
+        match = re.fullmatch(r"([a-z_]+)(\d+)\.\.([a-z_]+)(\d+)", part)
+        if match and match.group(1) == match.group(3):
+            first, last = int(match.group(2)), int(match.group(4))
+            step = 1 if last >= first else -1
+            names += [f"{match.group(1)}{index}" for index in range(first, last + step, step)]
+        elif part:
+            names.append(part)
+    return names
+
+
+def load_config(path):
+    """Name, corners and rows of a sign-off configuration and the files it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path} is missing")
+    merged, seen = {"corner": [], "spec": []}, []
+    queue = [path]
+    while queue:
+        current = queue.pop(0)
+        seen.append(current)
+        data = tomllib.loads(current.read_text())
+        merged["corner"] += data.get("corner", [])
+        merged["spec"] += data.get("spec", [])
+        merged.setdefault("name", data.get("name"))
+        if "include" in data:
+            includes = data["include"] if isinstance(data["include"], list) else [data["include"]]
+            queue += [Path(include) for include in includes]
+    return {"name": merged["name"] or path.stem, "path": path, "corners": merged["corner"],
+            "rows": {row["name"]: row for row in merged["spec"]}}
+
+
+# figures
+
+def corner_of(where, corners):
+    """The corner a values.csv place belongs to (a sample or a parameter run of it included)."""
+    matches = [corner for corner in corners if where == corner or where.startswith(corner + "_")]
+    if not matches:
+        raise InputError(f"{where} is at no corner of the limits file")
+    return max(matches, key=len)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return ""
+
+
+def best_figure(row, values):
+    """The value nearest passing: the largest against a minimum, the least against a maximum."""
+    if not values:
+        return None
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return min(values, key=lambda value: abs(value - middle))
+    if "min" in row:
+        return max(values)
+    return min(values)
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:.4g}"
+    return f"{value:.3e}"
+
+
+def source_text(row, netlists):
+    """Whether a figure is from the model, the schematic or the extracted core."""
+    kinds = ", ".join(sorted(netlists)) or "no run"
+    if row.get("figure", "").startswith("model."):
+        return f"model ({kinds})"
+    return kinds
+
+
+class Run:
+    """One sign-off run folder and the configuration it was run from."""
+
+    def __init__(self, argument):
+        folder, _, config = argument.partition("=")
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise InputError(f"{self.folder} is missing: run signoff first")
+        self.config = load_config(config or f"signoff/{self.folder.name}.toml")
+        self.values = read_values(self.folder / "spec/values.csv")
+        self.table = read_table(self.folder / "spec/table.md")
+
+    def bench(self, name, corner):
+        path = self.folder / "spec" / name / corner
+        if not path.is_dir():
+            raise InputError(f"{path} is missing")
+        return path
+
+
+def figure_rows(runs):
+    """Every row of every configuration, with its figures by corner, source, run and status."""
+    configs = {}
+    for run in runs:
+        configs.setdefault(run.config["name"], []).append(run)
+    tables = []
+    for name, group in configs.items():
+        config = group[0].config
+        corners = [corner["name"] for corner in config["corners"]]
+        rows = []
+        for row_name, row in config["rows"].items():
+            by_corner, netlists, statuses, places = {}, set(), [], []
+            for run in group:
+                for value in run.values:
+                    if value["row"] == row_name:
+                        by_corner.setdefault(corner_of(value["where"], corners), []).append(value["value"])
+                        netlists.add(value["netlist"])
+                        places.append(str(run.folder))
+                entry = next((entry for entry in run.table if entry["Row"] == row.get("about", row_name)), None)
+                if entry is None:
+                    raise InputError(f"{run.folder}/spec/table.md: no row for {row_name}")
+                if entry["Status"] != "not measured" or not statuses:
+                    statuses.append((entry["Status"], str(run.folder)))
+            measured = [status for status in statuses if status[0] != "not measured"]
+            statuses = measured or statuses[:1]
+            values = [value for each in by_corner.values() for value in each]
+            met = bool(measured) and all(status.startswith("met") for status, _ in measured)
+            rows.append({"name": row_name, "row": row, "by_corner": by_corner, "netlists": netlists,
+                         "runs": sorted(set(places)), "statuses": statuses, "met": met,
+                         "best": best_figure(row, values)})
+        tables.append({"name": name, "corners": corners, "rows": rows, "config": config})
+    return tables
+
+
+def corner_cell(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return number(values[0])
+    return f"{number(min(values))} to {number(max(values))} ({len(values)} runs)"
+
+
+def status_cell(entry):
+    text = "; ".join(status if len(entry["statuses"]) == 1 else f"{status} ({place})"
+                     for status, place in entry["statuses"])
+    if entry["met"]:
+        return text
+    if entry["best"] is None:
+        return f"**unmet**, not measured ({text})"
+    unit = entry["row"].get("unit", "")
+    return f"**unmet**, best {number(entry['best'])} {unit} ({text})".replace("  ", " ")
+
+
+# curves
+
+def model_curves(run, corners):
+    curves = {}
+    for corner in corners:
+        path = run.bench("model", corner) / "curves.json"
+        if not path.is_file():
+            raise InputError(f"{path} is missing")
+        data = json.loads(path.read_text())
+        for key in ("vtune_v", "modes", "tuning_gain", "phase_noise"):
+            if data.get(key) is None:
+                raise InputError(f"{path}: no {key}")
+        curves[corner] = data
+    if "tt" in curves and curves["tt"].get("transients") is None:
+        raise InputError(f"{run.bench('model', 'tt') / 'curves.json'}: no transients at tt")
+    return curves
+
+
+def function_power(run):
+    folder = run.bench("function", "tt")
+    for name in ("post.log", "run.log"):
+        if (folder / name).is_file():
+            try:
+                return read_printed(folder / name, POWER_NAMES)
+            except InputError:
+                if name == "run.log":
+                    raise
+    raise InputError(f"{folder}: neither post.log nor run.log prints {', '.join(POWER_NAMES)}")
+
+
+def plot_frequency(curves, path, quantity, label):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
+    for axis, mode in zip(axes, ("lb", "hb")):
+        for corner, data in curves.items():
+            vtunes = data["vtune_v"]
+            middle = vtunes.index(0.55)
+            table = data["modes"][mode][quantity]
+            codes = range(len(table))
+            line, = axis.plot(codes, [row[middle] for row in table], marker=".", label=f"{corner}, model")
+            if quantity == "frequency_ghz":
+                axis.fill_between(codes, [row[0] for row in table], [row[-1] for row in table],
+                                  color=line.get_color(), alpha=0.12)
+        points = (curves.get("tt") or {}).get("transients")
+        if points:
+            shown = [(code, point[quantity]) for code, point in enumerate(points[mode]) if point]
+            axis.plot([code for code, _ in shown], [value for _, value in shown], "kx",
+                      label="tt, transistors")
+        axis.set_title(MODE_TITLES[mode], fontsize=9)
+        axis.set_xlabel("code")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_phase_noise(curves, path):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, data in curves.items():
+        noise = data["phase_noise"]
+        offsets = noise["offset_hz"]
+        line, = axis.semilogx(offsets, noise["total_dbc"], linewidth=2,
+                              label=f"{corner}: total, {noise['mode']} {noise['code']}, vtune {noise['vtune_v']:.2f} V")
+        if corner == "tt" or len(curves) == 1:
+            for term, values in noise["terms_dbc"].items():
+                shown = [(offset, value) for offset, value in zip(offsets, values) if value is not None]
+                if shown:
+                    axis.semilogx(*zip(*shown), linewidth=0.8, linestyle="--", label=f"{corner}: {term}")
+    axis.set_xlabel("offset from 4.4 GHz (Hz)")
+    axis.set_ylabel("dBc/Hz")
+    axis.set_title("phase noise, model estimate (Leeson and bias-line FM terms)", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_tuning_gain(curves, path):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, data in curves.items():
+        for mode, gain in data["tuning_gain"].items():
+            axis.plot(gain["vtune_v"], gain["gain_mhz_per_v"], marker=".",
+                      linestyle="-" if mode == "lb" else "--", label=f"{corner}, {mode} {gain['code']}")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("tuning gain (MHz/V)")
+    axis.set_title("tuning gain of the code nearest 4.4 GHz in each mode, model", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def plot_power(power, path):
+    figure, axis = plt.subplots(figsize=(5, 3))
+    names = ["lb", "hb"]
+    typical = [power["lb_power_mw"], power["hb_power_mw"]]
+    largest = [power["lb_largest_power_mw"], power["hb_largest_power_mw"]]
+    axis.bar([0, 2], typical, width=0.8, label="setting of the function bench")
+    axis.bar([0.8, 2.8], largest, width=0.8, label="largest setting")
+    axis.set_xticks([0.4, 2.4], [f"mode {index} ({name})" for index, name in enumerate(names)])
+    axis.set_ylabel("supply power (mW)")
+    axis.set_title("power by mode at tt, function bench, transistors", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# document
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", "/") for cell in row) + " |" for row in rows]
+    return lines
+
+
+def write(runs, out, corners, command):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    main = next((run for run in runs if run.config["name"] == "tidetank"), None)
+    if main is None:
+        raise InputError("no run of signoff/tidetank.toml among the runs")
+    limits = main.config["corners"]
+    known = [corner["name"] for corner in limits]
+    unknown = [corner for corner in corners if corner not in known]
+    if unknown:
+        raise InputError(f"{', '.join(unknown)}: no corner of the limits file")
+    model_run = next((run for run in runs if run.config["name"] == "tidetank"
+                      and (run.folder / "spec/model").is_dir()), None)
+    if model_run is None:
+        raise InputError("no tidetank run holds spec/model")
+    curves = {}
+    for run in runs:
+        if run.config["name"] == "tidetank" and (run.folder / "spec/model").is_dir():
+            for corner in corners:
+                if (run.folder / "spec/model" / corner).is_dir() and corner not in curves:
+                    curves.update(model_curves(run, [corner]))
+    missing = [corner for corner in corners if corner not in curves]
+    if missing:
+        raise InputError(f"no model run at {', '.join(missing)}")
+    curves = {corner: curves[corner] for corner in corners}
+    power_run = next((run for run in runs if (run.folder / "spec/function/tt").is_dir()), None)
+    if power_run is None:
+        raise InputError("no run holds spec/function/tt")
+    power = function_power(power_run)
+    ports, pins = read_pins("README.md", "spice/tidetank.spice")
+    pending = read_pending("signoff/pending")
+    tables = figure_rows(runs)
+
+    plots = {"frequency": "datasheet_frequency.png", "swing": "datasheet_swing.png",
+             "noise": "datasheet_phase_noise.png", "gain": "datasheet_tuning_gain.png",
+             "power": "datasheet_power.png"}
+    plot_frequency(curves, out / plots["frequency"], "frequency_ghz", "frequency (GHz)")
+    plot_frequency(curves, out / plots["swing"], "swing_v", "differential peak swing (V)")
+    plot_phase_noise(curves, out / plots["noise"])
+    plot_tuning_gain(curves, out / plots["gain"])
+    plot_power(power, out / plots["power"])
+
+    names = ", ".join(f"{run.folder} ({run.config['path']})" for run in runs)
+    lines = ["# tidetank datasheet", "",
+             f"This datasheet is generated by `{command}` from the sign-off runs {names}. "
+             "Edit the generator (tidetank/datasheet.py) or rerun the sign-off, never this file.", "",
+             "tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2 in IHP SG13G2 (sg13_lv devices, "
+             "1.2 V). One tapped inductor carries both modes: mode 0 (low band) runs core_lb on the outer path "
+             "with the 4-bit bank lb, mode 1 (high band) runs core_hb on the inner path with the 3-bit bank hb, "
+             "and vtune sets a MOS varactor on the inner path. The divider output div_p, div_n runs at half "
+             "the tank frequency. The two modes are specified to cover 3.2 to 6.4 GHz with no gap at every "
+             "corner.", "",
+             "Each figure below names its run and whether it comes from the model (tidetank/model.py, a "
+             "two-node network of block simulations), from transistors on the schematic, or from transistors "
+             "with the tank core extracted (the netlist column of the run's values).", ""]
+
+    lines += ["## Pins", ""]
+    lines += markdown_table(["pin", "direction", "description"], pins)
+    lines += ["", f"Port order of the subcircuit tidetank (spice/tidetank.spice): {' '.join(ports)}.", ""]
+
+    lines += ["## Operating conditions", "",
+              "The sign-off corners of signoff/tidetank.limits.toml. Figures are given at each.", ""]
+    lines += markdown_table(["corner", "devices", "vdd (V)", "temperature (C)", "resistors", "capacitors"],
+                            [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                              corner.get("res", "typical"), corner.get("cap", "typical")] for corner in limits])
+    lines += [""]
+
+    lines += ["## Largest device voltages", ""]
+    voltage_rows = []
+    for table in tables:
+        for entry in table["rows"]:
+            if entry["name"] in VOLTAGE_ROWS:
+                values = [value for each in entry["by_corner"].values() for value in each]
+                worst = max(values) if values else None
+                where = ", ".join(corner for corner, each in entry["by_corner"].items() if worst in each)
+                voltage_rows.append([entry["name"], entry["row"].get("about", ""), limit_text(entry["row"]),
+                                     number(worst), where, source_text(entry["row"], entry["netlists"]),
+                                     ", ".join(entry["runs"]), status_cell(entry)])
+    if len(voltage_rows) != len(VOLTAGE_ROWS):
+        raise InputError(f"the runs hold {len(voltage_rows)} of the rows {', '.join(VOLTAGE_ROWS)}")
+    lines += markdown_table(["row", "what", "limit", "largest", "corner", "from", "run", "status"], voltage_rows)
+    lines += [""]
+
+    lines += ["## Figures by corner", ""]
+    for table in tables:
+        config = table["config"]
+        lines += [f"### {table['name']} ({config['path']})", ""]
+        header = ["row", "limit", *table["corners"], "unit", "from", "run", "status"]
+        body = []
+        for entry in table["rows"]:
+            row = entry["row"]
+            body.append([entry["name"], limit_text(row),
+                         *(corner_cell(entry["by_corner"].get(corner, [])) for corner in table["corners"]),
+                         row.get("unit", ""), source_text(row, entry["netlists"]), ", ".join(entry["runs"]),
+                         status_cell(entry) + (" (stretch)" if row.get("stretch") and "stretch" not in
+                                               status_cell(entry) else "")])
+        lines += markdown_table(header, body)
+        lines += ["", "What each row measures:", ""]
+        lines += [f"- {entry['name']}: {entry['row'].get('about', '')}" for entry in table["rows"]]
+        lines += [""]
+
+    lines += ["## Open rows", "",
+              "These rows of signoff/pending are not met yet, or stand for work that is not done, with the "
+              "reason recorded there.", ""]
+    lines += markdown_table(["row", "reason"], pending)
+    lines += [""]
+
+    tt = curves.get("tt")
+    lines += ["## Curves", "",
+              f"Model curves at {', '.join(corners)} from {model_run.folder}/spec/model/CORNER/curves.json.", ""]
+    lines += ["### Frequency against code", "",
+              "The model's frequency at vtune 0.55 V, with the band from vtune 0.2 to 0.9 V shaded"
+              + (", and the transistor transients at tt (tank core extracted) as crosses." if tt else "."), "",
+              f"![frequency against code]({plots['frequency']})", ""]
+    lines += ["### Swing against code", "",
+              "The model's differential peak swing at the active core's ports at vtune 0.55 V"
+              + (", and the transistor transients at tt as crosses." if tt else "."), "",
+              f"![swing against code]({plots['swing']})", ""]
+    lines += ["### Phase noise", "",
+              "The model's estimate, not a simulation of phase noise: Leeson's white term with the noise factor "
+              "of the active core, and the FM term of each bias line and gate resistor, at the setting "
+              "that the phase_noise row judges.", "",
+              f"![phase noise against offset]({plots['noise']})", ""]
+    rows = []
+    for corner, data in curves.items():
+        noise = data["phase_noise"]
+        at = noise["offset_hz"].index(min(noise["offset_hz"], key=lambda offset: abs(offset - 1e6)))
+        rows.append([corner, f"{noise['mode']} {noise['code']}", f"{noise['vtune_v']:.3f}",
+                     number(noise["total_dbc"][at])])
+    lines += markdown_table(["corner", "setting", "vtune (V)", "at 1 MHz (dBc/Hz)"], rows)
+    lines += ["", "### Tuning gain", "",
+              "The model's tuning gain between adjacent points of its vtune grid, for the code that reaches "
+              "4.4 GHz nearest vtune 0.55 V in each mode.", "",
+              f"![tuning gain against vtune]({plots['gain']})", ""]
+    lines += ["### Power", "",
+              f"Supply power of the whole IP at tt from the function bench (transistors, {power_run.folder}).", "",
+              f"![power by mode]({plots['power']})", ""]
+    lines += markdown_table(["figure", "mW"], [[name, number(value)] for name, value in power.items()])
+    lines += ["", "## Layout", "", "The drawn tank core (Magic scripts under layout/).", "",
+              "![tank core layout](layout.png)", ""]
+    (out / "datasheet.md").write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tidetank.datasheet")
+    parser.add_argument("runs", nargs="*", metavar="RUN",
+                        help="a sign-off run folder, or FOLDER=CONFIG where its name is not the configuration's")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--corners", default=None, help="the corners of the curves, by default every corner")
+    args = parser.parse_args(argv)
+    runs_given = args.runs or list(DEFAULT_RUNS)
+    command = "python3 -m tidetank.datasheet " + " ".join(runs_given) + f" --out {args.out}"
+    try:
+        runs = [Run(argument) for argument in runs_given]
+        main_run = next((run for run in runs if run.config["name"] == "tidetank"), None)
+        if main_run is None:
+            raise InputError("no run of signoff/tidetank.toml among the runs")
+        corners = (args.corners.split(",") if args.corners
+                   else [corner["name"] for corner in main_run.config["corners"]])
+        if args.corners:
+            command += f" --corners {args.corners}"
+        write(runs, args.out, corners, command)
+    except (InputError, OSError, json.JSONDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

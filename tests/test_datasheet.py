@@ -109,3 +109,13 @@ def test_a_run_without_its_table_fails(tmp_path):
     with pytest.raises(datasheet.InputError):
         datasheet.Run(f"{run}={CASES / 'config.toml'}")
     assert datasheet.main([str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_a_row_that_no_table_holds_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec/values.csv")
+    lines = (CASES / "table.md").read_text().splitlines()
+    (run / "spec/table.md").write_text("\n".join(line for line in lines if "model agreement" not in line) + "\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.figure_rows([datasheet.Run(f"{run}={CASES / 'config.toml'}")])

@@ -247,3 +247,44 @@ def test_gates_facing_the_tank_and_their_resistors(tmp_path):
     assert model.gate_resistors(netlist, "core_lb") == {"gn": ["x94"], "gp": ["x18"]}
     with pytest.raises(ValueError):
         model.gate_resistors(netlist, "core_hb")
+
+
+def test_noise_sweep_picks_its_offset(tmp_path):
+    lines = NOISE.replace("No. Points: 1", "No. Points: 2").splitlines()
+    values = lines.index("Values:")
+    second = [" 1\t1.000000e+07", "\t1.0e+00", "\t3.0e-09", "\t3.0e-09", "\t4.0e-09", "\t5.0e-09"]
+    path = tmp_path / "gate.raw"
+    path.write_text("\n".join(lines[:values + 7] + [""] + second).format(total="5.0e-08") + "\n")
+    assert [point[0] for point in model.noise_points(path)] == [1e6, 1e7]
+    assert model.noise_file(path, 1e7)[0] == pytest.approx(5e-9)
+    assert model.split_noise(path, ["xv.x14"], 1e6)[1] == pytest.approx(3e-8)
+    with pytest.raises(ValueError):
+        model.noise_file(path)
+    with pytest.raises(ValueError):
+        model.noise_file(path, 3e6)
+
+
+def test_offsets_hold_the_judged_offset():
+    assert model.OFFSET_HZ in model.OFFSETS_HZ
+    assert model.OFFSETS_HZ[0] == pytest.approx(1e5) and model.OFFSETS_HZ[-1] == pytest.approx(1e7)
+
+
+def test_agreement_top_loads_the_buffer_with_the_divider_input(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/tidetank.spice").write_text(
+        "* top\n.subckt tidetank vdd vss en iref div_p div_n\n"
+        "xbuf p3 p4 ck_p ck_n vb_buf vdd vss buffer\nxdiv ck_p ck_n div_p div_n vb_div vdd vss div2\n"
+        ".ends tidetank\n")
+    lines = model.agreement_top(tmp_path)
+    assert lines[0] == ".subckt tidetank_vco vdd vss en iref"
+    assert not any(line.endswith(" div2") for line in lines)
+    assert "xload_m vdd vss ck_p ck_n load_mp load_mn vb_div vdd vss latch" in lines
+    assert "xload_s vdd vss ck_n ck_p load_sp load_sn vb_div vdd vss latch" in lines
+
+
+def test_tuning_gain_between_grid_points():
+    curve = {vtune: {"frequency": 4e9 + 500e6 * vtune} for vtune in model.VTUNE_GRID}
+    vtunes, gains = model.tuning_gain(curve)
+    assert len(vtunes) == len(model.VTUNE_GRID) - 1
+    assert vtunes[0] == pytest.approx(0.25)
+    assert gains == pytest.approx([500.0] * len(gains))

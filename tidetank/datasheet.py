@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import os
 import re
 import sys
 import tomllib
@@ -251,11 +252,12 @@ def figure_rows(runs):
                         by_corner.setdefault(corner_of(value["where"], corners), []).append(value["value"])
                         netlists.add(value["netlist"])
                         places.append(str(run.folder))
+                # a run of some benches only (signoff sim) tables only their rows
                 entry = next((entry for entry in run.table if entry["Row"] == row.get("about", row_name)), None)
-                if entry is None:
-                    raise InputError(f"{run.folder}/spec/table.md: no row for {row_name}")
-                if entry["Status"] != "not measured" or not statuses:
+                if entry is not None and (entry["Status"] != "not measured" or not statuses):
                     statuses.append((entry["Status"], str(run.folder)))
+            if not statuses:
+                raise InputError(f"no spec/table.md of the runs of {name} holds {row_name}")
             measured = [status for status in statuses if status[0] != "not measured"]
             statuses = measured or statuses[:1]
             values = [value for each in by_corner.values() for value in each]
@@ -543,8 +545,11 @@ def write(runs, out, corners, command):
               f"Supply power of the whole IP at tt from the function bench (transistors, {power_run.folder}).", "",
               f"![power by mode]({plots['power']})", ""]
     lines += markdown_table(["figure", "mW"], [[name, number(value)] for name, value in power.items()])
+    layout = Path("doc/layout.png")
+    if not layout.is_file():
+        raise InputError(f"{layout} is missing")
     lines += ["", "## Layout", "", "The drawn tank core (Magic scripts under layout/).", "",
-              "![tank core layout](layout.png)", ""]
+              f"![tank core layout]({os.path.relpath(layout.resolve(), out.resolve())})", ""]
     (out / "datasheet.md").write_text("\n".join(lines))
 
 

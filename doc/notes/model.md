@@ -28,9 +28,9 @@ The parallel conductance at the active port a and the loaded Q come from the mod
 | varactor at vtune 0.2 to 0.9 V (small-signal) | blocks.sp | ac |
 | both cores at every code of both modes, their dc currents and every bias line | blocks.sp | op and ac, with bias and gate_bias of that setting |
 | active core of every code, each idle core, varactor at every vtune | large.sp | transient, sine drive stepping in peak |
-| noise of each bias line and gate at 1 MHz, active core noise at 4.4 GHz | noise.sp | .noise with each device's contribution |
+| noise of each bias line and gate from 100 kHz to 10 MHz, active core noise at 4.4 GHz | noise.sp | .noise with each device's contribution |
 | capacitance against each line's dc value | noise.sp, large.sp | ac with the line stepped by 10 mV, and the large-signal varactor with vvar 20 mV higher |
-| transistor frequency and swing at vtune 0.55 V (tt only) | agree0.sp, agree1.sp | transient |
+| transistor frequency and swing at vtune 0.55 V (tt only) | agree0_11ns.sp, agree1_11ns.sp, and agree*_22ns.sp for codes not settled at 11 ns | transient |
 
 Each setting has its own copy of bias and gate_bias with en high and its mode and bank code at the pins, so the tail currents, vg_lb, vg_hb, vmid and vvar are those of that setting. The cores are measured on their own ports from that copy.
 
@@ -85,7 +85,26 @@ pn_4g4_dbc is the power sum of the white term and every FM term.
 
 ## Agreement
 
-At tt the bench also simulates, beside its block decks, the VCO with its buffer and div2 load, the bias block fed from iref, and the pins driven through 1 kohm as in benches/pins.spice, with en high from the operating point so vvar and vmid start settled. Each of the 24 codes at vtune 0.55 V starts from the seeded kick across p1, p2 and runs for 20 ns, which the first run at tt showed to be enough. A transient whose frequency over its last two windows of 10 cycles differs by more than 0.1%, or whose swing differs by more than 1%, has not settled, and freq_error_pct is then 99. The transients run at reltol 1e-3, half the CPU time of the sign-off's 1e-4, which moved the frequency of lb 0 at tt by 0.007%.
+At tt the bench also simulates the VCO with its buffer and the bias block fed from iref, with the pins driven through 1 kohm as in benches/pins.spice and en high from the operating point, so vvar and vmid start settled. The divider is left out. Its input load stays, as two latch instances of the cell in div2 whose clock inputs are driven by the buffer and whose data inputs are held at vdd and vss, so the buffer sees the clock pairs of the divider and nothing toggles. The tidetank subcircuit is read from spice/tidetank.spice with its div2 instance replaced by these two, so a change to the top follows.
+
+Each of the 24 codes at vtune 0.55 V runs after the model has solved its curves and starts from the predicted swing. A current source across the active core's ports carries I = w C A / 2 through the spiral at the operating point and steps to zero in 10 ps, which leaves the tank at the energy of a differential peak A, with C the half-circuit capacitance of the mode referred to the active port. The start-up from noise is skipped, and what remains is the settling of the tail and gate bias to the swing, a few nanoseconds.
+
+Every code first runs for 11 ns. A transient whose frequency over its last two windows of 10 cycles differs by more than 0.1%, or whose swing differs by more than 1%, has not settled and is run again for 22 ns. A code still not settled gives freq_error_pct 99. Only the last two windows and a margin are written, and only the active ports are saved. The transients run at reltol 1e-3 with a largest step of 2 ps. A largest step of 4 ps moved the frequency of lb 0 at tt from 4.2109 to 4.1992 GHz (0.28%, 12 ns from the same start), so the step was kept. Without the divider and with the start at the predicted swing, lb 0 at tt settled at 4.2109 GHz after 12 ns, against 4.2112 GHz after 20 ns from the seeded kick with the divider.
+
+## Curves
+
+The bench writes curves.json in its run folder for the datasheet. It holds, at its corner:
+
+| key | content |
+|---|---|
+| corner, vdd_v, temperature_c | the corner |
+| vtune_v | the vtune grid |
+| modes.lb, modes.hb | held code of the other bank, and frequency_ghz and swing_v for each code (rows) at each vtune of the grid (columns) |
+| transients | at tt, vtune_v and for each mode a row per code with frequency_ghz, swing_v and stop_ns of the settled transient, or null where it did not settle; null at other corners |
+| phase_noise | mode, code and vtune_v of the setting that pn_4g4_dbc judges, carrier_ghz, offset_hz from 100 kHz to 10 MHz (5 a decade), total_dbc, and terms_dbc for the white term and each FM term (null where the term has no sensitivity) |
+| tuning_gain.lb, tuning_gain.hb | code (the one that reaches 4.4 GHz nearest vtune 0.55 V, otherwise the one nearest 4.4 GHz at 0.55 V), reaches_target, and gain_mhz_per_v between adjacent grid points at their midpoints vtune_v |
+
+The FM terms over offset take each line's noise density from .noise at that offset and the sensitivity K of 1 MHz. The white term falls as the square of the offset. Nothing is printed for the curves, so they add no judged figure.
 
 ## Known errors
 

@@ -13,6 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import MaxNLocator
 
 DEFAULT_RUNS = ("build/signoff/tidetank", "build/signoff/tankcore")
 POWER_NAMES = ("lb_power_mw", "hb_power_mw", "lb_largest_power_mw", "hb_largest_power_mw")
@@ -337,6 +338,7 @@ def plot_frequency(curves, path, quantity, label):
                       label="tt, transistors")
         axis.set_title(MODE_TITLES[mode], fontsize=9)
         axis.set_xlabel("code")
+        axis.xaxis.set_major_locator(MaxNLocator(integer=True))
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)

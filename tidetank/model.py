@@ -832,7 +832,7 @@ def phase_noise(corner, blocks, large, candidates, facing):
                 densities[label] = density
             spectrum[offset] = {term: fm_dbc(gains[term], densities[term], offset) for term in densities}
             if offset == OFFSET_HZ:
-                terms, judged = spectrum[offset], densities
+                terms, judged = dict(spectrum[offset]), densities
 
         core_density, _ = noise_file(folder / f"{n}_core.raw")
         differential = result["loss"] / 2

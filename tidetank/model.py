@@ -41,7 +41,8 @@ RAMP_S, LEVEL_S, EDGE_S = 0.5e-9, 0.6e-9, 0.15e-9
 
 # agreement transients: each starts at the predicted swing and stops at the first of these
 # times at which both frequency and swing have settled
-AGREEMENT_STOPS_S = (11e-9, 22e-9)
+# (mode 1 still drifted by 1.5% in swing at 11 ns at tt)
+AGREEMENT_STOPS_S = {0: (11e-9, 22e-9), 1: (22e-9, 44e-9)}
 AGREEMENT_CYCLES = 10
 # a largest step of 4 ps moved lb 0 at tt by 0.28%
 AGREEMENT_STEP_S = 2e-12
@@ -945,11 +946,12 @@ def run_agreement(corner, starts):
     starts maps (mode, code) to its start current and predicted frequency; returns each
     setting's settled frequency and swing, or None where it never settled."""
     found, waiting = {}, dict(starts)
-    for stop in AGREEMENT_STOPS_S:
+    for attempt in range(2):
         for mode in MODES:
             codes = {code: value for (each, code), value in waiting.items() if each == mode}
             if not codes:
                 continue
+            stop = AGREEMENT_STOPS_S[mode][attempt]
             deck = corner.folder / f"agree{mode}_{stop * 1e9:.0f}ns.sp"
             deck.write_text(agreement_deck(corner, mode, codes, stop))
             run_deck(deck, corner.folder)

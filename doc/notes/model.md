@@ -89,7 +89,7 @@ At tt the bench also simulates the VCO with its buffer and the bias block fed fr
 
 Each of the 24 codes at vtune 0.55 V runs after the model has solved its curves and starts from the predicted swing. A current source across the active core's ports carries I = w C A / 2 through the spiral at the operating point and steps to zero in 10 ps, which leaves the tank at the energy of a differential peak A, with C the half-circuit capacitance of the mode referred to the active port. The start-up from noise is skipped, and what remains is the settling of the tail and gate bias to the swing, a few nanoseconds.
 
-Every code first runs for 11 ns. A transient whose frequency over its last two windows of 10 cycles differs by more than 0.1%, or whose swing differs by more than 1%, has not settled and is run again for 22 ns. A code still not settled gives freq_error_pct 99. Only the last two windows and a margin are written, and only the active ports are saved. The transients run at reltol 1e-3 with a largest step of 2 ps. A largest step of 4 ps moved the frequency of lb 0 at tt from 4.2109 to 4.1992 GHz (0.28%, 12 ns from the same start), so the step was kept. Without the divider and with the start at the predicted swing, lb 0 at tt settled at 4.2109 GHz after 12 ns, against 4.2112 GHz after 20 ns from the seeded kick with the divider.
+Every low-band code first runs for 11 ns and every high-band code for 22 ns, because the high band still drifted by 1.5% in swing at 11 ns at tt. A transient whose frequency over its last two windows of 10 cycles differs by more than 0.1%, or whose swing differs by more than 1%, has not settled and is run again for twice as long. A code still not settled gives freq_error_pct 99. Only the last two windows and a margin are written, and only the active ports are saved. The transients run at reltol 1e-3 with a largest step of 2 ps. A largest step of 4 ps moved the frequency of lb 0 at tt from 4.2109 to 4.1992 GHz (0.28%, 12 ns from the same start), so the step was kept. Without the divider and with the start at the predicted swing, lb 0 at tt settled at 4.2109 GHz after 12 ns, against 4.2112 GHz after 20 ns from the seeded kick with the divider.
 
 ## Curves
 

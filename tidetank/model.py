@@ -1,6 +1,7 @@
 """Frequency, swing and phase noise of tidetank from its blocks, simulated at one corner."""
 
 import argparse
+import concurrent.futures
 import json
 import math
 import os
@@ -44,6 +45,9 @@ RAMP_S, LEVEL_S, EDGE_S = 0.5e-9, 0.6e-9, 0.15e-9
 # (mode 1 still drifted by 1.5% in swing at 11 ns at tt)
 AGREEMENT_STOPS_S = {0: (11e-9, 22e-9), 1: (22e-9, 44e-9)}
 AGREEMENT_CYCLES = 10
+# the transients of each mode are shared among this many ngspice runs at once, which keeps
+# the bench's wall time within its time-out; the cpu time is the same
+AGREEMENT_PROCESSES = 4
 # a largest step of 4 ps moved lb 0 at tt by 0.28%
 AGREEMENT_STEP_S = 2e-12
 START_EDGE_S = 10e-12
@@ -947,15 +951,21 @@ def run_agreement(corner, starts):
     setting's settled frequency and swing, or None where it never settled."""
     found, waiting = {}, dict(starts)
     for attempt in range(2):
+        runs = []
         for mode in MODES:
-            codes = {code: value for (each, code), value in waiting.items() if each == mode}
-            if not codes:
-                continue
+            codes = sorted(code for (each, code) in waiting if each == mode)
             stop = AGREEMENT_STOPS_S[mode][attempt]
-            deck = corner.folder / f"agree{mode}_{stop * 1e9:.0f}ns.sp"
-            deck.write_text(agreement_deck(corner, mode, codes, stop))
-            run_deck(deck, corner.folder)
-            for code in codes:
+            for part in range(AGREEMENT_PROCESSES):
+                share = {code: waiting[(mode, code)] for code in codes[part::AGREEMENT_PROCESSES]}
+                if share:
+                    deck = corner.folder / f"agree{mode}_{stop * 1e9:.0f}ns_{part}.sp"
+                    deck.write_text(agreement_deck(corner, mode, share, stop))
+                    runs.append((mode, stop, deck, share))
+        with concurrent.futures.ThreadPoolExecutor(AGREEMENT_PROCESSES) as pool:
+            for future in [pool.submit(run_deck, deck, corner.folder) for _, _, deck, _ in runs]:
+                future.result()
+        for mode, stop, deck, share in runs:
+            for code in share:
                 path = corner.folder / f"agree{mode}_{code}"
                 if not path.is_file():
                     raise FileNotFoundError(f"{path} is missing: the agreement deck did not write it")

@@ -29,6 +29,22 @@ The core bench (`signoff sim ... core --corner tt`) was run on the extracted lay
 
 The merged netlists agree with Magic's within 0.06 MHz in frequency (1e-5 of it) and 0.1 mV in swing (1.5e-4 of it), and the bench runs 6.2 times faster with all five cells merged. The cmin bench through signoff/tidetank.toml with all five merged (build/work/merge/cmin_signoff) gives the same figures as Magic's fingers in all printed digits.
 
+## Resistor chains
+
+The varactor's gate bias is a chain of 32 rppd segments a side, and its extraction carries 64 resistor instances and about 400 wiring capacitors on the joints between them. Every transient of the IP ran about three times slower than before the chain was drawn. `tidetank.merge` therefore also joins each series chain of poly resistor segments whose joints meet nothing but the two segments and wiring capacitors. It keeps every fourth joint, starting from the second, and moves each dropped joint's capacitors to the nearest kept one, summing the capacitors that then join the same two nets. The heads of the dropped joints, about 70 ohm each, are left out of a chain of 1.6 Mohm.
+
+A first version joined each chain into one resistor and moved the joints' capacitors to the chain's ends. That put the couplings from the ports to the mid-chain joints onto the filtered vref node, which is ground at RF, and the top moved from 6.024 to 5.864 GHz. The kept joints are at least one segment (about 50 kohm) from either end, so they stay as free at RF as the joints they stand for.
+
+Core bench at tt on the extracted core (`signoff sim signoff/tankcore.toml core --corner tt`):
+
+| varactor chain | run | hb_high_ghz | hb_high_swing_v | CPU time |
+|---|---|---|---|---|
+| 64 segments as extracted | build/work/speed/before | 6.024 | 0.7377 | 256 s |
+| one resistor a side, capacitors at the ends | build/work/speed/after | 5.864 | 0.5773 | 150 s |
+| 18 resistors, every fourth joint kept | build/work/speed/after2 | 6.018 | 0.7376 | 182 s |
+
+The kept form reads the top 0.1% low, so the sign-off figures of the top err on the safe side by that much.
+
 ## Sign-off
 
 `signoff run signoff/tankcore.toml --only lvs,pex` (build/work/merge/r) accepts all five merged netlists.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second review of the
-plan added four cases. A review of the first circuit added ten more. Each finding below is listed with its failing
+plan added four cases. A review of the first circuit added ten more, and a review of the drawn core thirteen. Each finding below is listed with its failing
 case, its severity, the fix taken and the test or run that covers it. A run
 named here is one of the benches in ``benches/``, judged by ``signoff run``
 unless it is marked as a block bench. Entries marked *later* are covered by a
@@ -264,3 +264,138 @@ the schematic unless they say extracted, and name the bench that made them.
        every position.
      - pytest, the notes.
 
+
+Review of the drawn core
+------------------------
+
+The drawn core was read from its netlists, layout scripts, merged extractions
+and sign-off waveforms, and from the varactor on the kit's quasi-static and
+non-quasi-static models. Figures in the last column are from the extracted
+tank core unless they say schematic or model, and name the run that made
+them (doc/runs.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every RF path of the banks ran through single-cut via stacks of 7 to
+       36 ohm a side. With resistance extracted for the two banks the loop
+       gain at ss_hot fell from 1.53 and 1.56 to 0.886 and 0.848.
+     - high
+     - Via walls over every RF path of the banks and cores on every level,
+       each layout script printing the cut count and resistance of its
+       paths.
+     - rc/tidetank-rc.toml at ss_hot: 1.412 and 1.422 with the banks
+       extracted with resistance. With all five cells so extracted the
+       loop gain is 0.963 and 0.694, lost mostly in the cores' vss and body
+       path and in the varactor (doc/notes/layout-rf-paths.md). That part is
+       still open, and neither core would be sure to start on silicon at
+       ss_hot.
+   * - G2
+     - The high-band top missed, and the off core_lb inverted on every peak
+       in mode 1.
+     - high
+     - A steeper supply trim on core_hb's code legs holds hb 0 at 0.57 to
+       0.63 V at p3. Two attempts on the top are recorded in
+       doc/notes/high-band-top.md.
+     - ``hb_top`` and ``core_top``: 5.968 GHz at ss_hot after the merge
+       with the 0.4 um varactor and the via walls (ends, extracted), about
+       250 fF referred to p1 short. Unmet, in signoff/pending. The window of
+       0.5 to 0.65 V is missed at hb 7 at tt (0.713 V) and ss_hot (0.658 V)
+       (doc/notes/hb-swing-window.md).
+   * - G3
+     - A step across a carry stopped the tank for over 40 ns at ss_hot.
+     - high
+     - Pull-downs on every switch node and a two-inverter driver for each
+       bit, drawn in both banks.
+     - ``codestep`` at ss_hot: 0.364 V and 0.342 V at their lowest, every
+       ratio 2; ``make codestep-phases`` covers three more phases (0.338 to
+       0.373 V). The swing rows (0.4 V) stay in signoff/pending.
+   * - G4
+     - The cores run in triode at every current peak, not in class C.
+     - high
+     - Not built. The gate bias that settles lower once the swing stands
+       was not designed in this step.
+     - ``class_c`` in signoff/pending, 0.47 to 0.56 of the period
+       (conduction block bench at tt, schematic).
+   * - G5
+     - The tail capacitors lay outside the drawn core, p and n were routed
+       differently, and the banks had no dummy units.
+     - medium
+     - Dummy units at both edges of each bank array and the LSB inside.
+       The tail capacitors in the cores and mirrored p and n halves were
+       not drawn.
+     - The bank part by codestep and the code overlap. The core part is
+       open.
+   * - G6
+     - The passives-against-transistors crossing had not been run.
+     - medium
+     - crossings/tidetank.toml adds ss_hot_bcs and ff_cold_wcs, and
+       ``make crossings`` runs each block's shortest bench there.
+     - build/run/crossings: every block works at both. core_lb's tail sits
+       5 mV short of saturation at ss_hot_bcs in mode 0.
+   * - G7
+     - ``device_voltage`` was judged at ff_cold only.
+     - medium
+     - It is judged at every corner.
+     - ``device_voltage``: 1.452 V at ff_cold after the high-band retrim
+       (the merge had raised it to 1.526 V), 1.421 V at tt.
+   * - G8
+     - Statements that no longer held.
+     - medium
+     - The loop-gain about text, the mismatch note, the run records, the
+       run folder names and the Makefile's PYTHON_EXE were restated or
+       fixed. ``make repeat`` was not rerun on this revision, and
+       doc/runs.md says so.
+     - doc/runs.md, doc/notes/merged-extraction.md.
+   * - G9
+     - CI cost 188 CPU-minutes before the model.
+     - medium
+     - Transients stop once settled, start-up stops after its crossing,
+       the power codes run at tt only, the code-step phases moved to a make
+       target, the agreement transients start at the predicted swing, and
+       the varactor's bias chain is merged for simulation.
+     - CI_COST
+   * - G10
+     - The gate_bias replicas were minimum size on 0.6 pF, and the budget
+       used the n² top.
+     - low
+     - vg_hb's replica source is held by 10 pF, the model counts the
+       replica noise in the vg lines, and doc/budget.md uses the two-node
+       network.
+     - The model's FM terms: vg_hb -130.4 and vg_lb -131.7 dBc/Hz at
+       ss_hot, against a white term of -117.5 dBc/Hz.
+   * - G11
+     - The 1.5 um varactor's channel resistance, which the quasi-static
+       model leaves out, took the high band's loop gain at ss_hot from 1.56
+       to 1.22.
+     - high
+     - An sg13_lv varactor of 0.4 um channels (w=160u, ng=50 a side), 10 pF
+       coupling, chosen for a conductance at most 10% of the tank's at hb 7
+       at ss_hot with the channel's distributed resistance counted.
+     - varactor_cv block bench: 1.53 mS a side at worst, 9.6% of the tank's
+       (doc/notes/varactor-sizing.md); the model adds the varactor's loss.
+   * - G12
+     - The varactor's bias line and gate resistors set the phase noise
+       near -85 dBc/Hz.
+     - high
+     - vbp filtered at 40 kHz inside gate_bias, vvar and vmid filtered at
+       their dividers, longer vg legs, and the varactor gates biased through
+       1.6 Mohm on 10 pF.
+     - ``phase_noise`` (model): -114.2 dBc/Hz at tt and -113.9 at ss_hot,
+       against -85.7 and -98.4 before.
+   * - G13
+     - The bias lines had not settled in any transient, and the settled
+       test read the swing only.
+     - medium
+     - en held high from the operating point in every bench but start-up,
+       vvar made independent of en, frequency and swing settled over two
+       windows, and each oscillating bench prints its bias-line slopes.
+     - The slopes printed by ends, function and core stay under 0.08 mV/ns;
+       ``model_agreement`` 0.625% at tt.

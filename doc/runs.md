@@ -121,6 +121,17 @@ The cmin block bench at tt on the extracted core (build/work/banks/cmin4, agains
 
 The bank_lb drawing with the landed spines in place of the via walls (build/work/banks/var/B, cmin in build/work/banks/var/cminB-run) gives 173.4 fF, so the walls account for 11.9 fF of bank_lb's 20.7 fF. The pull-downs account for 5.9 fF on the schematic, and the dummy rows, drivers and the longer switch nodes for the rest. In bank_hb the pull-downs of 4.5 um a unit account for 22.4 fF on the schematic.
 
+## What the sign-off does not see
+
+The sign-off extracts capacitance only and trusts the kit's models, so four effects are covered by the project's own benches.
+
+| effect | covered by |
+|---|---|
+| resistance of the drawing | each layout script prints the cut count and series resistance of its RF paths; rc/tidetank-rc.toml runs the loss and loop-gain block benches on a resistance-and-capacitance extraction (table above) |
+| the models at 4 to 7 GHz | benches/blocks/varactor_cv.sp sets the quasi-static varactor against the kit's non-quasi-static model with its gate terms taken out; the pairs' error was bounded the same way on the loop-gain bench (doc/notes/varactor-sizing.md) |
+| noise of the bias lines | benches/blocks/bias_noise.sp, and the model's FM term for every line and gate resistor that faces the tank (pn_fm_* figures) |
+| settling of the bias lines | ends, function and core print the slope of vvar, vmid and the active gate and tail lines over their judged window; the model's transients start at the operating point |
+
 ## Model and settled benches
 
 The model bench on the cells of this revision, `signoff sim signoff/tidetank.toml model` at each corner (tank core extracted for the block benches and the transients):

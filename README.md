@@ -17,39 +17,44 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in a run of `.ci/run` on a clean clone of this revision's layout commit. The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, merged by finger (doc/notes/merged-extraction.md), with capacitance only; the rest of the IP is simulated from its schematics, with the estimated wire loads that stay outside the drawn core. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project".
+These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in one run of `.ci/run` on a clean clone of the revision that merged the via walls, the bank drivers and the 0.4 um varactor (the model bench included). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout with capacitance only, merged by finger and by bias-chain segment (doc/notes/merged-extraction.md); the rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. doc/datasheet.md gives every row by corner with the curves.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.003 GHz | 3.125 GHz at ff_cold | met |
-| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.369 GHz | 6.327 GHz at ss_hot | missed, pending |
-| core_top (tank core configuration) | at least 6.4 GHz | 6.369 GHz | 6.327 GHz at ss_hot | missed, pending |
-| band_overlap | at least 1 MHz | 264 MHz | 253 MHz at ss_hot | met |
-| swing_lb_low, lb 15 | at least 0.5 V | 1.065 V | 0.819 V at ss_hot | met |
-| swing_lb_high, lb 0 | at least 0.5 V | 0.944 V | 0.779 V at ss_cold | met |
-| swing_hb_low, hb 7 | at least 0.5 V | 0.734 V | 0.598 V at ss_cold | met |
-| swing_hb_high, hb 0 | at least 0.5 V | 0.732 V | 0.677 V at ss_cold | met |
-| startup_lb, ss_cold, 12 samples | at most 40 ns | | 10.1 to 11.5 ns | met |
-| startup_hb, ss_cold, 12 samples | at most 40 ns | | 14.4 to 17.1 ns | met |
+| lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.003 GHz | 3.148 GHz at ff_cold | met |
+| hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.019 GHz | 5.963 GHz at ss_hot | missed, pending |
+| core_top (tank core configuration) | at least 6.4 GHz | 6.019 GHz | 5.963 GHz at ss_hot | missed, pending |
+| band_overlap | at least 1 MHz | 233 MHz | 211 MHz at ss_cold | met |
+| swing_lb_low, lb 15 | at least 0.5 V | 1.092 V | 0.825 V at ss_hot | met |
+| swing_lb_high, lb 0 | at least 0.5 V | 1.046 V | 0.861 V at ss_hot | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.714 V | 0.537 V at ff_cold | met |
+| swing_hb_high, hb 0 | at least 0.5 V | 0.634 V | 0.567 V at ss_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 12.2 to 14.1 ns | met |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | 18.2 to 21.1 ns | met |
 | divider_ratio, ss_hot | 2 | | 2.000 | met |
-| divider_swing, ss_hot | at least 0.3 V | | 0.372 V | met |
-| function_lb_tt, function_hb_tt | 2 | 2.000, 2.000 | | met |
+| divider_swing, ss_hot | at least 0.3 V | | 0.373 V | met |
 | function_lb, function_hb | 2 | 2.000, 2.000 | 2.000 at every corner | met |
-| power | at most 20 mW | 17.08 mW | | met |
-| device_voltage (own row, ff_cold) | at most 1.5 V | | 1.404 V | met |
-| junction_voltage (own row, ff_cold) | at most 12 V | | 1.86 V | met |
+| power | at most 20 mW | 16.4 mW | | met |
+| code_overlap_lb (model) | at least 1 MHz | 33.3 MHz | 25.2 MHz at ss_hot | met |
+| code_overlap_hb (model) | at least 1 MHz | 85.9 MHz | 53.8 MHz at ss_hot | met |
+| phase_noise, 1 MHz from 4.4 GHz (model estimate) | at most -108 dBc/Hz | -113.4 dBc/Hz | -111.3 dBc/Hz at ff_cold | met |
+| model_agreement (model against transistors) | at most 2% | 0.65% | | met |
+| phase_noise_stretch (model estimate) | at most -114 dBc/Hz | -113.4 dBc/Hz | -111.3 dBc/Hz at ff_cold | stretch, missed |
+| fomt_stretch (model) | at most -200 dBc/Hz | -194.2 dBc/Hz | | stretch, missed |
+| device_voltage (own row, every corner) | at most 1.5 V | 1.421 V | 1.452 V at ff_cold | met |
+| junction_voltage (own row, every corner) | at most 12 V | 1.708 V | 1.878 V at ff_cold | met |
 | divider ratio at all four ends (own rows) | 2 | 2.000 | 2.000 at every corner | met |
 | divider_mismatch (own row, ss_hot, 12 samples) | 2 | | 2.000 in every sample | met |
-| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.528 and 1.564 | missed, pending |
-| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 26.2 and 14.1 ns | met |
-| codestep (own rows, ss_hot) | at least 0.4 V and ratio 2 | | the tank stops at the up steps | missed, pending |
-| code overlap, phase noise, model agreement | | | | model not built |
+| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.536 and 1.563 | missed, pending |
+| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 27.2 and 12.3 ns | met |
+| codestep swing (own rows, ss_hot) | at least 0.4 V | | 0.355 V (lb), 0.327 V (hb) | missed, pending |
+| codestep ratios (own rows, ss_hot) | 2 | | 2.000 after every step | met |
 
-The drawn core misses the high-band top by 1.1% at ss_hot and 0.5% at tt, and meets it at ss_cold and ff_cold. It adds 154 fF referred to p1 to the 594 fF of the schematic's C_min (doc/budget.md), where the estimated wire loads had carried about 30 fF. On the schematic the top is 7.05 GHz at ss_hot. Every other locked row that has a bench yet is met on the extracted core. Each core's tail steps with its own bank code, and a trim on the reference current gives the slow corners more tail current and ff_cold less, which holds the swings at least 0.5 V at the slow corners and the device voltage under 1.5 V at ff_cold (doc/notes/slow-corner-gain.md, doc/notes/swing-corner-spread.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`, and the capacitance and current budget in doc/budget.md.
+The high-band top misses by 6.8% at ss_hot. The varactor with a channel short enough for its loss at 4 to 7 GHz, its 10 pF coupling and the via walls that keep resistance out of the RF paths added about 220 fF referred to p1, and lb_bottom keeps only 1.6% at ff_cold, so the inductor has no room (doc/notes/high-band-top.md, doc/budget.md). With resistance extracted in all five cells the loop gain at ss_hot is 0.963 and 0.694, so the cores' vss path and the varactor are still open work for silicon (doc/runs.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`.
 
 ![Tank and divider waveforms at tt in both modes](doc/function_tt.png)
 
-The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted, from the same CI run, drawn by `tools/plot_function.py`.
+The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted, from the same CI run, drawn by `tools/plot_function.py` from that run's function/tt folder.
 
 ![The five drawn tank-core cells](doc/layout.png)
 
@@ -57,12 +62,15 @@ The drawn tank core, plotted by `tools/plot_layout.py` from the GDS that `make l
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The two plots also need matplotlib and KLayout's Python module. `signoff` runs every bench at every corner and holds each figure to the specification, and its last line is the verdict: only `SIGNOFF PASS` is signed off, while `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Python 3 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off command. The layout plot also needs KLayout's Python module. `signoff` runs every bench at every corner and holds each figure to the specification, and its last line is the verdict: only `SIGNOFF PASS` is signed off, while `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ```
 bash .ci/run     # installs the Python packages, builds the netlists, runs the tests and signoff
 make sim         # the whole IP at typical in both modes, with its figures
+make datasheet   # doc/datasheet.md and its curves from the folders that signoff run leaves
 ```
+
+Outside CI, `make crossings` runs each block's shortest bench with the passives against the transistors, `make codestep-phases` runs the code steps at three more phases of the tank, and `rc/tidetank-rc.toml` runs the loss and loop-gain block benches on a resistance-and-capacitance extraction.
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/tidetank.toml BENCH --corner CORNER --out build/work/NAME` runs one bench at one corner by hand.
 

@@ -19,6 +19,13 @@ def test_values_parse_with_their_corners():
         datasheet.corner_of("ff_cold", corners)
 
 
+def test_mismatch_samples_belong_to_their_corner():
+    # signoff writes a mismatch sample's place as "CORNER sample N"
+    assert datasheet.corner_of("ss_hot sample 12", ["tt", "ss_hot"]) == "ss_hot"
+    with pytest.raises(datasheet.InputError):
+        datasheet.corner_of("ss_cold sample 1", ["tt", "ss_hot"])
+
+
 def test_values_missing_or_garbled_fail(tmp_path):
     with pytest.raises(datasheet.InputError):
         datasheet.read_values(tmp_path / "values.csv")
@@ -84,7 +91,7 @@ def test_config_reads_its_include():
     assert datasheet.limit_text(config["rows"]["divider_mismatch"]) == "1.999 to 2.001"
 
 
-def test_rows_by_corner_with_best_figure_and_status(tmp_path):
+def test_rows_by_corner_with_judged_figure_and_status(tmp_path):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", run / "spec/values.csv")
@@ -94,10 +101,10 @@ def test_rows_by_corner_with_best_figure_and_status(tmp_path):
     assert rows["code_overlap_lb"]["met"]
     assert rows["code_overlap_lb"]["by_corner"] == {"tt": [39.254], "ss_hot": [25.289]}
     assert datasheet.source_text(rows["code_overlap_lb"]["row"], rows["code_overlap_lb"]["netlists"]) \
-        == "model (extracted)"
+        == "model (tank core extracted)"
     assert not rows["loop_gain_lb"]["met"]
-    assert datasheet.status_cell(rows["loop_gain_lb"]).startswith("**unmet**, best 1.528")
-    assert rows["divider_mismatch"]["best"] == 2.0
+    assert datasheet.status_cell(rows["loop_gain_lb"]).startswith("**unmet**, 1.528 at ss_hot")
+    assert rows["divider_mismatch"]["judged"] == (1.998, "ss_hot")
     assert datasheet.corner_cell(rows["divider_mismatch"]["by_corner"]["ss_hot"]) == "1.998 to 2 (2 runs)"
     assert datasheet.status_cell(rows["model_agreement"]).startswith("**unmet**, not measured")
 
@@ -119,3 +126,9 @@ def test_a_row_that_no_table_holds_fails(tmp_path):
     (run / "spec/table.md").write_text("\n".join(line for line in lines if "model agreement" not in line) + "\n")
     with pytest.raises(datasheet.InputError):
         datasheet.figure_rows([datasheet.Run(f"{run}={CASES / 'config.toml'}")])
+
+
+def test_extracted_cells_name_the_source():
+    assert datasheet.source_text({}, {"schematic"}, ["core_lb"]) == "tank core extracted"
+    assert datasheet.source_text({"figure": "model.x"}, {"schematic"}, ["core_lb"]) == "model (tank core extracted)"
+    assert datasheet.source_text({}, {"schematic"}) == "schematic"

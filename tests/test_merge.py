@@ -129,3 +129,38 @@ def test_command_fails_on_missing_or_garbled_input(tmp_path):
     result = run(CASES / "merge_garbled_truncated.spice", out)
     assert result.returncode != 0 and "no .ends" in result.stderr
     assert not out.exists()
+
+
+def chain_netlist(segments):
+    lines = [".subckt bias_chain top bottom vss", "xgate top top vss vss sg13_lv_nmos w=1u l=1u"]
+    nodes = ["top"] + [f"j{k}" for k in range(1, segments)] + ["bottom"]
+    for k in range(segments):
+        lines.append(f"x{k} {nodes[k]} {nodes[k + 1]} vss rppd l=10u w=0.5u")
+    for k in range(1, segments):
+        lines.append(f"c{k} j{k} vss 1f")
+    lines.append("cport j1 top 2f")
+    return "\n".join(lines + [".ends bias_chain"]) + "\n"
+
+
+def test_resistor_chain_keeps_every_fourth_joint():
+    text, segments, pieces = merge.collapse_chains(chain_netlist(8))
+    assert (segments, pieces) == (8, 3)
+    resistors = [line.split() for line in text.splitlines() if " rppd " in line]
+    assert sorted(r[5] for r in resistors) == ["l=20u", "l=20u", "l=40u"]
+    assert {(r[1], r[2]) for r in resistors} == {("top", "j2"), ("j2", "j6"), ("j6", "bottom")}
+
+    # every joint's capacitance lands on a kept joint, none on the chain's ends
+    capacitors = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("c"):
+            capacitors[tuple(sorted(words[1:3]))] = merge.number(words[3], "test")
+    assert capacitors[("j2", "vss")] == pytest.approx(4e-15)
+    assert capacitors[("j6", "vss")] == pytest.approx(3e-15)
+    assert capacitors[("j2", "top")] == pytest.approx(2e-15)
+    assert ("bottom", "vss") not in capacitors
+
+
+def test_short_chain_passes_unchanged():
+    text = chain_netlist(2)
+    assert merge.collapse_chains(text) == (text, 0, 0)

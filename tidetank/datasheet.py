@@ -151,7 +151,7 @@ def load_config(path):
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path} is missing")
-    merged, seen = {"corner": [], "spec": []}, []
+    merged, seen = {"corner": [], "spec": [], "cell": []}, []
     queue = [path]
     while queue:
         current = queue.pop(0)
@@ -159,19 +159,22 @@ def load_config(path):
         data = tomllib.loads(current.read_text())
         merged["corner"] += data.get("corner", [])
         merged["spec"] += data.get("spec", [])
+        merged["cell"] += data.get("cell", [])
         merged.setdefault("name", data.get("name"))
         if "include" in data:
             includes = data["include"] if isinstance(data["include"], list) else [data["include"]]
             queue += [Path(include) for include in includes]
     return {"name": merged["name"] or path.stem, "path": path, "corners": merged["corner"],
-            "rows": {row["name"]: row for row in merged["spec"]}}
+            "rows": {row["name"]: row for row in merged["spec"]},
+            "extracted": sorted(cell["name"] for cell in merged["cell"] if "extracted" in cell)}
 
 
 # figures
 
 def corner_of(where, corners):
     """The corner a values.csv place belongs to (a sample or a parameter run of it included)."""
-    matches = [corner for corner in corners if where == corner or where.startswith(corner + "_")]
+    matches = [corner for corner in corners
+               if where == corner or where.startswith(corner + "_") or where.startswith(corner + " ")]
     if not matches:
         raise InputError(f"{where} is at no corner of the limits file")
     return max(matches, key=len)
@@ -188,16 +191,17 @@ def limit_text(row):
     return ""
 
 
-def best_figure(row, values):
-    """The value nearest passing: the largest against a minimum, the least against a maximum."""
-    if not values:
+def judged_figure(row, placed):
+    """The judged (worst) value and its corner: the least against a minimum, the largest
+    against a maximum, the farthest from the middle of a range."""
+    if not placed:
         return None
     if "min" in row and "max" in row:
         middle = (row["min"] + row["max"]) / 2
-        return min(values, key=lambda value: abs(value - middle))
+        return max(placed, key=lambda item: abs(item[0] - middle))
     if "min" in row:
-        return max(values)
-    return min(values)
+        return min(placed)
+    return max(placed)
 
 
 def number(value):
@@ -208,8 +212,11 @@ def number(value):
     return f"{value:.3e}"
 
 
-def source_text(row, netlists):
-    """Whether a figure is from the model, the schematic or the extracted core."""
+def source_text(row, netlists, extracted=()):
+    """Whether a figure is from the model, the schematic or the extracted core. signoff labels a
+    run "schematic" when any cell is, so a configuration that lists extracted cells names them."""
+    drawn = ("schematic", "layout", "extracted") if extracted else ("layout", "extracted")
+    netlists = {"tank core extracted" if kind in drawn else kind for kind in netlists}
     kinds = ", ".join(sorted(netlists)) or "no run"
     if row.get("figure", "").startswith("model."):
         return f"model ({kinds})"
@@ -246,11 +253,13 @@ def figure_rows(runs):
         corners = [corner["name"] for corner in config["corners"]]
         rows = []
         for row_name, row in config["rows"].items():
-            by_corner, netlists, statuses, places = {}, set(), [], []
+            by_corner, netlists, statuses, places, placed = {}, set(), [], [], []
             for run in group:
                 for value in run.values:
                     if value["row"] == row_name:
-                        by_corner.setdefault(corner_of(value["where"], corners), []).append(value["value"])
+                        corner = corner_of(value["where"], corners)
+                        by_corner.setdefault(corner, []).append(value["value"])
+                        placed.append((value["value"], corner))
                         netlists.add(value["netlist"])
                         places.append(str(run.folder))
                 # a run of some benches only (signoff sim) tables only their rows
@@ -261,11 +270,10 @@ def figure_rows(runs):
                 raise InputError(f"no spec/table.md of the runs of {name} holds {row_name}")
             measured = [status for status in statuses if status[0] != "not measured"]
             statuses = measured or statuses[:1]
-            values = [value for each in by_corner.values() for value in each]
             met = bool(measured) and all(status.startswith("met") for status, _ in measured)
             rows.append({"name": row_name, "row": row, "by_corner": by_corner, "netlists": netlists,
                          "runs": sorted(set(places)), "statuses": statuses, "met": met,
-                         "best": best_figure(row, values)})
+                         "judged": judged_figure(row, placed), "extracted": config["extracted"]})
         tables.append({"name": name, "corners": corners, "rows": rows, "config": config})
     return tables
 
@@ -279,14 +287,16 @@ def corner_cell(values):
 
 
 def status_cell(entry):
-    text = "; ".join(status if len(entry["statuses"]) == 1 else f"{status} ({place})"
-                     for status, place in entry["statuses"])
+    statuses = [(status.replace(" on the schematic", "") if entry.get("extracted") else status, place)
+                for status, place in entry["statuses"]]
+    text = "; ".join(status if len(statuses) == 1 else f"{status} ({place})" for status, place in statuses)
     if entry["met"]:
         return text
-    if entry["best"] is None:
+    if entry["judged"] is None:
         return f"**unmet**, not measured ({text})"
+    value, corner = entry["judged"]
     unit = entry["row"].get("unit", "")
-    return f"**unmet**, best {number(entry['best'])} {unit} ({text})".replace("  ", " ")
+    return f"**unmet**, {number(value)} {unit} at {corner} ({text})".replace("  ", " ")
 
 
 # curves
@@ -463,7 +473,9 @@ def write(runs, out, corners, command):
              "corner.", "",
              "Each figure below names its run and whether it comes from the model (tidetank/model.py, a "
              "two-node network of block simulations), from transistors on the schematic, or from transistors "
-             "with the tank core extracted (the netlist column of the run's values).", ""]
+             "with the tank core extracted. signoff's own tables label a run \"schematic\" when any cell in it is; "
+             "where the configuration lists the five tank-core cells as extracted, each run's cells.spice holds "
+             "them from their extraction, and this datasheet says so.", ""]
 
     lines += ["## Pins", ""]
     lines += markdown_table(["pin", "direction", "description"], pins)
@@ -485,7 +497,8 @@ def write(runs, out, corners, command):
                 worst = max(values) if values else None
                 where = ", ".join(corner for corner, each in entry["by_corner"].items() if worst in each)
                 voltage_rows.append([entry["name"], entry["row"].get("about", ""), limit_text(entry["row"]),
-                                     number(worst), where, source_text(entry["row"], entry["netlists"]),
+                                     number(worst), where,
+                                     source_text(entry["row"], entry["netlists"], entry["extracted"]),
                                      ", ".join(entry["runs"]), status_cell(entry)])
     if len(voltage_rows) != len(VOLTAGE_ROWS):
         raise InputError(f"the runs hold {len(voltage_rows)} of the rows {', '.join(VOLTAGE_ROWS)}")
@@ -502,7 +515,8 @@ def write(runs, out, corners, command):
             row = entry["row"]
             body.append([entry["name"], limit_text(row),
                          *(corner_cell(entry["by_corner"].get(corner, [])) for corner in table["corners"]),
-                         row.get("unit", ""), source_text(row, entry["netlists"]), ", ".join(entry["runs"]),
+                         row.get("unit", ""), source_text(row, entry["netlists"], entry["extracted"]),
+                         ", ".join(entry["runs"]),
                          status_cell(entry) + (" (stretch)" if row.get("stretch") and "stretch" not in
                                                status_cell(entry) else "")])
         lines += markdown_table(header, body)

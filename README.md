@@ -17,7 +17,7 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in one run of `.ci/run` on a clean clone of the revision that merged the via walls, the bank drivers and the 0.4 um varactor (the model bench included). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout with capacitance only, merged by finger and by bias-chain segment (doc/notes/merged-extraction.md); the rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. doc/datasheet.md gives every row by corner with the curves.
+These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in one run of `.ci/run` on a clean clone of the revision that merged the via walls, the bank drivers and the 0.4 um varactor (the model bench included). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout with capacitance only, merged by finger and by bias-chain segment (doc/notes/merged-extraction.md); the rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. doc/datasheet.md gives every row by corner with the curves; it was generated from a copy of that run's build/signoff folders (build/ci/).
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ Each run here was made with `signoff sim` (one ngspice thread a run) or the make
 
 ## CPU time of one run
 
-User CPU time of one run of each bench at the corner given.
+User CPU time of one run of each bench at the corner given, on the first circuit and the first drawn core.
 
 | bench | corner | netlist | what it simulates | CPU time |
 |---|---|---|---|---|
@@ -132,18 +132,35 @@ The sign-off extracts capacitance only and trusts the kit's models, so four effe
 | noise of the bias lines | benches/blocks/bias_noise.sp, and the model's FM term for every line and gate resistor that faces the tank (pn_fm_* figures) |
 | settling of the bias lines | ends, function and core print the slope of vvar, vmid and the active gate and tail lines over their judged window; the model's transients start at the operating point |
 
-## Model and settled benches
+## Model
 
-The model bench on the cells of this revision, `signoff sim signoff/tidetank.toml model` at each corner (tank core extracted for the block benches and the transients):
+The model bench in the clean-clone CI run, on the merged cells (tank core extracted for the block benches and the transients):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lb_code_overlap_mhz | 39.3 | 27.7 | 35.3 | 46.0 |
-| hb_code_overlap_mhz | 99.2 | 68.0 | 93.8 | 118.2 |
-| pn_4g4_dbc (estimate) | -85.7 | -98.4 | -88.0 | -85.1 |
-| freq_error_pct | 1.19 | | | |
-| CPU time | 23 min | 2.1 min | 2.0 min | 1.7 min |
+| lb_code_overlap_mhz | 33.3 | 25.2 | 26.3 | 31.2 |
+| hb_code_overlap_mhz | 85.9 | 53.8 | 61.8 | 100.8 |
+| pn_4g4_dbc (estimate) | -113.4 | -114.0 | -115.8 | -111.3 |
+| freq_error_pct | 0.65 | | | |
+| CPU time | 66.8 min | 12.1 min | 17.9 min | 12.2 min |
 
-The doubled-MSB fault of bank_lb took lb_code_overlap_mhz to -434 MHz at tt. The model's 24 transients at tt make it the costliest bench, and the fault reruns them, so the model and its fault together took 60 CPU-minutes (3609 s of user time over the four corners, doc/notes/model.md) against the 30 aimed at.
+Before the bias lines were filtered and the varactor replaced, the same bench gave -85.7 dBc/Hz at tt and -98.4 at ss_hot, set by the flicker noise of vvar's mirror. At tt the 24 agreement transients took 50 CPU-minutes of the 66.8, because each high-band code needs 22 ns before its swing holds within 1%, and the block and large-signal decks took 11 minutes. The transients run four at a time, so the bench ends within its time-out while the rest of CI shares the cores.
 
-With en held high from the operating point, the ends bench took 842 s of CPU time for ss_cold and ff_cold (35 ns transients), function 642 s for tt and ss_cold, startup 129 s for two samples at ss_cold (stopped after the crossing) and modestep 357 s at ss_hot. From these, a whole CI run is estimated at about 180 CPU-minutes, above the 150 aimed at. The whole of `.ci/run` was not run on this revision.
+## CI cost
+
+The plan's budget for one whole CI run is 150 CPU-minutes. A clean-clone `.ci/run` under `/usr/bin/time` (empty HOME, 8 cores) took 18893 s of user time (315 CPU-minutes) and 63 minutes of wall time, with the doubled-MSB fault failing to apply, so its model rerun is not in that figure. The bench columns below add up each run's deck times from its folder, with one ngspice thread a run.
+
+| bench | what it needs | aim, CPU-minutes | measured, CPU-minutes |
+|---|---|---|---|
+| ends | four transients at four corners, stopped once settled | 30 | 61.2 |
+| function | mid codes at four corners, the power codes at tt only | 25 | 38.0 |
+| startup | 12 samples, each stopped just after its 0.4 V crossing | 25 | 41.7 |
+| divider and its 12 samples | | 12 | 12.6 |
+| codestep, modestep | one phase each in CI | 15 | 32.6 |
+| model | block benches at four corners and 24 short transients at tt | 15 | 109.0 |
+| faults | the MSB fault's model rerun, the coupling fault's function run at tt | 18 | 15.0 and MSB_COST |
+| core_top, loop gain, the rest | | 10 | 13.2 |
+| total | | 150 | TOTAL_COST |
+
+The whole run is far over its budget, and on a machine with two cores it would not end within 120 minutes. Every transient of the IP became two to three times dearer with the merged cells: the core bench at tt took 79 s on the previous cells and 182 s on these (doc/notes/merged-extraction.md), from the bank drivers and pull-downs and the varactor's extracted bias chain and wiring. The model's large-signal deck carries 36 varactor copies, and its agreement transients dominate. The cost stays an open item in signoff/pending.
+

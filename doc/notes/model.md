@@ -149,3 +149,5 @@ With the doubled MSB of bank_lb (tests/faults/bank_lb_msb.patch on a copy, build
 | total, both runs at all four corners | 3609 s (60 min) |
 
 The 24 transients take about 22 CPU-minutes of each tt run, so the model and its fault take twice the 30 CPU-minutes they were budgeted.
+
+The figures above are from the cells before the filtered bias lines, the 0.4 um varactor and the redrawn banks were merged. On the merged cells, in a clean-clone CI run, phase_noise is -113.4 dBc/Hz at tt and -111.3 at ff_cold, freq_error_pct is 0.65%, and the model took 66.8 CPU-minutes at tt and 12 to 18 at each other corner (doc/runs.md, Model). The agreement transients start at the predicted swing and stop once settled, but each high-band code still needs 22 ns, so the bench is about seven times its 15 CPU-minute budget.

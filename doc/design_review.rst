@@ -361,7 +361,9 @@ them (doc/runs.md).
        the power codes run at tt only, the code-step phases moved to a make
        target, the agreement transients start at the predicted swing, and
        the varactor's bias chain is merged for simulation.
-     - CI_COST
+     - A clean-clone ``.ci/run``: 315 CPU-minutes without the doubled-MSB
+       fault's model rerun, which took 124.8 more, against 150. Unmet, and
+       ``ci_cost`` stands in signoff/pending (doc/runs.md, CI cost).
    * - G10
      - The gate_bias replicas were minimum size on 0.6 pF, and the budget
        used the n² top.

@@ -150,7 +150,7 @@ These rows of signoff/pending are not met yet, or stand for work that is not don
 | tidetank:spec:codestep_lb_swing | 0.355 V at ss_hot on the extracted core with the drawn pull-downs and bit drivers (clean-clone CI run), 0.355 to 0.373 V at three more phases before the tail retrim; five attempts in doc/runs.md |
 | tidetank:spec:codestep_hb_swing | 0.327 V at ss_hot on the extracted core with the drawn pull-downs and bit drivers (clean-clone CI run), 0.338 to 0.347 V at three more phases before the tail retrim; the step from hb 3 to 4 switches four sevenths of bank_hb; five attempts in doc/runs.md |
 | class_c | the conduction block bench at tt (schematic) gives 0.54 of the period at lb 15, 0.56 at lb 0, 0.54 at hb 7 and 0.47 at hb 0, against at most 0.40: no end code runs in class C; the gate bias that settles lower once the swing stands has not been built |
-| ci_cost | a clean-clone .ci/run took 315 CPU-minutes and 63 minutes on 8 cores without the doubled-MSB fault's model rerun, against 150 CPU-minutes; the model alone took 109 (doc/runs.md, CI cost) |
+| ci_cost | a clean-clone .ci/run took 315 CPU-minutes and 63 minutes on 8 cores without the doubled-MSB fault's model rerun, which took 124.8 more, against 150 CPU-minutes; the model alone took 109 (doc/runs.md, CI cost) |
 
 ## Curves
 

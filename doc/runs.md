@@ -148,7 +148,7 @@ Before the bias lines were filtered and the varactor replaced, the same bench ga
 
 ## CI cost
 
-The plan's budget for one whole CI run is 150 CPU-minutes. A clean-clone `.ci/run` under `/usr/bin/time` (empty HOME, 8 cores) took 18893 s of user time (315 CPU-minutes) and 63 minutes of wall time, with the doubled-MSB fault failing to apply, so its model rerun is not in that figure. The bench columns below add up each run's deck times from its folder, with one ngspice thread a run.
+The plan's budget for one whole CI run is 150 CPU-minutes. A clean-clone `.ci/run` under `/usr/bin/time` (empty HOME, 8 cores) took 18893 s of user time (315 CPU-minutes) and 63 minutes of wall time, with the doubled-MSB fault failing to apply, so its model rerun is not in that figure. The rebased fault, run by `signoff run signoff/tidetank.toml --only faults` on the final revision, took 124.8 CPU-minutes for its model at four corners and took lb_code_overlap_mhz to -419 MHz at tt and -427 to -428 MHz at the other corners. The bench columns below add up each run's deck times from its folder, with one ngspice thread a run.
 
 | bench | what it needs | aim, CPU-minutes | measured, CPU-minutes |
 |---|---|---|---|
@@ -158,9 +158,9 @@ The plan's budget for one whole CI run is 150 CPU-minutes. A clean-clone `.ci/ru
 | divider and its 12 samples | | 12 | 12.6 |
 | codestep, modestep | one phase each in CI | 15 | 32.6 |
 | model | block benches at four corners and 24 short transients at tt | 15 | 109.0 |
-| faults | the MSB fault's model rerun, the coupling fault's function run at tt | 18 | 15.0 and MSB_COST |
+| faults | the MSB fault's model rerun, the coupling fault's function run at tt | 18 | 15.0 and 124.8 |
 | core_top, loop gain, the rest | | 10 | 13.2 |
-| total | | 150 | TOTAL_COST |
+| total | | 150 | about 440 |
 
 The whole run is far over its budget, and on a machine with two cores it would not end within 120 minutes. Every transient of the IP became two to three times dearer with the merged cells: the core bench at tt took 79 s on the previous cells and 182 s on these (doc/notes/merged-extraction.md), from the bank drivers and pull-downs and the varactor's extracted bias chain and wiring. The model's large-signal deck carries 36 varactor copies, and its agreement transients dominate. The cost stays an open item in signoff/pending.
 

@@ -227,8 +227,8 @@ class Segment:
 
 
 def collapse_chains(text):
-    """Netlist text with each series chain of resistor segments as one resistor, the number
-    of segments in chains and the number of chains."""
+    """Netlist text with each series chain of resistor segments merged between its kept joints,
+    the number of segments merged and the number of resistors they became."""
     lines = logical_lines(text)
     out, body, segments, chains = [], [], 0, 0
     for entry in lines:
@@ -308,7 +308,7 @@ def collapse_subcircuit(body):
     if not merged:
         return [line for entry, tokens in items for line in entry["raw"]], 0, 0
 
-    lines, capacitors, order = [], {}, []
+    lines, capacitors = [], {}
     for index, (entry, tokens) in enumerate(items):
         if index in merged:
             segment, anchor, end, total = merged[index]
@@ -323,7 +323,6 @@ def collapse_subcircuit(body):
             key = tuple(sorted((a, b)))
             if key not in capacitors:
                 capacitors[key] = [tokens[0], 0.0]
-                order.append(key)
                 lines.append(key)
             capacitors[key][1] += number(tokens[3], f"line {entry['line']}")
         else:

@@ -11,7 +11,7 @@ Each core's tail line steps with its own bank code. At tt the lines are sized fo
 | buffer | 2.5 mA | 2.34 mA |
 | div2 | 4.0 mA | 3.63 mA |
 
-The core figures are the line sizes (bias cell comments), which the bias_op block bench reproduces within 3% at the operating point (128 uA on the lb 15 line and 88 uA on the hb 7 line at tt). The buffer and div2 currents come from the divider bench at tt, schematic. The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1). It read 17.3 mW at tt on the schematic (build/work/lead/a7-func-tt) against the specification's 20 mW. The sign-off figures on the extracted core are in the README.
+The core figures are the line sizes (bias cell comments), which the bias_op block bench reproduces within 3% at the operating point (128 uA on the lb 15 line and 88 uA on the hb 7 line at tt). The buffer and div2 currents come from the divider bench at tt, schematic. The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1). It read 17.3 mW at tt on the schematic against the specification's 20 mW. The sign-off figures on the extracted core are in the README.
 
 ## Capacitance at the high-band top
 

@@ -51,21 +51,77 @@ foreach end 1 2 3 4
     alterparam hbcode=0
     alterparam vt=0.9
   end
+  * active core's ports and lines
+  if $end < 3
+    set pos = xdut.p1
+    set neg = xdut.p2
+    set core = lb
+  else
+    set pos = xdut.p3
+    set neg = xdut.p4
+    set core = hb
+  end
   reset
+  delete all
+  let next = 14n
+  stop when time > $&next
   tran 1p 35n 0 2p
 
-  * active core's ports and tail
-  if $end < 3
-    let vtank = v(xdut.p1) - v(xdut.p2)
-    let vtail = v(xdut.xvco.tail_lb)
-    let vgate = v(xdut.xvco.vg_lb)
-    let vbias = v(xdut.vb_lb)
-  else
-    let vtank = v(xdut.p3) - v(xdut.p4)
-    let vtail = v(xdut.xvco.tail_hb)
-    let vgate = v(xdut.xvco.vg_hb)
-    let vbias = v(xdut.vb_hb)
+  * settled stop: tank and lines over two windows of 2 ns; post judges the last 20 cycles again
+  dowhile 1
+    let vtank = v($pos) - v($neg)
+    let now = time[length(time) - 1]
+    if now gt 34.9n
+      break
+    end
+    let middle = now - 2n
+    let first = now - 4n
+    let settle_early = 0
+    let settle_late = 0
+    let settle_t0 = 0
+    let settle_t4 = 0
+    let settle_u0 = 0
+    let settle_u4 = 0
+    let settle_gate0 = 0
+    let settle_gate1 = 0
+    let settle_bias0 = 0
+    let settle_bias1 = 0
+    let settle_var0 = 0
+    let settle_var1 = 0
+    meas tran settle_early max vtank from=$&first to=$&middle
+    meas tran settle_late max vtank from=$&middle to=$&now
+    meas tran settle_t0 when vtank=0 rise=1 td=$&first
+    meas tran settle_t4 when vtank=0 rise=5 td=$&first
+    meas tran settle_u0 when vtank=0 rise=1 td=$&middle
+    meas tran settle_u4 when vtank=0 rise=5 td=$&middle
+    meas tran settle_gate0 avg v(xdut.xvco.vg_$core) from=$&first to=$&middle
+    meas tran settle_gate1 avg v(xdut.xvco.vg_$core) from=$&middle to=$&now
+    meas tran settle_bias0 avg v(xdut.vb_$core) from=$&first to=$&middle
+    meas tran settle_bias1 avg v(xdut.vb_$core) from=$&middle to=$&now
+    meas tran settle_var0 avg v(xdut.xvco.vvar) from=$&first to=$&middle
+    meas tran settle_var1 avg v(xdut.xvco.vvar) from=$&middle to=$&now
+    let early = settle_t4 - settle_t0
+    let late = settle_u4 - settle_u0
+    let held = settle_late gt 0.1 and early gt 0 and late gt 0
+    let held = held and abs(settle_late - settle_early) le 2m * settle_late
+    let held = held and abs(late - early) le 2e-4 * late
+    let held = held and abs(settle_gate1 - settle_gate0) le 0.5m and abs(settle_bias1 - settle_bias0) le 0.5m
+    let held = held and abs(settle_var1 - settle_var0) le 0.5m
+    * a tank still dead at 20 ns prints failing figures without running on
+    if held or (now ge 20n and settle_late lt 20m)
+      break
+    end
+    let next = now + 2n
+    delete all
+    stop when time > $&next
+    resume
   end
+  echo "$file stops at $&now s"
+
+  let vtank = v($pos) - v($neg)
+  let vtail = v(xdut.xvco.tail_$core)
+  let vgate = v(xdut.xvco.vg_$core)
+  let vbias = v(xdut.vb_$core)
   let vvar = v(xdut.xvco.vvar)
   let vmid = v(xdut.xvco.vmid)
   let vdiv = v(div_p) - v(div_n)

@@ -30,9 +30,13 @@ def tone(frequency, amplitude, duration=12e-9, divided=0.3, supply=-0.012, tail=
         columns[line] = level + (drift or {}).get(line, 0.0) * time
     if divided is not None:
         columns["vdiv"] = divided * np.sin(np.pi * frequency * time + 0.4)
-    for name, terminals in (devices or {"m1": {}}).items():
+    for name, terminals in {**PAIRS, **(devices or {"m1": {}})}.items():
         columns.update(device(name, tank, **terminals))
     return columns
+
+
+# both cores' pair devices, which the gate-over-drain figure reads
+PAIRS = {"lb1": {}, "lb2": {}, "hb1": {}, "hb2": {}}
 
 
 END_TONES = {"lb_low": (3.0e9, 0.8), "lb_high": (4.55e9, 0.7), "hb_low": (4.33e9, 0.6), "hb_high": (7.0e9, 0.55)}
@@ -118,6 +122,30 @@ def test_junction_is_judged_apart(tmp_path):
         figures = post.ends(tmp_path)
         assert figures["junction_max_v"] == pytest.approx(3.0 + 0.7 / 2, abs=2e-3)
         assert figures["device_max_v"] == pytest.approx(1.5 + 0.7 / 2, abs=2e-3)
+
+
+def test_gate_over_drain_reads_the_active_pair_only(tmp_path):
+    # hb1's gate sits 1.3 V high at every end: only the high-band ends see it
+    for order in ("first", "last"):
+        devices = {"hb1": {"gate": 1.3}, "lb2": {"gate": 0.9}}
+        if order == "last":
+            devices = dict(reversed(list(devices.items())))
+        ends_folder(tmp_path, {end: {"devices": devices} for end in END_TONES})
+        figures = post.ends(tmp_path)
+        assert figures["hb_high_gate_over_drain_v"] == pytest.approx(1.3 - 1.2 + 0.55 / 2, abs=2e-3)
+        assert figures["hb_low_gate_over_drain_v"] == pytest.approx(1.3 - 1.2 + 0.6 / 2, abs=2e-3)
+        assert figures["lb_low_gate_over_drain_v"] == pytest.approx(0.9 - 1.2 + 0.8 / 2, abs=2e-3)
+        assert figures["lb_high_gate_over_drain_v"] == pytest.approx(0.9 - 1.2 + 0.7 / 2, abs=2e-3)
+
+
+def test_gate_over_drain_needs_the_pair(tmp_path):
+    ends_folder(tmp_path)
+    columns = tone(4.33e9, 0.6)
+    for terminal in "gdsb":
+        del columns[f"dev_hb2_{terminal}"]
+    write(tmp_path / "ends_hb_low.txt", columns)
+    with pytest.raises(KeyError):
+        post.ends(tmp_path)
 
 
 def test_device_without_body_fails(tmp_path):

@@ -102,6 +102,20 @@ def terminals(data):
     return devices
 
 
+# pair devices of the core that each end runs
+ACTIVE_PAIR = {"lb_low": ("lb1", "lb2"), "lb_high": ("lb1", "lb2"), "hb_low": ("hb1", "hb2"), "hb_high": ("hb1", "hb2")}
+
+
+def gate_over_drain(data, span, pair):
+    """Largest v(g) - v(d) of the pair over span: below Vth the conducting device stays saturated at its peak."""
+    keep = (data["time"] >= span[0]) & (data["time"] <= span[1])
+    devices = terminals(data)
+    missing = [name for name in pair if name not in devices]
+    if missing:
+        raise KeyError(f"no terminals for pair device {', '.join(missing)}")
+    return max(float((data[devices[name]["g"]][keep] - data[devices[name]["d"]][keep]).max()) for name in pair)
+
+
 def stress(data, span):
     """Largest oxide or drain-source voltage and largest junction voltage of any device over span."""
     keep = (data["time"] >= span[0]) & (data["time"] <= span[1])
@@ -124,6 +138,7 @@ def ends(folder, cycles=10):
                 figures[f"{end}_ghz"] = FAILING[kind]
             figures[f"{end}_ratio"] = FAILING["ratio"]
             figures[f"{end}_tail_v"] = FAILING["tail_v"]
+            figures[f"{end}_gate_over_drain_v"] = FAILING["device_v"]
             device = junction = FAILING["device_v"]
             continue
         found[end], figures[f"{end}_swing_v"], span = result
@@ -132,6 +147,7 @@ def ends(folder, cycles=10):
         figures[f"{end}_ratio"] = divide(data, span, cycles)
         _, tail = measure.window(data["time"], waves.column(data, "vtail"), start=span[0], stop=span[1])
         figures[f"{end}_tail_v"] = float(tail.min())
+        figures[f"{end}_gate_over_drain_v"] = gate_over_drain(data, span, ACTIVE_PAIR[end])
         figures.update(bias_slopes(data, span, end))
         end_device, end_junction = stress(data, span)
         device, junction = max(device, end_device), max(junction, end_junction)

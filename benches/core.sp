@@ -14,11 +14,12 @@ alterparam mode=1
 alterparam lbcode=0
 alterparam hbcode=0
 alterparam vt=0.9
+alterparam start=24m
 set pos = xdut.p3
 set neg = xdut.p4
 set core = hb
 reset
-let next = 14n
+let next = 8n
 stop when time > $&next
 tran 1p 35n 0 2p
 

@@ -20,10 +20,11 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* en high from the operating point: every line starts settled and the tank by 20 ns
+* en high from the operating point with the tank started near its swing: every line starts settled
 alterparam held=1
 foreach end 1 2 3 4
   if $end = 1
+    alterparam start=36m
     set file = ends_lb_low.txt
     alterparam mode=0
     alterparam lbcode=15
@@ -31,6 +32,7 @@ foreach end 1 2 3 4
     alterparam vt=0.2
   end
   if $end = 2
+    alterparam start=24m
     set file = ends_lb_high.txt
     alterparam mode=0
     alterparam lbcode=0
@@ -38,6 +40,7 @@ foreach end 1 2 3 4
     alterparam vt=0.9
   end
   if $end = 3
+    alterparam start=37m
     set file = ends_hb_low.txt
     alterparam mode=1
     alterparam lbcode=0
@@ -45,6 +48,7 @@ foreach end 1 2 3 4
     alterparam vt=0.2
   end
   if $end = 4
+    alterparam start=24m
     set file = ends_hb_high.txt
     alterparam mode=1
     alterparam lbcode=0
@@ -63,7 +67,7 @@ foreach end 1 2 3 4
   end
   reset
   delete all
-  let next = 14n
+  let next = 8n
   stop when time > $&next
   tran 1p 35n 0 2p
 

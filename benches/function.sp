@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* en high from the operating point: every line starts settled and the tank by 20 ns
+* en high from the operating point with the tank started near its swing: every line starts settled
 alterparam held=1
 let supply = 0
 set typical = 0
@@ -19,6 +19,7 @@ set typical = 0
 * the power row is judged at the typical 1.2 V alone
 foreach run 1 2 3 4
   if $run = 1
+    alterparam start=30m
     set file = function_lb.txt
     alterparam mode=0
     alterparam lbcode=8
@@ -26,6 +27,7 @@ foreach run 1 2 3 4
     alterparam vt=0.55
   end
   if $run = 2
+    alterparam start=32m
     set file = function_hb.txt
     alterparam mode=1
     alterparam lbcode=0
@@ -33,12 +35,14 @@ foreach run 1 2 3 4
     alterparam vt=0.55
   end
   if $run = 3
+    alterparam start=36m
     set file = power_lb.txt
     alterparam mode=0
     alterparam lbcode=15
     alterparam hbcode=7
   end
   if $run = 4
+    alterparam start=37m
     set file = power_hb.txt
     alterparam mode=1
     alterparam lbcode=0
@@ -58,7 +62,7 @@ foreach run 1 2 3 4
   end
   reset
   delete all
-  let next = 14n
+  let next = 8n
   stop when time > $&next
   tran 1p 35n 0 2p
 

@@ -55,5 +55,11 @@ xload div_p div_n vdd_load clock_n load_p load_n load_bias vdd_load 0 latch
 * seeded start-up noise across the outer ports
 xkick xdut.p1 xdut.p2 kick
 
+* start current: a bench that judges only the settled tank sets it, so the tank starts near
+* its swing from the spiral's current at the operating point instead of from noise
+.param start=0
+istart_lb xdut.p1 xdut.p2 pwl(0 {start*(1-mode)} 10p 0)
+istart_hb xdut.p3 xdut.p4 pwl(0 {start*mode} 10p 0)
+
 * a symmetric divider stays metastable in simulation; start it off balance
 .ic v(div_p)={vdd-0.1} v(div_n)={vdd-0.3}

@@ -46,7 +46,7 @@ set row_half [expr {$tail_fingers * $tail_pitch / 2.0 + 0.15}]
 set tail_gate_y [expr {$tail_finger / 2.0 + 0.22}]
 set tail_bus_top {-3.8 -3.0}
 set row_top -7.2
-set vss_bus {-12.0 -10.8}
+set vss_bus {-13.4 -9.4}
 set tap_rows {-11.55 -11.25}
 set row_bottom [expr {$row_top - 2 * ($tail_gate_y + 0.15) - 2.6}]
 set tail_bus_bottom [list [expr {$row_bottom - $tail_gate_y - 1.5}] [expr {$row_bottom - $tail_gate_y - 0.7}]]
@@ -193,14 +193,39 @@ rect via3 -$row_half [expr {[lindex $tail_bus_top 0] + 0.1}] $row_half [expr {[l
 
 # ground: rails at both sides collect the taps and the source bus of the tail
 ptap -$rail [lindex $tap_rows 0] $rail [lindex $tap_rows 1]
-rect metal3 -$rail [lindex $vss_bus 0] $rail [lindex $vss_bus 1]
+set rail_top [expr {[lindex $tap_pair 1] + 0.35}]
 foreach end {-1 1} {
-    set x [expr {$end * ($rail - 0.5)}]
-    rect metal4 [expr {$x - 0.5}] [lindex $tail_bus_bottom 0] [expr {$x + 0.5}] [lindex $tap_pair 1]
-    stack $x [between $tap_pair] 0.2 0.2 1 4
-    stack $x [between $tap_rows] 0.2 0.2 1 4
-    stack $x [between $vss_bus] 0.4 0.4 3 4
+    wall [expr {$end * ($rail - 1.0)}] [lindex $tail_bus_bottom 0] [expr {$end * $rail}] $rail_top 1 5
 }
+
+# the bus is a via wall from third to fifth metal over its whole length, with a gap
+# in fourth metal at each tail drain strap that crosses it
+set clear [expr {$strap - 0.4 - 0.3}]
+set bus_cuts [wall -$clear [lindex $vss_bus 0] $clear [lindex $vss_bus 1] 3 5]
+foreach end {-1 1} {
+    wall [expr {$end * ($strap + 0.7)}] [lindex $vss_bus 0] [expr {$end * ($rail - 1.0)}] [lindex $vss_bus 1] 3 5
+}
+foreach layer {metal3 metal5} {
+    rect $layer -$rail [lindex $vss_bus 0] $rail [lindex $vss_bus 1]
+}
+
+# every source stripe crosses the bus and the tap strip between the rows
+set stripe_cuts [cuts 0.2 [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0] - 0.2}]]
+set sources {}
+for {set i 1} {$i <= $tail_fingers} {incr i 2} {
+    set xi [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
+    lappend sources $xi
+    rect via1 [expr {$xi - 0.1}] [expr {[lindex $tap_rows 0] + 0.05}] [expr {$xi + 0.1}] [expr {[lindex $tap_rows 1] - 0.05}]
+}
+
+# tail sources to the rails: contacts and first-metal cuts of both rows, the
+# second-metal cuts of the stripes, which the two rows share, then three metals in
+# parallel along the bus
+set source_contacts [expr {2 * [llength $sources] * (int(($tail_finger - 0.3) / 0.34) + 1)}]
+set source_cuts [expr {2 * [llength $sources] * [cuts 0.2 [expr {$tail_finger - 0.2}]]}]
+set bus_sheet [expr {0.088 / 3.0}]
+set bus_metal [bus_ohm $sources [expr {$rail - 0.5}] [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}] $bus_sheet]
+report "tail to vss" [list $source_cuts [expr {[llength $sources] * $stripe_cuts}]] $source_contacts $bus_metal
 
 # coupling caps mirrored, bottom plates on the gates, top plates to the opposite
 # drains. Each top plate is contacted on a strip along its inner edge only, which
@@ -256,7 +281,9 @@ pin vg metal1 -1.43 [expr {$res_top - 0.14}] 1.43 [expr {$res_top + 0.14}]
 set bar [expr {$row_half + 0.5}]
 pin vb metal2 [expr {-$bar - 0.2}] $row_bottom [expr {-$bar + 0.2}] $row_top
 pin tail metal3 -$span [lindex $source_bus 0] $span [lindex $source_bus 1]
-pin vss metal4 -$rail [lindex $tail_bus_bottom 0] [expr {-$rail + 1.0}] [lindex $tap_pair 1]
+foreach end {-1 1} {
+    pin vss metal4 [expr {$end * $rail}] [lindex $tail_bus_bottom 0] [expr {$end * ($rail - 1.0)}] [lindex $tap_pair 1]
+}
 
 finish core_hb
 quit -noprompt

@@ -147,8 +147,8 @@ proc topcuts {w h} {
 
 # series resistance of an RF path from the kit's extraction tables: 9 ohm a Via1 to
 # Via4 cut, 2.2 ohm a TopVia1 cut and 17 ohm a diffusion contact; vias lists the cuts
-# of each level in series, a TopVia1 level as "top N"
-proc report {name vias {contacts 0}} {
+# of each level in series, a TopVia1 level as "top N"; metal adds a wire estimate
+proc report {name vias {contacts 0} {metal 0}} {
     set ohm 0.0
     set counts {}
     foreach level $vias {
@@ -167,7 +167,28 @@ proc report {name vias {contacts 0}} {
     if {$contacts > 0} {
         append line [format " %d diffusion contacts %.3f ohm" $contacts [expr {17.0 / $contacts}]]
     }
+    if {$metal > 0} {
+        set total [expr {$ohm + ($contacts > 0 ? 17.0 / $contacts : 0) + $metal}]
+        append line [format " metal %.3f ohm, %.3f ohm in all" $metal $total]
+    }
     puts $line
+}
+
+# resistance of a bus of width w and sheet resistance sheet, both ends at
+# +-half grounded, fed with equal currents at the positions in taps, weighted by
+# the power it dissipates
+proc bus_ohm {taps half w sheet} {
+    set r [expr {$sheet / $w}]
+    set n [llength $taps]
+    set sum 0.0
+    foreach a $taps {
+        foreach b $taps {
+            set low [expr {min($a, $b) + $half}]
+            set high [expr {$half - max($a, $b)}]
+            set sum [expr {$sum + $r * $low * $high / (2.0 * $half)}]
+        }
+    }
+    return [expr {$sum / ($n * $n)}]
 }
 
 # inverter of n fingers with gates vertical: nmos fingers of wn centred on y, pmos

@@ -44,12 +44,12 @@ set tail_fingers [expr {$tail_ng / 2}]
 set tail_pitch [expr {$tail_l + 0.38}]
 set row_half [expr {$tail_fingers * $tail_pitch / 2.0 + 0.15}]
 set tail_gate_y [expr {$tail_finger / 2.0 + 0.22}]
-set tail_bus_top {-3.8 -3.0}
+set tail_bus_top {-4.4 -3.0}
 set row_top -7.2
 set vss_bus {-13.4 -9.4}
 set tap_rows {-11.55 -11.25}
 set row_bottom [expr {$row_top - 2 * ($tail_gate_y + 0.15) - 2.6}]
-set tail_bus_bottom [list [expr {$row_bottom - $tail_gate_y - 1.5}] [expr {$row_bottom - $tail_gate_y - 0.7}]]
+set tail_bus_bottom [list [expr {$row_bottom - $tail_gate_y - 2.1}] [expr {$row_bottom - $tail_gate_y - 0.7}]]
 set strap [expr {$row_half + 2.0}]
 set rail [expr {max($pair_edge, $strap + 0.4) + 2.0}]
 
@@ -176,14 +176,22 @@ foreach end {-1 1} {
     rect metal2 [expr {$bar - 0.2}] $row_bottom [expr {$bar + 0.2}] $row_top
 }
 
-# tail drains: both buses joined by straps at the row ends
-rect metal3 -[expr {$strap + 0.4}] [lindex $tail_bus_top 0] [expr {$strap + 0.4}] [lindex $tail_bus_top 1]
-rect metal3 -[expr {$strap + 0.4}] [lindex $tail_bus_bottom 0] [expr {$strap + 0.4}] [lindex $tail_bus_bottom 1]
+# tail drains: the bottom bus is a wall from third to fifth metal, and both buses
+# meet a wide fourth-metal column at each row end over tall third-metal pads
+set column [list [expr {$row_half + 0.7}] [expr {$rail - 1.6}]]
+set pad_top [list [expr {[lindex $vss_bus 1] + 0.5}] [expr {[lindex $source_bus 0] - 0.3}]]
+set pad_bottom [list [lindex $tail_bus_bottom 0] [expr {[lindex $vss_bus 0] - 0.5}]]
+set reach [lindex $column 1]
+rect metal3 -$reach [lindex $tail_bus_top 0] $reach [lindex $tail_bus_top 1]
+wall -$reach [lindex $tail_bus_bottom 0] $reach [lindex $tail_bus_bottom 1] 3 5]
 foreach end {-1 1} {
-    set x [expr {$end * $strap}]
-    rect metal4 [expr {$x - 0.4}] [between $tail_bus_bottom] [expr {$x + 0.4}] [between $tail_bus_top]
-    stack $x [between $tail_bus_top] 0.4 0.4 3 4
-    stack $x [between $tail_bus_bottom] 0.4 0.4 3 4
+    set x0 [expr {$end * [lindex $column 0]}]
+    set x1 [expr {$end * [lindex $column 1]}]
+    rect metal4 $x0 [lindex $pad_bottom 0] $x1 [lindex $pad_top 1]
+    set column_cuts {}
+    foreach pad [list $pad_bottom $pad_top] {
+        lappend column_cuts [wall $x0 [lindex $pad 0] $x1 [lindex $pad 1] 3 4]
+    }
 }
 
 # tail device to the pair's common source
@@ -198,13 +206,10 @@ foreach end {-1 1} {
     wall [expr {$end * ($rail - 1.0)}] [lindex $tail_bus_bottom 0] [expr {$end * $rail}] $rail_top 1 5
 }
 
-# the bus is a via wall from third to fifth metal over its whole length, with a gap
-# in fourth metal at each tail drain strap that crosses it
-set clear [expr {$strap - 0.4 - 0.3}]
+# the bus is a via wall from third to fifth metal over its whole length, with fourth
+# metal stopping short of the tail drain columns that cross it
+set clear [expr {[lindex $column 0] - 0.3}]
 set bus_cuts [wall -$clear [lindex $vss_bus 0] $clear [lindex $vss_bus 1] 3 5]
-foreach end {-1 1} {
-    wall [expr {$end * ($strap + 0.7)}] [lindex $vss_bus 0] [expr {$end * ($rail - 1.0)}] [lindex $vss_bus 1] 3 5
-}
 foreach layer {metal3 metal5} {
     rect $layer -$rail [lindex $vss_bus 0] $rail [lindex $vss_bus 1]
 }
@@ -221,11 +226,28 @@ for {set i 1} {$i <= $tail_fingers} {incr i 2} {
 # tail sources to the rails: contacts and first-metal cuts of both rows, the
 # second-metal cuts of the stripes, which the two rows share, then three metals in
 # parallel along the bus
-set source_contacts [expr {2 * [llength $sources] * (int(($tail_finger - 0.3) / 0.34) + 1)}]
-set source_cuts [expr {2 * [llength $sources] * [cuts 0.2 [expr {$tail_finger - 0.2}]]}]
+set stripe_contacts [expr {int(($tail_finger - 0.3) / 0.34) + 1}]
+set stripe_via1 [cuts 0.2 [expr {$tail_finger - 0.2}]]
+set rows [expr {2 * [llength $sources]}]
 set bus_sheet [expr {0.088 / 3.0}]
 set bus_metal [bus_ohm $sources [expr {$rail - 0.5}] [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}] $bus_sheet]
-report "tail to vss" [list $source_cuts [expr {[llength $sources] * $stripe_cuts}]] $source_contacts $bus_metal
+report "tail to vss" [list [expr {$rows * $stripe_via1}] [expr {[llength $sources] * $stripe_cuts}]] \
+    [expr {$rows * $stripe_contacts}] $bus_metal
+
+# bottom tail row to the top bus: its drain contacts and cuts, the bus on three
+# metals to both columns, then each column's two pads of cuts and its fourth metal
+set drains {}
+for {set i 0} {$i <= $tail_fingers} {incr i 2} {
+    lappend drains [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
+}
+set drain_cuts [cuts 0.2 [expr {[lindex $tail_bus_bottom 1] - [lindex $tail_bus_bottom 0] - 0.2}]]
+set width [expr {[lindex $column 1] - [lindex $column 0]}]
+set column_metal [expr {0.088 * ([lindex $pad_top 0] - [lindex $pad_bottom 1] + 2.0) / $width / 2.0}]
+set drain_metal [expr {[bus_ohm $drains [expr {$reach - $width / 2.0}] \
+    [expr {[lindex $tail_bus_bottom 1] - [lindex $tail_bus_bottom 0]}] $bus_sheet] + $column_metal}]
+report "tail row drains" [list [expr {[llength $drains] * $stripe_via1}] [expr {[llength $drains] * $drain_cuts}] \
+    [expr {2 * [lindex $column_cuts 0]}] [expr {2 * [lindex $column_cuts 1]}]] \
+    [expr {[llength $drains] * $stripe_contacts}] $drain_metal
 
 # coupling caps mirrored, bottom plates on the gates, top plates to the opposite
 # drains. Each top plate is contacted on a strip along its inner edge only, which

@@ -1,4 +1,5 @@
 source [file dirname [info script]]/draw.tcl
+set via_piece 5.0
 
 set pair_w 140
 set pair_ng 70
@@ -227,7 +228,7 @@ for {set i 1} {$i <= $tail_fingers} {incr i 2} {
 # second-metal cuts of the stripes, which the two rows share, then three metals in
 # parallel along the bus
 set stripe_contacts [expr {int(($tail_finger - 0.3) / 0.34) + 1}]
-set stripe_via1 [cuts 0.2 [expr {$tail_finger - 0.2}]]
+set stripe_via1 [expr {int(($tail_finger - 0.2 + 0.21) / 0.41)}]
 set rows [expr {2 * [llength $sources]}]
 set bus_sheet [expr {0.088 / 3.0}]
 set bus_metal [bus_ohm $sources [expr {$rail - 0.5}] [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}] $bus_sheet]

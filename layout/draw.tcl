@@ -1,9 +1,38 @@
 # drawing primitives shared by the cell scripts, all in microns
 
+# Magic's resistance extraction joins each via area to its metals at one point, so a
+# cell that sets via_piece gets its long Via1 to Via4 areas painted as pieces of at
+# most that length, 0.3 um apart, and the extraction sees them spread out
+set via_piece 0
+set via_gap 0.3
+
+proc pieces {length} {
+    global via_piece via_gap
+    if {$via_piece <= 0 || $length <= $via_piece} {
+        return 1
+    }
+    return [expr {int(ceil(($length + $via_gap) / ($via_piece + $via_gap)))}]
+}
+
 proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um \
-        [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
-    paint $layer
+    global via_gap
+    set left [expr {min($x0, $x1)}]
+    set bottom [expr {min($y0, $y1)}]
+    set right [expr {max($x0, $x1)}]
+    set top [expr {max($y0, $y1)}]
+    set along_x [expr {$right - $left >= $top - $bottom}]
+    set length [expr {$along_x ? $right - $left : $top - $bottom}]
+    set count [expr {[regexp {^via[1-4]$} $layer] ? [pieces $length] : 1}]
+    set piece [expr {($length - ($count - 1) * $via_gap) / $count}]
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$k * ($piece + $via_gap)}]
+        if {$along_x} {
+            box values [expr {$left + $start}]um ${bottom}um [expr {$left + $start + $piece}]um ${top}um
+        } else {
+            box values ${left}um [expr {$bottom + $start}]um ${right}um [expr {$bottom + $start + $piece}]um
+        }
+        paint $layer
+    }
 }
 
 # a kit device with its own origin at x y, mirrored left to right after "h"
@@ -110,10 +139,20 @@ proc contacts {w k end} {
 }
 
 # cuts that Magic's output rules place in a via area of w by h (border 5 nm, 0.19 um
-# cuts at 0.22 um spacing, or 0.29 um once the area is 1.42 um across both ways)
+# cuts at 0.22 um spacing, or 0.29 um once the area is 1.42 um across both ways),
+# painted in pieces where via_piece asks for them
 proc cuts {w h} {
+    global via_gap
+    set along_x [expr {$w >= $h}]
+    set length [expr {$along_x ? $w : $h}]
+    set count [pieces $length]
+    set piece [expr {($length - ($count - 1) * $via_gap) / $count}]
+    if {$along_x} {
+        set w $piece
+    } else {
+        set h $piece
+    }
     set space [expr {$w >= 1.42 && $h >= 1.42 ? 0.29 : 0.22}]
-    set count 1
     foreach size [list $w $h] {
         set count [expr {$count * max(0, int(($size - 0.01 + $space) / (0.19 + $space) + 1e-6))}]
     }

@@ -182,9 +182,13 @@ foreach end {-1 1} {
 set column [list [expr {$row_half + 0.7}] [expr {$rail - 1.6}]]
 set pad_top [list [expr {[lindex $vss_bus 1] + 0.5}] [expr {[lindex $source_bus 0] - 0.3}]]
 set pad_bottom [list [lindex $tail_bus_bottom 0] [expr {[lindex $vss_bus 0] - 0.5}]]
-set reach [lindex $column 1]
-rect metal3 -$reach [lindex $tail_bus_top 0] $reach [lindex $tail_bus_top 1]
-wall -$reach [lindex $tail_bus_bottom 0] $reach [lindex $tail_bus_bottom 1] 3 5]
+set outer_edge [lindex $column 1]
+rect metal3 -$outer_edge [lindex $tail_bus_top 0] $outer_edge [lindex $tail_bus_top 1]
+set inner [expr {[lindex $column 0] - 0.3}]
+wall -$inner [lindex $tail_bus_bottom 0] $inner [lindex $tail_bus_bottom 1] 3 5
+foreach layer {metal3 metal4} {
+    rect $layer -$outer_edge [lindex $tail_bus_bottom 0] $outer_edge [lindex $tail_bus_bottom 1]
+}
 foreach end {-1 1} {
     set x0 [expr {$end * [lindex $column 0]}]
     set x1 [expr {$end * [lindex $column 1]}]
@@ -244,7 +248,7 @@ for {set i 0} {$i <= $tail_fingers} {incr i 2} {
 set drain_cuts [cuts 0.2 [expr {[lindex $tail_bus_bottom 1] - [lindex $tail_bus_bottom 0] - 0.2}]]
 set width [expr {[lindex $column 1] - [lindex $column 0]}]
 set column_metal [expr {0.088 * ([lindex $pad_top 0] - [lindex $pad_bottom 1] + 2.0) / $width / 2.0}]
-set drain_metal [expr {[bus_ohm $drains [expr {$reach - $width / 2.0}] \
+set drain_metal [expr {[bus_ohm $drains [expr {$outer_edge - $width / 2.0}] \
     [expr {[lindex $tail_bus_bottom 1] - [lindex $tail_bus_bottom 0]}] $bus_sheet] + $column_metal}]
 report "tail row drains" [list [expr {[llength $drains] * $stripe_via1}] [expr {[llength $drains] * $drain_cuts}] \
     [expr {2 * [lindex $column_cuts 0]}] [expr {2 * [lindex $column_cuts 1]}]] \

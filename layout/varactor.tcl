@@ -1,4 +1,5 @@
 source [file dirname [info script]]/draw.tcl
+set via_piece 5.0
 
 set var_w 160.0
 set var_l 0.4
@@ -68,7 +69,7 @@ foreach side {1 -1} parity {0 1} {
     rect metal6 $x0 [expr {$side * $cap_y}] $x1 [expr {$side * $cap_far}]
 
     set contacts_pc [expr {$contacts_pc + int(($right - $left - 0.14 - 0.16) / 0.34) + 1}]
-    set cuts [expr {$cuts + int(($right - $left - 0.4 - 0.19) / 0.41) + 1}]
+    set cuts [expr {$cuts + [cuts [expr {$right - $left - 0.4}] 0.3]}]
 }
 
 # bias chains beside the capacitors, joined in pairs so that both free ends

@@ -27,6 +27,16 @@ The figures are solved from Magic's resistance network of each core (build/work/
 
 The changes are confined to the tail section and the rails. In the merged extraction, every coupling of dp, dn, gp and gn moved by less than 0.02 fF. The tail node gained 19 fF (core_lb) and 29 fF (core_hb) to vss, and vb gained 4 and 6 fF.
 
+The cmin block bench at tt on the extracted core does not see them.
+
+| figure | before (build/work/vss/cmin-before) | after (build/work/vss/cmin-after) |
+|---|---|---|
+| core_lb, off, at p1 | 214.37 fF | 214.37 fF |
+| core_hb, on, at p3 | 421.34 fF | 421.35 fF |
+| varactor at its minimum | 335.45 fF | 335.45 fF |
+| C_min referred to p1 | 851.79 fF | 851.80 fF |
+| top from the two-node estimate | 5.9903 GHz | 5.9902 GHz |
+
 ## Attempts
 
 All loop gains are from the loopgain block bench at ss_hot, with the five drawn cells extracted with resistance through signoff/loopgain-rc.toml.

@@ -23,6 +23,10 @@ Magic's resistance extraction joins each via area to its metals at one point, so
 
 The figures are solved from Magic's resistance network of each core (build/work/vss/before-rc and build/work/vss/after4-rc, cells/CELL/rc/flat.spice), with the right rail as the extraction's port. The layout scripts print the same paths from the kit's tables as `rf path tail to vss` and `rf path tail row drains`, 0.12 ohm and 0.42 to 0.55 ohm. The extraction reads more than the scripts because only one rail is its port and because it puts each finger's source at the far end of its stripe.
 
+## Checks
+
+`signoff run signoff/tankcore.toml --only drc,lvs` on the third attempt (build/work/vss/drclvs) matched all five cells but failed DRC in both cores. A stray bracket had carried the bottom drain bus wall up to TopVia1 and TopMetal1, and in core_lb its Via3 pieces met the column pad's array 0.2 um apart. Both were fixed, and the kit's three KLayout decks, run on one thread on core_lb, core_hb and the varactor as signoff runs them (build/work/vss/mydrc), report no items. The extraction in `make all` matches all five cells, and the missing-via fault on core_hb still fails LVS (port tail lacks one tail device).
+
 ## Capacitance
 
 The changes are confined to the tail section and the rails. In the merged extraction, every coupling of dp, dn, gp and gn moved by less than 0.02 fF. The tail node gained 19 fF (core_lb) and 29 fF (core_hb) to vss, and vb gained 4 and 6 fF.

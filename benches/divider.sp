@@ -48,9 +48,48 @@ xkick div_p div_n kick
 .save v(inp) v(inn) v(ckp) v(ckn) v(div_p) v(div_n) i(vbuffer) i(vdivider)
 
 .control
+let next = 26n
+stop when time > $&next
 tran 1p 40n 0 2p
-meas tran ibuffer avg i(vbuffer) from=30n to=40n
-meas tran idivider avg i(vdivider) from=30n to=40n
+
+* settled stop once the drive has grown: the divided output over two windows of 2 ns
+dowhile 1
+  let vdiv = v(div_p) - v(div_n)
+  let now = time[length(time) - 1]
+  if now gt 39.9n
+    break
+  end
+  let middle = now - 2n
+  let first = now - 4n
+  let settle_early = 0
+  let settle_late = 0
+  let settle_t0 = 0
+  let settle_t4 = 0
+  let settle_u0 = 0
+  let settle_u4 = 0
+  meas tran settle_early max vdiv from=$&first to=$&middle
+  meas tran settle_late max vdiv from=$&middle to=$&now
+  meas tran settle_t0 when vdiv=0 rise=1 td=$&first
+  meas tran settle_t4 when vdiv=0 rise=3 td=$&first
+  meas tran settle_u0 when vdiv=0 rise=1 td=$&middle
+  meas tran settle_u4 when vdiv=0 rise=3 td=$&middle
+  let early = settle_t4 - settle_t0
+  let late = settle_u4 - settle_u0
+  let held = settle_late gt 0.1 and early gt 0 and late gt 0
+  let held = held and abs(settle_late - settle_early) le 2m * settle_late
+  let held = held and abs(late - early) le 2e-4 * late
+  if held
+    break
+  end
+  let next = now + 2n
+  delete all
+  stop when time > $&next
+  resume
+end
+echo "divider stops at $&now s"
+let from = now - 10n
+meas tran ibuffer avg i(vbuffer) from=$&from to=$&now
+meas tran idivider avg i(vdivider) from=$&from to=$&now
 let buffer_ma = -1e3 * ibuffer
 let div2_ma = -1e3 * idivider
 print buffer_ma div2_ma

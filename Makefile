@@ -167,6 +167,16 @@ codestep-phases: all
 	    || { cat $(PHASES)/$$shift.log; exit 1; }; done
 	grep -H '_min_v\|_divides\|ratio' $(PHASES)/*/spec/codestep/*/post.log
 
+# conduction fraction of each pair device at the four ends, outside CI: it reads the
+# devices' channel currents by name, which only the schematic keeps
+CONDUCTION := build/run/conduction
+
+.PHONY: conduction
+conduction: all
+	@mkdir -p build/run
+	-signoff sim signoff/tidetank.toml conduction --corner tt --schematic -j 1 --out $(CONDUCTION) > $(CONDUCTION).log
+	grep '_fraction = ' $(CONDUCTION)/spec/conduction/tt/post.log
+
 # passives against transistors, outside CI: each block's shortest bench at both crossings.
 # signoff sim exits 1 when a row is missed, so the figures are read from each run's log, and
 # any run that printed an error fails the target. bias_op reads device values from the tail

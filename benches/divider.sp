@@ -20,7 +20,8 @@ iref 0 iref 50u
 rref iref 0 1meg
 ven en_s 0 {vdd}
 ren en_s en 1k
-xbias vdd_bias 0 iref en en vb_lb vb_hb vb_buffer vb_divider vbp hb_on 0 0 0 0 0 0 0 bias
+xbias vdd_bias 0 iref en en vb_lb vb_hb vbq_hb vb_buffer vb_divider vbp on_lb sl3 sl2 sl1 sl0 on_hb sh2 sh1 sh0
++ 0 0 0 0 0 0 0 bias
 
 * tank drive, 150 ohm per side around vdd, growing linearly from zero over the ramp
 * drive is the differential peak of the source once the ramp ends

@@ -5,7 +5,7 @@
 .param vdd=1.2
 .options method=gear reltol=1e-4
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(div_p) v(div_n) v(vtune)
-+ v(lb3) v(lb2) v(lb1) v(lb0) v(hb2) v(hb1) v(hb0) v(xdut.vb_lb) v(xdut.vb_hb)
++ v(lb3) v(lb2) v(lb1) v(lb0) v(hb2) v(hb1) v(hb0) v(xdut.vb_lb) v(xdut.vb_hb) v(xdut.vbq_hb)
 + v(xdut.xvco.tail_lb) v(xdut.xvco.tail_hb) v(xdut.xvco.vvar) v(xdut.xvco.vmid) v(xdut.xvco.vg_lb) v(xdut.xvco.vg_hb)
 + v(xdut.xvco.xcore_lb.gp) v(xdut.xvco.xcore_lb.gn) v(xdut.xvco.xcore_hb.gp) v(xdut.xvco.xcore_hb.gn)
 + v(xdut.xvco.xtank.xvar.gp) v(xdut.xvco.xtank.xvar.gn)
@@ -96,6 +96,10 @@ foreach end 1 2 3 4
   let dev_hbt_g = v(xdut.vb_hb)
   let dev_hbt_s = ground
   let dev_hbt_b = ground
+  let dev_hbq_d = v(xdut.xvco.tail_hb)
+  let dev_hbq_g = v(xdut.vbq_hb)
+  let dev_hbq_s = ground
+  let dev_hbq_b = ground
   let dev_var1_g = v(xdut.xvco.xtank.xvar.gp)
   let dev_var1_d = v(vtune)
   let dev_var1_s = v(vtune)
@@ -137,6 +141,7 @@ foreach end 1 2 3 4
   + dev_lb1_d dev_lb1_g dev_lb1_s dev_lb1_b dev_lb2_d dev_lb2_g dev_lb2_s dev_lb2_b
   + dev_lbt_d dev_lbt_g dev_lbt_s dev_lbt_b dev_hb1_d dev_hb1_g dev_hb1_s dev_hb1_b
   + dev_hb2_d dev_hb2_g dev_hb2_s dev_hb2_b dev_hbt_d dev_hbt_g dev_hbt_s dev_hbt_b
+  + dev_hbq_d dev_hbq_g dev_hbq_s dev_hbq_b
   + dev_var1_g dev_var1_d dev_var1_s dev_var1_b dev_var2_g dev_var2_d dev_var2_s dev_var2_b
   + dev_swl3_d dev_swl3_g dev_swl3_s dev_swl3_b dev_swl2_d dev_swl2_g dev_swl2_s dev_swl2_b
   + dev_swl1_d dev_swl1_g dev_swl1_s dev_swl1_b dev_swl0_d dev_swl0_g dev_swl0_s dev_swl0_b

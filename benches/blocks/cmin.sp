@@ -12,7 +12,8 @@ xdut vdd 0 vdd vdd 0 0 0 0 0 0 0 vtune iref div_p div_n tidetank
 * outer ports
 vclb_p clb_p 0 dc {vdd} ac 0.5
 vclb_n clb_n 0 dc {vdd} ac 0.5 180
-xclb clb_p clb_n xdut.xvco.vg_lb xdut.vb_lb xdut.xvco.tail_lb 0 core_lb
+xclb clb_p clb_n xdut.xvco.vg_lb xdut.vb_lb xdut.xvco.tail_lb
++ xdut.on_lb xdut.sl3 xdut.sl2 xdut.sl1 xdut.sl0 0 core_lb
 vblb_p blb_p 0 dc {vdd} ac 0.5
 vblb_n blb_n 0 dc {vdd} ac 0.5 180
 xblb blb_p blb_n 0 0 0 0 xdut.xvco.vmid vdd 0 bank_lb
@@ -20,7 +21,8 @@ xblb blb_p blb_n 0 0 0 0 xdut.xvco.vmid vdd 0 bank_lb
 * inner ports
 vchb_p chb_p 0 dc {vdd} ac 0.5
 vchb_n chb_n 0 dc {vdd} ac 0.5 180
-xchb chb_p chb_n xdut.xvco.vg_hb xdut.vb_hb xdut.xvco.tail_hb 0 core_hb
+xchb chb_p chb_n xdut.xvco.vg_hb xdut.vb_hb xdut.vbq_hb xdut.xvco.tail_hb
++ xdut.on_hb xdut.sh2 xdut.sh1 xdut.sh0 0 core_hb
 vbhb_p bhb_p 0 dc {vdd} ac 0.5
 vbhb_n bhb_n 0 dc {vdd} ac 0.5 180
 xbhb bhb_p bhb_n 0 0 0 xdut.xvco.vmid vdd 0 bank_hb
@@ -50,7 +52,7 @@ ctop3n top_p4 vdd 1f
 * A(1 + c) at 0.98 V with c = 0.8; own tail node with the two 3 pF tail caps
 vls_p ls_p 0 dc {vdd} sin({vdd} 0.546 6.4g 0 0 0)
 vls_n ls_n 0 dc {vdd} sin({vdd} 0.546 6.4g 0 0 180)
-xls ls_p ls_n xdut.xvco.vg_lb xdut.vb_lb ls_tail 0 core_lb
+xls ls_p ls_n xdut.xvco.vg_lb xdut.vb_lb ls_tail xdut.on_lb xdut.sl3 xdut.sl2 xdut.sl1 xdut.sl0 0 core_lb
 xls_c1 ls_tail 0 cap_cmim w=45u l=45u m=1
 xls_c2 ls_tail 0 cap_cmim w=45u l=45u m=1
 

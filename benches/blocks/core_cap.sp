@@ -12,16 +12,17 @@ ven en_src 0 {vdd}
 vmode mode_src 0 0
 ren en_src en 1k
 rmode mode_src mode 1k
-xbias vdd 0 iref en mode vb_lb vb_hb vb_buf vb_div vbp hb_on vdd vdd vdd vdd vdd vdd vdd bias
-xgate vdd 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
+xbias vdd 0 iref en mode vb_lb vb_hb vbq_hb vb_buf vb_div vbp on_lb sl3 sl2 sl1 sl0 on_hb sh2 sh1 sh0
++ vdd vdd vdd vdd vdd vdd vdd bias
+xgate vdd 0 vbp on_hb vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
 
 * drains held at the centre-tap voltage, differential drive
 vlb_p lb_p 0 dc {vdd} ac 0.5
 vlb_n lb_n 0 dc {vdd} ac 0.5 180
-xlb lb_p lb_n vg_lb vb_lb tail_lb 0 core_lb
+xlb lb_p lb_n vg_lb vb_lb tail_lb on_lb sl3 sl2 sl1 sl0 0 core_lb
 vhb_p hb_p 0 dc {vdd} ac 0.5
 vhb_n hb_n 0 dc {vdd} ac 0.5 180
-xhb hb_p hb_n vg_hb vb_hb tail_hb 0 core_hb
+xhb hb_p hb_n vg_hb vb_hb vbq_hb tail_hb on_hb sh2 sh1 sh0 0 core_hb
 
 .control
 op

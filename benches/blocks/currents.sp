@@ -5,7 +5,10 @@
 .param vdd=1.2
 .options method=gear reltol=1e-4
 .save i(vvdd)
-+ @n.xdut.xvco.xcore_lb.xm3.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_hb.xm3.nsg13_lv_nmos[ids]
++ @n.xdut.xvco.xcore_lb.xm3.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_lb.xm5.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_lb.xm7.nsg13_lv_nmos[ids]
++ @n.xdut.xvco.xcore_lb.xm9.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_lb.xm11.nsg13_lv_nmos[ids]
++ @n.xdut.xvco.xcore_hb.xm3.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_hb.xm5.nsg13_lv_nmos[ids] @n.xdut.xvco.xcore_hb.xm7.nsg13_lv_nmos[ids]
++ @n.xdut.xvco.xcore_hb.xm9.nsg13_lv_nmos[ids]
 + @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids]
 + @n.xdut.xdiv.xmaster.xm7.nsg13_lv_nmos[ids] @n.xdut.xdiv.xslave.xm7.nsg13_lv_nmos[ids]
 
@@ -23,8 +26,11 @@ foreach mode 0 1
   reset
   tran 1p 30n 0 2p
   meas tran total avg i(vvdd) from=20n to=30n
-  meas tran core_lb avg @n.xdut.xvco.xcore_lb.xm3.nsg13_lv_nmos[ids] from=20n to=30n
-  meas tran core_hb avg @n.xdut.xvco.xcore_hb.xm3.nsg13_lv_nmos[ids] from=20n to=30n
+  * every tail segment of each core
+  let tail_lb = @n.xdut.xvco.xcore_lb.xm3.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_lb.xm5.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_lb.xm7.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_lb.xm9.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_lb.xm11.nsg13_lv_nmos[ids]
+  let tail_hb = @n.xdut.xvco.xcore_hb.xm3.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_hb.xm5.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_hb.xm7.nsg13_lv_nmos[ids] + @n.xdut.xvco.xcore_hb.xm9.nsg13_lv_nmos[ids]
+  meas tran core_lb avg tail_lb from=20n to=30n
+  meas tran core_hb avg tail_hb from=20n to=30n
   meas tran buffer avg @n.xdut.xbuf.xm3.nsg13_lv_nmos[ids] from=20n to=30n
   meas tran master avg @n.xdut.xdiv.xmaster.xm7.nsg13_lv_nmos[ids] from=20n to=30n
   meas tran slave avg @n.xdut.xdiv.xslave.xm7.nsg13_lv_nmos[ids] from=20n to=30n

@@ -23,7 +23,8 @@ vlb_other_p lb_other_p 0 dc {vdd} ac 0.5
 vlb_other_n lb_other_n 0 dc {vdd} ac 0.5 180
 xlb_other lb_other_p lb_other_n vdd vdd vdd xip_lb.xvco.vmid vdd 0 bank_hb
 xlb_other_var lb_other_p lb_other_n vtune xip_lb.xvco.vvar 0 varactor
-xlb_other_core lb_other_p lb_other_n xip_lb.xvco.vg_hb xip_lb.vb_hb xip_lb.xvco.tail_hb 0 core_hb
+xlb_other_core lb_other_p lb_other_n xip_lb.xvco.vg_hb xip_lb.vb_hb xip_lb.vbq_hb xip_lb.xvco.tail_hb
++ xip_lb.on_hb xip_lb.sh2 xip_lb.sh1 xip_lb.sh0 0 core_hb
 xlb_other_buf lb_other_p lb_other_n lb_ck_p lb_ck_n xip_lb.vb_buf vdd 0 buffer
 xlb_other_div lb_ck_p lb_ck_n lb_q_p lb_q_n xip_lb.vb_div vdd 0 div2
 
@@ -46,7 +47,8 @@ vhb_outer_bank_n hb_outer_bank_n 0 dc {vdd} ac 0.5 180
 xhb_outer_bank hb_outer_bank_p hb_outer_bank_n 0 0 0 0 xip_hb.xvco.vmid vdd 0 bank_lb
 vhb_outer_core_p hb_outer_core_p 0 dc {vdd} ac 0.5
 vhb_outer_core_n hb_outer_core_n 0 dc {vdd} ac 0.5 180
-xhb_outer_core hb_outer_core_p hb_outer_core_n xip_hb.xvco.vg_lb xip_hb.vb_lb xip_hb.xvco.tail_lb 0 core_lb
+xhb_outer_core hb_outer_core_p hb_outer_core_n xip_hb.xvco.vg_lb xip_hb.vb_lb xip_hb.xvco.tail_lb
++ xip_hb.on_lb xip_hb.sl3 xip_hb.sl2 xip_hb.sl1 xip_hb.sl0 0 core_lb
 
 .control
 op

@@ -12,8 +12,9 @@
 vvdd vdd 0 {vdd}
 iref 0 iref 50u
 rref iref 0 1meg
-xbias vdd 0 iref vdd vdd vb_lb vb_hb vb_buf vb_div vbp hb_on vdd vdd vdd vdd vdd vdd vdd bias
-xgate vdd 0 vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
+xbias vdd 0 iref vdd vdd vb_lb vb_hb vbq_hb vb_buf vb_div vbp on_lb sl3 sl2 sl1 sl0 on_hb sh2 sh1 sh0
++ vdd vdd vdd vdd vdd vdd vdd bias
+xgate vdd 0 vbp on_hb vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
 rtail_lb tail_lb 0 1g
 rtail_hb tail_hb 0 1g
 vtune vtune 0 0.2

@@ -5,6 +5,7 @@
 .param vdd=1.2
 .options method=gear reltol=1e-4
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(div_p) v(div_n) v(mode)
++ v(xdut.vb_lb) v(xdut.vb_hb) v(xdut.vbq_hb)
 
 .control
 set wr_singlescale
@@ -27,4 +28,25 @@ let vhb = v(xdut.p3) - v(xdut.p4)
 let vdiv = v(div_p) - v(div_n)
 let vmode = v(mode)
 wrdata modestep.txt vlb vhb vdiv vmode
+
+* droop of each filtered line after its segments turn on at a mode edge, and its rise after they turn off
+let vb_hb_droop_mv = -1
+let vbq_hb_droop_mv = -1
+let vb_lb_droop_mv = -1
+meas tran vb_hb_before find v(xdut.vb_hb) at=29n
+meas tran vb_hb_least min v(xdut.vb_hb) from=30n to=80n
+meas tran vbq_hb_before find v(xdut.vbq_hb) at=29n
+meas tran vbq_hb_least min v(xdut.vbq_hb) from=30n to=80n
+meas tran vb_lb_before find v(xdut.vb_lb) at=79n
+meas tran vb_lb_least min v(xdut.vb_lb) from=80n to=130n
+meas tran vb_lb_off find v(xdut.vb_lb) at=29n
+meas tran vb_lb_most max v(xdut.vb_lb) from=30n to=80n
+let vb_hb_droop_mv = (vb_hb_before - vb_hb_least) * 1e3
+let vbq_hb_droop_mv = (vbq_hb_before - vbq_hb_least) * 1e3
+let vb_lb_droop_mv = (vb_lb_before - vb_lb_least) * 1e3
+let vb_lb_rise_mv = (vb_lb_most - vb_lb_off) * 1e3
+echo "vb_hb_droop_mv = $&vb_hb_droop_mv"
+echo "vbq_hb_droop_mv = $&vbq_hb_droop_mv"
+echo "vb_lb_droop_mv = $&vb_lb_droop_mv"
+echo "vb_lb_rise_mv = $&vb_lb_rise_mv"
 .endc

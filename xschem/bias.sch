@@ -396,7 +396,7 @@ C {lab_pin.sym} 5620 500 0 0 {name=l266 lab=vss}
 T {tail gate lines, biased whatever en, mode and the bits are, each filtered at the tail gates} -20 1100 0 0 0.3 0.3 {}
 T {quiet mirror gates for the tail lines} -20 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R2 w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {200 kohm} 20 900 0 0 0.2 0.2 {}
+T {200 kohm, the mirrors carry the line noise of vbp at a gain near 1.3} 20 900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 0 {name=l267 lab=vbp}
 C {lab_pin.sym} 0 930 0 0 {name=l268 lab=vbp_line}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=M67 l=4u w=425u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 180 900 0 1 {name=l270 lab=vbp_line}
 C {lab_pin.sym} 220 930 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 220 900 0 0 {name=l272 lab=vdd}
 C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=R3 w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {200 kohm} 620 900 0 0 0.2 0.2 {}
+T {200 kohm, the mirrors carry the line noise of vbp at a gain near 1.3} 620 900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 870 0 0 {name=l273 lab=vbq}
 C {lab_pin.sym} 600 930 0 0 {name=l274 lab=vbq_line}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M68 l=4u w=425u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 820 930 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 820 900 0 0 {name=l278 lab=vdd}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M69 l=0.5u w=93u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {114 uA, 57 uA a tail finger at tt} -40 1250 0 0 0.2 0.2 {}
+T {116 uA, 58 uA a tail finger at tt, lb currents within 5% of the summed lines} -40 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l279 lab=vdd}
 C {lab_pin.sym} -20 1200 0 1 {name=l280 lab=vbp_line}
 C {lab_pin.sym} 20 1230 0 0 {name=l281 lab=vb_lb_raw}
@@ -429,24 +429,24 @@ C {lab_pin.sym} -20 1400 0 1 {name=l284 lab=vb_lb_raw}
 C {lab_pin.sym} 20 1430 0 0 {name=l285 lab=vb_lb_replica}
 C {lab_pin.sym} 20 1400 0 0 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M71 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica of two switch fingers, so the diode sees the switch drop} -40 1650 0 0 0.2 0.2 {}
+T {two switch fingers held on, so the diode sees the drop of the tail switches} -40 1650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1570 0 0 {name=l287 lab=vb_lb_replica}
 C {lab_pin.sym} -20 1600 0 1 {name=l288 lab=vdd}
 C {lab_pin.sym} 20 1630 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l290 lab=vss}
 C {sg13g2_pr/rppd.sym} 300 1300 0 0 {name=R4 w=0.5e-6 l=225e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {filter} 320 1300 0 0 0.2 0.2 {}
+T {117 kohm, 0.6 nV/rtHz of its own at 1 MHz on 115 pF} 320 1300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1270 0 0 {name=l291 lab=vb_lb_raw}
 C {lab_pin.sym} 300 1330 0 0 {name=l292 lab=vb_lb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M72 l=4u w=2500u ng=250 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mos capacitor} 260 1550 0 0 0.2 0.2 {}
+T {115 pF, 5 mV of droop when all 127 lb fingers turn on at en; 2 to 4 mV of gate leakage drop in the resistor} 260 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1470 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 280 1500 0 1 {name=l294 lab=vb_lb}
 C {lab_pin.sym} 320 1530 0 0 {name=l295 lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l296 lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M73 l=0.5u w=62.7u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {72 uA, 36 uA a tail finger at tt} 760 1250 0 0 0.2 0.2 {}
+T {78 uA, 39 uA a tail finger at tt} 760 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1170 0 0 {name=l297 lab=vdd}
 C {lab_pin.sym} 780 1200 0 1 {name=l298 lab=vbp_line}
 C {lab_pin.sym} 820 1230 0 0 {name=l299 lab=vb_hb_raw}
@@ -458,24 +458,24 @@ C {lab_pin.sym} 780 1400 0 1 {name=l302 lab=vb_hb_raw}
 C {lab_pin.sym} 820 1430 0 0 {name=l303 lab=vb_hb_replica}
 C {lab_pin.sym} 820 1400 0 0 {name=l304 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=M75 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica of two switch fingers, so the diode sees the switch drop} 760 1650 0 0 0.2 0.2 {}
+T {two switch fingers held on, so the diode sees the drop of the tail switches} 760 1650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1570 0 0 {name=l305 lab=vb_hb_replica}
 C {lab_pin.sym} 780 1600 0 1 {name=l306 lab=vdd}
 C {lab_pin.sym} 820 1630 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 820 1600 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/rppd.sym} 1100 1300 0 0 {name=R5 w=0.5e-6 l=352e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {filter} 1120 1300 0 0 0.2 0.2 {}
+T {183 kohm, 0.6 nV/rtHz of its own at 1 MHz on 92 pF} 1120 1300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 1270 0 0 {name=l309 lab=vb_hb_raw}
 C {lab_pin.sym} 1100 1330 0 0 {name=l310 lab=vb_hb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1500 0 0 {name=M76 l=4u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mos capacitor} 1060 1550 0 0 0.2 0.2 {}
+T {92 pF, 3 mV of droop when the 80 base fingers turn on} 1060 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 1470 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 1080 1500 0 1 {name=l312 lab=vb_hb}
 C {lab_pin.sym} 1120 1530 0 0 {name=l313 lab=vss}
 C {lab_pin.sym} 1120 1500 0 0 {name=l314 lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M77 l=0.5u w=57.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {71 uA, 36 uA a tail finger at tt} 1560 1250 0 0 0.2 0.2 {}
+T {71 uA, 36 uA a tail finger at tt, the legs' share of vbq} 1560 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1170 0 0 {name=l315 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 1 {name=l316 lab=vbq_line}
 C {lab_pin.sym} 1620 1230 0 0 {name=l317 lab=vbq_hb_raw}
@@ -487,17 +487,17 @@ C {lab_pin.sym} 1580 1400 0 1 {name=l320 lab=vbq_hb_raw}
 C {lab_pin.sym} 1620 1430 0 0 {name=l321 lab=vbq_hb_replica}
 C {lab_pin.sym} 1620 1400 0 0 {name=l322 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=M79 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica of two switch fingers, so the diode sees the switch drop} 1560 1650 0 0 0.2 0.2 {}
+T {two switch fingers held on, so the diode sees the drop of the tail switches} 1560 1650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1570 0 0 {name=l323 lab=vbq_hb_replica}
 C {lab_pin.sym} 1580 1600 0 1 {name=l324 lab=vdd}
 C {lab_pin.sym} 1620 1630 0 0 {name=l325 lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l326 lab=vss}
 C {sg13g2_pr/rppd.sym} 1900 1300 0 0 {name=R6 w=0.5e-6 l=352e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {filter} 1920 1300 0 0 0.2 0.2 {}
+T {183 kohm, as vb_hb} 1920 1300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 1270 0 0 {name=l327 lab=vbq_hb_raw}
 C {lab_pin.sym} 1900 1330 0 0 {name=l328 lab=vbq_hb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1500 0 0 {name=M80 l=4u w=2000u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mos capacitor} 1860 1550 0 0 0.2 0.2 {}
+T {92 pF, 4 mV of droop when the 105 code fingers turn on at hb 7} 1860 1550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 1470 0 0 {name=l329 lab=vss}
 C {lab_pin.sym} 1880 1500 0 1 {name=l330 lab=vbq_hb}
 C {lab_pin.sym} 1920 1530 0 0 {name=l331 lab=vss}

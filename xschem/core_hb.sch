@@ -46,20 +46,20 @@ C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=gn}
 
 T {tail segments on one drain, each with its own source switch} -20 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {base, 80 fingers of 5 um on the vbp trim, 2.9 mA at tt} -40 350 0 0 0.2 0.2 {}
+T {base, 80 fingers of 5 um on the vbp line, 2.9 mA at tt at hb 0} -40 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=source_base}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M4 l=0.13u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source switch, finger for finger} -40 550 0 0 0.2 0.2 {}
+T {source switch, finger for finger, 8 mV at hb 7 at ss_hot} -40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source_base}
 C {lab_pin.sym} -20 500 0 1 {name=l22 lab=on}
 C {lab_pin.sym} 20 530 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 500 0 0 {name=l24 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M5 l=0.5u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hb2, on the steeper vbq trim} 260 350 0 0 0.2 0.2 {}
+T {hb2, on the steeper vbq line} 260 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 270 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 280 300 0 1 {name=l26 lab=vbq}
 C {lab_pin.sym} 320 330 0 0 {name=l27 lab=source_s2}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l40 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=0.5u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hb0, 15 fingers a code step, 0.53 mA at tt} 860 350 0 0 0.2 0.2 {}
+T {hb0, 0.53 mA a code step at tt} 860 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 880 300 0 1 {name=l42 lab=vbq}
 C {lab_pin.sym} 920 330 0 0 {name=l43 lab=source_s0}

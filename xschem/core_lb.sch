@@ -46,20 +46,20 @@ C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=gn}
 
 T {tail segments on one drain, each with its own source switch} -20 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=410u ng=82 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {base, 82 fingers of 5 um, 4.7 mA at tt} -40 350 0 0 0.2 0.2 {}
+T {base, 82 fingers of 5 um, 4.4 mA at tt at lb 0} -40 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=source_base}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M4 l=0.13u w=410u ng=82 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {source switch, finger for finger, 1 on 4.1 mS per mA} -40 550 0 0 0.2 0.2 {}
+T {source switch, finger for finger, 10 mV at lb 15 at ss_hot} -40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 0 {name=l21 lab=source_base}
 C {lab_pin.sym} -20 500 0 1 {name=l22 lab=on}
 C {lab_pin.sym} 20 530 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 500 0 0 {name=l24 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M5 l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {lb3, 8 code steps of 3 fingers} 260 350 0 0 0.2 0.2 {}
+T {lb3, eight code steps of 3 fingers} 260 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 270 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 280 300 0 1 {name=l26 lab=vb}
 C {lab_pin.sym} 320 330 0 0 {name=l27 lab=source_s3}

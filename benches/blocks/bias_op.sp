@@ -71,6 +71,14 @@ set vb_lb_on = "$&v(vb_lb)"
 set vb_hb_on = "$&v(vb_hb)"
 set vbq_hb_on = "$&v(vbq_hb)"
 echo "vbp = $&v(vbp)"
+
+* dc drop across each line filter, the gate leakage of its capacitor and of the tail gates
+let vb_lb_filter_mv = (v(xbias.vb_lb_raw) - v(vb_lb)) * 1e3
+let vb_hb_filter_mv = (v(xbias.vb_hb_raw) - v(vb_hb)) * 1e3
+let vbq_hb_filter_mv = (v(xbias.vbq_hb_raw) - v(vbq_hb)) * 1e3
+echo "vb_lb_filter_mv = $&vb_lb_filter_mv"
+echo "vb_hb_filter_mv = $&vb_hb_filter_mv"
+echo "vbq_hb_filter_mv = $&vbq_hb_filter_mv"
 echo "iref_v = $&v(iref)"
 alter vlb dc = 0
 op

@@ -1,4 +1,4 @@
-* power-up of the filtered tail lines: supply rise to each line within 1 mV of its operating point
+* power-up of the filtered tail lines: supply rise to each line within 1 mV of its operating point, en low
 .param vdd=1.2
 .include build/netlist/bias.spice
 .include build/netlist/gate_bias.spice
@@ -21,7 +21,7 @@ xgate vdd 0 vbp on_hb vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias
 xlb p1 p2 vg_lb vb_lb tail_lb on_lb sl3 sl2 sl1 sl0 0 core_lb
 xhb p3 p4 vg_hb vb_hb vbq_hb tail_hb on_hb sh2 sh1 sh0 0 core_hb
 xind p1 p2 p3 p4 vdd 0 ind5
-.save v(vb_lb) v(vb_hb) v(vbq_hb)
+.save v(vb_lb) v(vb_hb) v(vbq_hb) i(vsupply)
 
 .control
 let lb_us = -1
@@ -29,18 +29,18 @@ let hb_us = -1
 let q_us = -1
 
 op
-let lb_final = v(vb_lb)
-let hb_final = v(vb_hb)
-let q_final = v(vbq_hb)
-echo "vb_lb_final = $&lb_final"
-echo "vb_hb_final = $&hb_final"
-echo "vbq_hb_final = $&q_final"
+set lb_final = "$&v(vb_lb)"
+set hb_final = "$&v(vb_hb)"
+set q_final = "$&v(vbq_hb)"
+echo "vb_lb_final = $lb_final"
+echo "vb_hb_final = $hb_final"
+echo "vbq_hb_final = $q_final"
 
 * last time each line is 1 mV or more from its operating point
 tran 20n 400u 0 100n
-let lb_error = abs(v(vb_lb) - lb_final)
-let hb_error = abs(v(vb_hb) - hb_final)
-let q_error = abs(v(vbq_hb) - q_final)
+let lb_error = abs(v(vb_lb) - $lb_final)
+let hb_error = abs(v(vb_hb) - $hb_final)
+let q_error = abs(v(vbq_hb) - $q_final)
 meas tran lb_settle when lb_error=1m fall=last
 meas tran hb_settle when hb_error=1m fall=last
 meas tran q_settle when q_error=1m fall=last
@@ -59,4 +59,9 @@ end
 echo "vb_lb_us = $&lb_us"
 echo "vb_hb_us = $&hb_us"
 echo "vbq_hb_us = $&q_us"
+
+* supply current with en low once every line has settled
+meas tran idle avg i(vsupply) from=390u to=400u
+let idle_ua = -idle * 1e6
+echo "idle_ua = $&idle_ua"
 .endc

@@ -4,13 +4,22 @@ set via_piece 5.0
 set pair_w 140
 set pair_ng 70
 set pair_l 0.13
-set tail_w 850
-set tail_ng 170
+set tail_finger 5.0
 set tail_l 0.5
+set switch_l 0.13
 set cap_w 36
 set cap_l 36
 set res_w 0.5
 set res_l 19
+
+# segment, tail gate, switch gate, fingers
+set segments {
+    {base vb on 80}
+    {s2 vbq s2 60}
+    {s1 vbq s1 30}
+    {s0 vbq s0 15}
+}
+set tail_ends {-1 vb 1 vbq}
 
 cellname create core_hb
 load core_hb
@@ -39,20 +48,74 @@ set tap_pair {-3.0 -2.7}
 # with gate contacts on top only the generator centres the poly, not the channel
 set lift [expr {(0.22 + 0.08 + 0.07 - 0.18) / 2.0}]
 
-# tail: two rows of equal devices, drains outward, sources to the shared bus between them
-set tail_finger [expr {double($tail_w) / $tail_ng}]
-set tail_fingers [expr {$tail_ng / 2}]
+# tail: in each half a row of tail fingers over a row of switch fingers on the same
+# pitch, so that each tail source stripe runs straight down to its switch's drain;
+# the halves mirror about the vss bus, with the tail drains outward
 set tail_pitch [expr {$tail_l + 0.38}]
-set row_half [expr {$tail_fingers * $tail_pitch / 2.0 + 0.15}]
 set tail_gate_y [expr {$tail_finger / 2.0 + 0.22}]
+set stripe_span [expr {$tail_finger / 2.0 - 0.09}]
+set tail_gap 1.4
 set tail_bus_top {-4.4 -3.0}
 set row_top -7.2
-set vss_bus {-13.4 -9.4}
-set tap_rows {-11.55 -11.25}
-set row_bottom [expr {$row_top - 2 * ($tail_gate_y + 0.15) - 2.6}]
+set switch_top [expr {$row_top - $tail_finger - $tail_gap}]
+set vss_middle [expr {$switch_top - 4.2}]
+set vss_bus [list [expr {$vss_middle - 2.0}] [expr {$vss_middle + 2.0}]]
+set tap_rows [list [expr {$vss_middle - 0.15}] [expr {$vss_middle + 0.15}]]
+set switch_bottom [expr {2 * $vss_middle - $switch_top}]
+set row_bottom [expr {2 * $vss_middle - $row_top}]
 set tail_bus_bottom [list [expr {$row_bottom - $tail_gate_y - 2.1}] [expr {$row_bottom - $tail_gate_y - 0.7}]]
+
+# each half takes half of every segment; the segment with an odd count goes last,
+# with its larger part in the top half
+proc plan_row {pieces} {
+    set stripes {}
+    set fingers {}
+    set runs {}
+    set last -1
+    set type none
+    foreach piece $pieces {
+        lassign $piece segment count
+        if {$count == 0} continue
+        if {$type eq "outer"} {
+            set at $last
+        } else {
+            # two source stripes of different segments may not share diffusion
+            if {$type ne "none"} {
+                lappend runs [list $first $last]
+            }
+            set at [expr {$last + 1}]
+            set first $at
+            set type [expr {$count % 2 ? $segment : "outer"}]
+            lappend stripes [list $at $type]
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            lappend fingers [list [expr {$at + $k}] $segment]
+            set type [expr {$type eq "outer" ? $segment : "outer"}]
+            lappend stripes [list [expr {$at + $k + 1}] $type]
+        }
+        set last [expr {$at + $count}]
+    }
+    lappend runs [list $first $last]
+    return [list $stripes $fingers $runs $last]
+}
+
+set top_pieces {}
+set bottom_pieces {}
+foreach segment $segments {
+    lassign $segment name tail_gate switch_gate count
+    lappend top_pieces [list $name [expr {($count + 1) / 2}]]
+    lappend bottom_pieces [list $name [expr {$count / 2}]]
+}
+set plans [list [plan_row $top_pieces] [plan_row $bottom_pieces]]
+set row_stripes [lindex $plans 0 3]
+set row_half [expr {$row_stripes * $tail_pitch / 2.0 + 0.15}]
 set strap [expr {$row_half + 2.0}]
 set rail [expr {max($pair_edge, $strap + 0.4) + 2.0}]
+
+proc stripe_x {index} {
+    global row_stripes tail_pitch
+    return [expr {($index - $row_stripes / 2.0) * $tail_pitch}]
+}
 
 proc between {range} {
     return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
@@ -145,36 +208,186 @@ foreach layer {via1 via2} {
 }
 ptap -$rail [lindex $tap_pair 0] $rail [lindex $tap_pair 1]
 
-# tail rows, gates joined by a ring on each row and a bar at each end
-set row_middle [list $row_top $row_bottom]
-foreach y $row_middle direction {1 -1} {
-    device sg13_lv_nmos 0 $y w $tail_finger l $tail_l nf $tail_fingers guard 0 conn_gates 1 viagate 0
+
+# tail and switch rows of both halves, then the gate bars of each segment
+set tail_end [expr {$row_half + 0.5}]
+set switch_end [expr {$row_half + 1.2}]
+set sources {}
+set drains {}
+set links {}
+set joins {}
+set switch_bars {}
+foreach plan $plans y_tail [list $row_top $row_bottom] y_switch [list $switch_top $switch_bottom] direction {1 -1} {
+    lassign $plan stripes fingers runs
     set drain_bus [expr {$direction > 0 ? $tail_bus_top : $tail_bus_bottom}]
     set drain_end [lindex $drain_bus [expr {$direction > 0 ? 1 : 0}]]
-    set source_end [lindex $vss_bus [expr {$direction > 0 ? 0 : 1}]]
-    for {set i 0} {$i <= $tail_fingers} {incr i} {
-        set xi [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
-        if {$i % 2 == 0} {
-            rect metal2 [expr {$xi - 0.1}] $y [expr {$xi + 0.1}] $drain_end
-            rect via2 [expr {$xi - 0.1}] [expr {[lindex $drain_bus 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $drain_bus 1] - 0.1}]
-        } else {
-            rect metal2 [expr {$xi - 0.1}] $y [expr {$xi + 0.1}] $source_end
-            rect via2 [expr {$xi - 0.1}] [expr {[lindex $vss_bus 0] + 0.1}] [expr {$xi + 0.1}] [expr {[lindex $vss_bus 1] - 0.1}]
+    # the two halves' source stripes meet only where both halves have one
+    set source_end [expr {$vss_middle - $direction * 1.5}]
+    set source_cut [expr {$vss_middle - $direction * 1.4}]
+    set half [expr {$tail_finger / 2.0}]
+    foreach run $runs {
+        lassign $run run_first run_last
+        foreach y [list $y_tail $y_switch] {
+            rect ndiff [expr {[stripe_x $run_first] - 0.15}] [expr {$y - $half}] [expr {[stripe_x $run_last] + 0.15}] [expr {$y + $half}]
         }
     }
-    set strip [expr {$tail_fingers * $tail_pitch / 2.0}]
-    foreach end {-1 1} {
-        set bar [expr {$end * ($row_half + 0.5)}]
-        rect metal1 [expr {$bar - 0.15}] [expr {$y - $tail_gate_y - 0.08}] [expr {$bar + 0.15}] [expr {$y + $tail_gate_y + 0.08}]
-        foreach edge [list $tail_gate_y [expr {-$tail_gate_y}]] {
-            rect metal1 [expr {$end * $strip}] [expr {$y + $edge - 0.08}] $bar [expr {$y + $edge + 0.08}]
+
+    # tail gates reach their bar on the outer side, switch gates theirs on the bus side
+    foreach finger $fingers {
+        set x [expr {[stripe_x [lindex $finger 0]] + $tail_pitch / 2.0}]
+        set y0 [expr {$y_tail - $direction * ($half + 0.18)}]
+        set y1 [expr {$y_tail + $direction * ($half + 0.37)}]
+        rect poly [expr {$x - $tail_l / 2.0}] $y0 [expr {$x + $tail_l / 2.0}] $y1
+        set y0 [expr {$y_switch + $direction * ($half + 0.18)}]
+        set y1 [expr {$y_switch - $direction * ($half + 0.37)}]
+        rect poly [expr {$x - $switch_l / 2.0}] $y0 [expr {$x + $switch_l / 2.0}] $y1
+    }
+
+    foreach stripe $stripes {
+        lassign $stripe index type
+        set x [expr {[stripe_x $index]}]
+        foreach y [list $y_tail $y_switch] {
+            rect ndc [expr {$x - 0.08}] [expr {$y - $stripe_span}] [expr {$x + 0.08}] [expr {$y + $stripe_span}]
+            rect metal1 [expr {$x - 0.13}] [expr {$y - $stripe_span - 0.05}] [expr {$x + 0.13}] [expr {$y + $stripe_span + 0.05}]
+            rect via1 [expr {$x - 0.1}] [expr {$y - $stripe_span + 0.05}] [expr {$x + 0.1}] [expr {$y + $stripe_span - 0.05}]
+            rect metal2 [expr {$x - 0.1}] [expr {$y - $stripe_span}] [expr {$x + 0.1}] [expr {$y + $stripe_span}]
         }
-        stack $bar $y 0.2 0.2 1 2
+        if {$type eq "outer"} {
+            rect metal2 [expr {$x - 0.1}] $y_tail [expr {$x + 0.1}] $drain_end
+            rect via2 [expr {$x - 0.1}] [expr {[lindex $drain_bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $drain_bus 1] - 0.1}]
+            rect metal2 [expr {$x - 0.1}] $y_switch [expr {$x + 0.1}] $source_end
+            rect via2 [expr {$x - 0.1}] $source_cut [expr {$x + 0.1}] [expr {$vss_middle + $direction * 1.9}]
+            dict incr sources [format %.3f $x]
+            if {$direction < 0} {
+                lappend drains $x
+            }
+        } else {
+            # segment source: tail source straight down to the switch drain
+            set y0 [expr {$y_tail - $direction * ($stripe_span + 0.05)}]
+            set y1 [expr {$y_switch + $direction * ($stripe_span + 0.05)}]
+            rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+            rect metal2 [expr {$x - 0.1}] $y_tail [expr {$x + 0.1}] $y_switch
+        }
+    }
+
+    # each segment's source stripes joined in the gap, its switch gates on a bar
+    set gap_y [expr {$y_tail - $direction * ($half + $tail_gap / 2.0)}]
+    set tail_bar [expr {$y_tail + $direction * $tail_gate_y}]
+    set switch_bar [expr {$y_switch - $direction * $tail_gate_y}]
+    set groups {}
+    foreach segment $segments {
+        lassign $segment name tail_gate switch_gate
+        set own {}
+        foreach stripe $stripes {
+            if {[lindex $stripe 1] eq $name} {
+                lappend own [stripe_x [lindex $stripe 0]]
+            }
+        }
+        set gates {}
+        foreach finger $fingers {
+            if {[lindex $finger 1] eq $name} {
+                lappend gates [expr {[stripe_x [lindex $finger 0]] + $tail_pitch / 2.0}]
+            }
+        }
+        if {$gates eq {}} continue
+        set left [lindex $gates 0]
+        set right [lindex $gates end]
+        rect metal1 [expr {[lindex $own 0] - 0.13}] [expr {$gap_y - 0.3}] [expr {[lindex $own end] + 0.13}] [expr {$gap_y + 0.3}]
+
+        set x0 [expr {$left - $switch_l / 2.0 - 0.2}]
+        set x1 [expr {$right + $switch_l / 2.0 + 0.2}]
+        rect poly $x0 [expr {$switch_bar - 0.15}] $x1 [expr {$switch_bar + 0.15}]
+        rect pc [expr {$x0 + 0.07}] [expr {$switch_bar - 0.08}] [expr {$x1 - 0.07}] [expr {$switch_bar + 0.08}]
+
+        # links to the other half at source stripes, where the bus has no stripe
+        set link [lindex $own [expr {[llength $own] / 2}]]
+        dict lappend links $name [list $link $switch_bar]
+        dict lappend joins $name [list $own $gap_y]
+        set bar_start [expr {min($x0 + 0.02, $link - 0.13)}]
+        set bar_end [expr {$name eq [lindex $segments end 0] ? $switch_end : max($x1 - 0.02, $link + 0.13)}]
+        rect metal1 $bar_start [expr {$switch_bar - 0.08}] $bar_end [expr {$switch_bar + 0.08}]
+        if {$direction > 0} {
+            dict set switch_bars $switch_gate [list $bar_start [expr {$switch_bar - 0.08}] $bar_end [expr {$switch_bar + 0.08}]]
+        }
+
+        if {[dict exists $groups $tail_gate]} {
+            dict set groups $tail_gate [list [lindex [dict get $groups $tail_gate] 0] $right]
+        } else {
+            dict set groups $tail_gate [list $left $right]
+        }
+    }
+
+    # tail gate bars, one for each tail line, out to the end bars
+    foreach {line extent} $groups {
+        lassign $extent left right
+        set x0 [expr {$left - $tail_l / 2.0}]
+        set x1 [expr {$right + $tail_l / 2.0}]
+        rect poly $x0 [expr {$tail_bar - 0.15}] $x1 [expr {$tail_bar + 0.15}]
+        rect pc [expr {$x0 + 0.07}] [expr {$tail_bar - 0.08}] [expr {$x1 - 0.07}] [expr {$tail_bar + 0.08}]
+        set m0 [expr {$x0 + 0.02}]
+        set m1 [expr {$x1 - 0.02}]
+        foreach end {-1 1} {
+            if {[dict get $tail_ends $end] eq $line} {
+                set bar [expr {$end * $tail_end}]
+                if {$end < 0} {
+                    set m0 [expr {$bar - 0.15}]
+                } else {
+                    set m1 [expr {$bar + 0.15}]
+                }
+                stack $bar $tail_bar 0.2 0.2 1 2
+            }
+        }
+        rect metal1 $m0 [expr {$tail_bar - 0.08}] $m1 [expr {$tail_bar + 0.08}]
     }
 }
 foreach end {-1 1} {
-    set bar [expr {$end * ($row_half + 0.5)}]
-    rect metal2 [expr {$bar - 0.2}] $row_bottom [expr {$bar + 0.2}] $row_top
+    set bar [expr {$end * $tail_end}]
+    rect metal2 [expr {$bar - 0.2}] [expr {$row_bottom - $tail_gate_y}] [expr {$bar + 0.2}] [expr {$row_top + $tail_gate_y}]
+}
+
+# switch gates of the two halves joined through the bus on second metal, each
+# through a tab off its bar; the last segment's bars meet beyond the row end
+foreach {name ends} $links {
+    if {$name eq [lindex $segments end 0]} {
+        set x $switch_end
+        set vias {}
+        foreach end $ends {
+            stack $x [lindex $end 1] 0.2 0.2 1 2
+            lappend vias [lindex $end 1]
+        }
+    } else {
+        set x [lindex $ends 0 0]
+        set vias {}
+        foreach end $ends direction {1 -1} {
+            set via [expr {[lindex $end 1] - $direction * 0.45}]
+            rect metal1 [expr {$x - 0.2}] [lindex $end 1] [expr {$x + 0.2}] $via
+            stack $x $via 0.2 0.2 1 2
+            lappend vias $via
+        }
+    }
+    rect metal2 [expr {$x - 0.1}] [lindex $vias 1] [expr {$x + 0.1}] [lindex $vias 0]
+}
+
+# each segment's sources of the two halves joined the same way, on a source stripe
+# carried through the switch row, or beyond the row end for the last segment, whose
+# halves have their source stripes on opposite places
+set join_end [expr {$row_half + 1.9}]
+foreach {name ends} $joins {
+    lassign $ends top bottom
+    if {$name eq [lindex $segments end 0]} {
+        foreach end $ends {
+            lassign $end own y
+            rect metal1 [lindex $own end] [expr {$y - 0.3}] $join_end [expr {$y + 0.3}]
+            stack $join_end $y 0.2 0.2 1 2
+        }
+        rect metal2 [expr {$join_end - 0.1}] [lindex $bottom 1] [expr {$join_end + 0.1}] [lindex $top 1]
+    } else {
+        set x [lindex $top 0 0]
+        if {$x == [lindex [dict get $links $name] 0 0]} {
+            error "segment $name has a single source stripe"
+        }
+        rect metal2 [expr {$x - 0.1}] [expr {$switch_bottom + $stripe_span}] [expr {$x + 0.1}] [expr {$switch_top - $stripe_span}]
+    }
 }
 
 # tail drains: the bottom bus is a wall from third to fifth metal, and both buses
@@ -219,32 +432,74 @@ foreach layer {metal3 metal5} {
     rect $layer -$rail [lindex $vss_bus 0] $rail [lindex $vss_bus 1]
 }
 
-# every source stripe crosses the bus and the tap strip between the rows
-set stripe_cuts [cuts 0.2 [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0] - 0.2}]]
-set sources {}
-for {set i 1} {$i <= $tail_fingers} {incr i 2} {
-    set xi [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
-    lappend sources $xi
-    rect via1 [expr {$xi - 0.1}] [expr {[lindex $tap_rows 0] + 0.05}] [expr {$xi + 0.1}] [expr {[lindex $tap_rows 1] - 0.05}]
+# every switch source stripe meets the tap strip between the halves
+foreach x [dict keys $sources] {
+    rect via1 [expr {$x - 0.1}] [expr {[lindex $tap_rows 0] + 0.05}] [expr {$x + 0.1}] [expr {[lindex $tap_rows 1] - 0.05}]
 }
 
-# tail sources to the rails: contacts and first-metal cuts of both rows, the
-# second-metal cuts of the stripes, which the two rows share, then three metals in
-# parallel along the bus
-set stripe_contacts [expr {int(($tail_finger - 0.3) / 0.34) + 1}]
-set stripe_via1 [expr {int(($tail_finger - 0.2 + 0.21) / 0.41)}]
-set rows [expr {2 * [llength $sources]}]
+# each segment from its tail sources to the rails: the source contacts of its tail
+# fingers and the drain contacts of its switch fingers, joined by their stripes, the
+# switch's source contacts and first-metal cuts, the second-metal cuts of the source
+# stripes in the bus, shared where both halves have one, then three metals along the
+# bus. A source stripe shared by two segments counts for each by its fingers.
+set stripe_contacts [expr {int((2 * $stripe_span - 0.16) / 0.34) + 1}]
+set stripe_via1 [cuts 0.2 [expr {2 * $stripe_span - 0.1}]]
+set shared_cuts [cuts 0.2 3.8]
+set half_cuts [cuts 0.2 3.3]
 set bus_sheet [expr {0.088 / 3.0}]
-set bus_metal [bus_ohm $sources [expr {$rail - 0.5}] [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}] $bus_sheet]
-report "tail to vss" [list [expr {$rows * $stripe_via1}] [expr {[llength $sources] * $stripe_cuts}]] \
-    [expr {$rows * $stripe_contacts}] $bus_metal
+set stripe_sheet [expr {1.0 / (0.26 / 0.11 + 0.2 / 0.088)}]
+set stripe_metal [expr {$stripe_sheet * ($tail_gap + 0.1 + 4.0 * $stripe_span / 3.0)}]
+foreach segment $segments {
+    set name [lindex $segment 0]
+    set own 0
+    set via1 0.0
+    set contacts 0.0
+    set share {}
+    foreach plan $plans {
+        lassign $plan stripes fingers
+        set types {}
+        foreach stripe $stripes {
+            dict set types [lindex $stripe 0] [lindex $stripe 1]
+        }
+        set users {}
+        foreach finger $fingers {
+            lassign $finger index owner
+            foreach side [list $index [expr {$index + 1}]] {
+                if {[dict get $types $side] eq "outer"} {
+                    dict lappend users $side $owner
+                }
+            }
+        }
+        foreach {side owners} $users {
+            set part [expr {double([llength [lsearch -all $owners $name]]) / [llength $owners]}]
+            set via1 [expr {$via1 + $part * $stripe_via1}]
+            set contacts [expr {$contacts + $part * $stripe_contacts}]
+            set x [format %.3f [stripe_x $side]]
+            dict set share $x [expr {([dict exists $share $x] ? [dict get $share $x] : 0) + $part}]
+        }
+        foreach stripe $stripes {
+            if {[lindex $stripe 1] eq $name} {
+                incr own
+            }
+        }
+    }
+    set via2 0.0
+    set taps {}
+    foreach {x part} $share {
+        if {$part > 0} {
+            set count [expr {[dict get $sources $x] == 2 ? $shared_cuts : $half_cuts}]
+            set via2 [expr {$via2 + $part / [dict get $sources $x] * $count}]
+            lappend taps $x
+        }
+    }
+    set bus_metal [bus_ohm $taps [expr {$rail - 0.5}] [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}] $bus_sheet]
+    set own_contacts [expr {$own * $stripe_contacts}]
+    report "tail $name to vss" [list [expr {int($via1)}] [expr {int($via2)}]] \
+        [list $own_contacts $own_contacts [expr {int($contacts)}]] [expr {$bus_metal + $stripe_metal / $own}]
+}
 
 # bottom tail row to the top bus: its drain contacts and cuts, the bus on three
 # metals to both columns, then each column's two pads of cuts and its fourth metal
-set drains {}
-for {set i 0} {$i <= $tail_fingers} {incr i 2} {
-    lappend drains [expr {($i - $tail_fingers / 2.0) * $tail_pitch}]
-}
 set drain_cuts [cuts 0.2 [expr {[lindex $tail_bus_bottom 1] - [lindex $tail_bus_bottom 0] - 0.2}]]
 set width [expr {[lindex $column 1] - [lindex $column 0]}]
 set column_metal [expr {0.088 * ([lindex $pad_top 0] - [lindex $pad_bottom 1] + 2.0) / $width / 2.0}]
@@ -305,9 +560,17 @@ foreach side {-1 1} {
 pin dp metal5 -$reach [lindex $bridge 0] $reach [lindex $bridge 1]
 pin dn metal3 -$middle [lindex $drain_strap 0] $middle [lindex $drain_strap 1]
 pin vg metal1 -1.43 [expr {$res_top - 0.14}] 1.43 [expr {$res_top + 0.14}]
-set bar [expr {$row_half + 0.5}]
-pin vb metal2 [expr {-$bar - 0.2}] $row_bottom [expr {-$bar + 0.2}] $row_top
+foreach end {-1 1} {
+    set line [dict get $tail_ends $end]
+    if {$end > 0 && $line eq [dict get $tail_ends -1]} continue
+    set bar [expr {$end * $tail_end}]
+    pin $line metal2 [expr {$bar - 0.2}] [expr {$row_bottom - $tail_gate_y}] [expr {$bar + 0.2}] [expr {$row_top + $tail_gate_y}]
+}
 pin tail metal3 -$span [lindex $source_bus 0] $span [lindex $source_bus 1]
+foreach segment $segments {
+    set gate [lindex $segment 2]
+    pin $gate metal1 {*}[dict get $switch_bars $gate]
+}
 foreach end {-1 1} {
     pin vss metal4 [expr {$end * $rail}] [lindex $tail_bus_bottom 0] [expr {$end * ($rail - 1.0)}] [lindex $tap_pair 1]
 }

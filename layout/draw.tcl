@@ -186,7 +186,8 @@ proc topcuts {w h} {
 
 # series resistance of an RF path from the kit's extraction tables: 9 ohm a Via1 to
 # Via4 cut, 2.2 ohm a TopVia1 cut and 17 ohm a diffusion contact; vias lists the cuts
-# of each level in series, a TopVia1 level as "top N"; metal adds a wire estimate
+# of each level in series, a TopVia1 level as "top N", and contacts the diffusion
+# contacts of each row in series; metal adds a wire estimate
 proc report {name vias {contacts 0} {metal 0}} {
     set ohm 0.0
     set counts {}
@@ -203,11 +204,17 @@ proc report {name vias {contacts 0} {metal 0}} {
     if {$counts ne {}} {
         append line [format " cuts %-20s vias %.3f ohm" [join $counts /] $ohm]
     }
-    if {$contacts > 0} {
-        append line [format " %d diffusion contacts %.3f ohm" $contacts [expr {17.0 / $contacts}]]
+    set contact_ohm 0.0
+    foreach count $contacts {
+        if {$count > 0} {
+            set contact_ohm [expr {$contact_ohm + 17.0 / $count}]
+        }
+    }
+    if {$contact_ohm > 0} {
+        append line [format " %s diffusion contacts %.3f ohm" [join $contacts /] $contact_ohm]
     }
     if {$metal > 0} {
-        set total [expr {$ohm + ($contacts > 0 ? 17.0 / $contacts : 0) + $metal}]
+        set total [expr {$ohm + $contact_ohm + $metal}]
         append line [format " metal %.3f ohm, %.3f ohm in all" $metal $total]
     }
     puts $line

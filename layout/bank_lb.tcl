@@ -1,4 +1,5 @@
 source [file dirname [info script]]/draw.tcl
+set via_piece 5.0
 
 set bits 4
 set columns 2

@@ -48,7 +48,7 @@ The before column is the cmin block bench at tt on the extracted cells of the dr
 
 ## Checks
 
-The kit's main KLayout deck reports no items on core_lb, core_hb, bank_lb and bank_hb (build/work/tails/drc). `signoff extract` matches both cores. With the missing-via fault applied, core_hb fails LVS because the port tail lacks the bottom row's drains, and the coupling fault still applies.
+`signoff run signoff/tankcore.toml --only drc,lvs` passes DRC and LVS on all five cells (build/work/tails/drclvs). The cores grew from 58.7 by 49.2 um to 66.4 by 62.1 um (core_lb) and from 89.3 by 64.6 um to 91.9 by 77.4 um (core_hb), since the switch rows sit between the tail rows and the low band's tail has 17 fingers more than before. With the missing-via fault applied, core_hb fails LVS because the port tail lacks the bottom row's drains, and the coupling fault still applies.
 
 A first drawing failed LVS twice. The two halves of each segment were left as two source nets, and the join of a three-finger switch was placed on a source stripe beyond its gate bar. The first-metal tabs of the gate joins then left a notch of 0.17 um under the gate bars, and the source stripes' second metal stopped 0.05 um short of the rows, both against the spacing rules. All four were fixed in the scripts as described above.
 

@@ -288,3 +288,153 @@ def test_tuning_gain_between_grid_points():
     assert len(vtunes) == len(model.VTUNE_GRID) - 1
     assert vtunes[0] == pytest.approx(0.25)
     assert gains == pytest.approx([500.0] * len(gains))
+
+
+def test_white_term_on_the_tt_figures():
+    factor, signal_power, white = model.white_term(13.79e-3, 0.7389, 7.524, 1.465e-11, 300.15)
+    assert factor == pytest.approx(2.877, abs=2e-3)
+    # P_s = A^2 (G / 2) / 2
+    assert signal_power == pytest.approx(0.7389 ** 2 * 13.79e-3 / 4, rel=1e-9)
+    assert white == pytest.approx(-119.65, abs=0.01)
+    # the white term falls as the square of the offset
+    assert model.white_term(13.79e-3, 0.7389, 7.524, 1.465e-11, 300.15, 1e5)[2] == pytest.approx(white + 20, abs=1e-6)
+
+
+def test_white_term_needs_every_input():
+    good = [13.79e-3, 0.7389, 7.524, 1.465e-11, 300.15]
+    for index in range(len(good)):
+        for bad in (None, math.nan, -1.0, "0.7"):
+            given = list(good)
+            given[index] = bad
+            with pytest.raises(ValueError):
+                model.white_term(*given)
+    for index in (0, 1, 2, 4):
+        given = list(good)
+        given[index] = 0.0
+        with pytest.raises(ValueError):
+            model.white_term(*given)
+    # a noiseless core leaves the tank's own loss, F = 1
+    assert model.white_term(*good[:3], 0.0, good[4])[0] == 1.0
+
+
+def rlc_blocks(frequencies, l1, l3, bank, core, p3, spiral_conductance):
+    """Blocks of two uncoupled parallel resonators, p1 from l1, the bank and the active core, p3
+    from l3 and p3 alone (varactor, buffer and the other core add nothing)."""
+    blocks = model.Blocks.__new__(model.Blocks)
+    w = 2 * np.pi * frequencies
+    zero = np.zeros_like(w, complex)
+    blocks.frequency = frequencies
+    blocks.y = {"blb0": bank[0] + 1j * w * bank[1], "f0_0_clb": core[0] + 1j * w * core[1],
+                "bhb_held": 1j * w * p3, "buf0": zero, "f0_0_chb": zero}
+    blocks.y.update({f"var0_{index}": zero for index in range(len(model.VTUNE_GRID))})
+    spiral = np.zeros((len(w), 2, 2), complex)
+    spiral[:, 0, 0] = spiral_conductance + 1 / (1j * w * l1)
+    spiral[:, 1, 1] = 1 / (1j * w * l3)
+    blocks.y_spiral = spiral
+    blocks.op = {}
+    return blocks
+
+
+def test_parallel_rlc_through_the_two_node_solver():
+    frequencies = np.arange(2.5e9, 8.5e9 + 1, 1e6)
+    l1, c_bank, c_core, g_bank, g_spiral = 0.5e-9, 2.4e-12, 0.8e-12, 2e-3, 1e-3
+    capacitance, conductance = c_bank + c_core, g_bank + g_spiral
+    # the active core's negative conductance is the gain, not a part of the loss
+    blocks = rlc_blocks(frequencies, l1, 0.3e-9, (g_bank, c_bank), (-5e-3, c_core), 1.0e-12, g_spiral)
+    result = model.solve(model.Setting(0, 0, model.VTUNE_MID), blocks)
+    expected = 1 / (2 * math.pi * math.sqrt(l1 * capacitance))
+    assert result["frequency"] == pytest.approx(expected, rel=1e-6)
+    assert result["loss"] == pytest.approx(conductance, rel=1e-4)
+    assert result["q"] == pytest.approx(2 * math.pi * expected * capacitance / conductance, rel=1e-3)
+    assert abs(result["vector"][1]) < 1e-9
+
+
+def test_tail_terms_against_hand_figures():
+    # -8.4 MHz/mA, gm 65 mS, 32.4 nV/sqrt(Hz): K = 546 MHz/V, K^2 S^2 / (2 df^2) = 1.565e-10
+    line, device = model.tail_terms(-8.4e9, 65e-3, 32.4e-9, 20e-12)
+    assert line == pytest.approx(-98.06, abs=0.01)
+    # 8.4e9 Hz/A times 20 pA/sqrt(Hz): 1.41e-14
+    assert device == pytest.approx(-138.50, abs=0.01)
+    assert model.tail_terms(-16.8e9, 65e-3, 32.4e-9, 20e-12)[0] == pytest.approx(line + 6.02, abs=0.01)
+    assert model.tail_terms(-8.4e9, 65e-3, 32.4e-9, 40e-12)[1] == pytest.approx(device + 6.02, abs=0.01)
+    for bad in ((None, 65e-3, 32.4e-9, 20e-12), (-8.4e9, 0.0, 32.4e-9, 20e-12),
+                (-8.4e9, 65e-3, math.nan, 20e-12), (-8.4e9, 65e-3, 32.4e-9, -1.0)):
+        with pytest.raises(ValueError):
+            model.tail_terms(*bad)
+
+
+def test_tail_sensitivity_keeps_its_sign():
+    # 300 uA more current lowers the frequency by 2.58 MHz, 300 uA less raises it by 2.47 MHz
+    dfdi = model.tail_sensitivity(4.4e9 - 2.58e6, 4.4e9 + 2.47e6, 300e-6)
+    assert dfdi == pytest.approx(-8.417e9, rel=1e-3)
+    assert model.tail_sensitivity(4.4e9 + 2.47e6, 4.4e9 - 2.58e6, 300e-6) == pytest.approx(-dfdi)
+    for bad in ((4.4e9, 4.4e9, 0.0), (None, 4.4e9, 1e-4), (4.4e9, math.inf, 1e-4)):
+        with pytest.raises(ValueError):
+            model.tail_sensitivity(*bad)
+
+
+def large_tables(names, frequency=4.4e9):
+    large = model.Large.__new__(model.Large)
+    large.plan = {name: (frequency, 1.0) for name in names}
+    large.levels = {name: np.array(model.LEVELS) for name in names}
+    large.tables = {name: np.full(len(model.LEVELS), 1j * 2 * np.pi * frequency * (1 + index) * 1e-12)
+                    for index, name in enumerate(names)}
+    return large
+
+
+def test_stepped_varactor_reads_only_its_bracket():
+    assert model.bracket(model.VTUNE_GRID, 0.689) == [5, 6]
+    assert model.bracket(model.VTUNE_GRID, 0.55) == [4]
+    assert model.bracket(model.VTUNE_GRID, 0.2) == [0]
+    with pytest.raises(ValueError):
+        model.bracket(model.VTUNE_GRID, 0.95)
+    # 1 pF at 0.6 V and 2 pF at 0.7 V
+    large = large_tables(["var1_5_stepped", "var1_6_stepped"])
+    setting = model.Setting(1, 6, 0.65, vvar_stepped=True)
+    capacitance = large.varactor(setting, (0.5, 0.7), 4.4e9).imag / (2 * np.pi * 4.4e9)
+    assert capacitance == pytest.approx(1.5e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        large.varactor(model.Setting(1, 6, 0.75, vvar_stepped=True), (0.5, 0.7), 4.4e9)
+    with pytest.raises(ValueError):
+        large.add(large_tables(["var1_6_stepped"]))
+
+
+def test_stepped_tail_reads_its_own_core_table():
+    large = large_tables(["core1_6", "core1_6_tail_up", "core1_6_tail_down", "idle1"])
+    for step, picofarad in ((0, 1), (1, 2), (-1, 3)):
+        cores = large.cores(model.Setting(1, 6, 0.689, tail_step=step), (0.5, 0.7), 4.4e9)
+        assert cores[1].imag / (2 * np.pi * 4.4e9) == pytest.approx(picofarad * 1e-12, rel=1e-9)
+        assert cores[0].imag / (2 * np.pi * 4.4e9) == pytest.approx(4e-12, rel=1e-9)
+
+
+def test_settled_frequency_holds_to_its_tolerance():
+    time = np.arange(0, 12e-9, 0.5e-12)
+    steady = 0.7 * np.sin(2 * np.pi * 4.4e9 * time)
+    assert model.settled_frequency(time, steady, 20, 5e-5) == pytest.approx(4.4e9, rel=1e-6)
+    # a drift of 0.02% over the record passes the agreement's 0.1% but not this
+    chirp = 0.7 * np.sin(2 * np.pi * 4.4e9 * (time + 1e-4 * time ** 2 / 12e-9))
+    assert model.settled_frequency(time, chirp, 20, 1e-3) is not None
+    assert model.settled_frequency(time, chirp, 20, 5e-5) is None
+    assert model.settled_frequency(time[:2000], steady[:2000], 20, 5e-5) is None
+
+
+def test_tail_node_follows_the_netlists(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/tidetank.spice").write_text(
+        "* top\n.subckt tidetank vdd vss en iref div_p div_n\n"
+        "xvco p1 p2 p3 p4 vdd vss vco\nxdiv ck_p ck_n div_p div_n vb_div vdd vss div2\n.ends tidetank\n")
+    (tmp_path / "spice/vco.spice").write_text(
+        ".subckt vco p1 p2 p3 p4 vdd vss\nxcore_lb p1 p2 vg_lb vb_lb tail_lb vss core_lb\n"
+        "xcore_hb p3 p4 vg_hb vb_hb vbq_hb tail_hb on_hb s2 s1 s0 vss core_hb\n.ends vco\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core_lb dp dn vg vb tail vss\n.ends\n"
+                       ".subckt core_hb dp dn vg vb vbq tail on s2 s1 s0 vss\n.ends\n")
+    monkeypatch.chdir(tmp_path)
+    corner = model.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                           "SIGNOFF_NETLIST": str(netlist)})
+    assert model.tail_node(corner, 0) == "xdut.xvco.tail_lb"
+    assert model.tail_node(corner, 1) == "xdut.xvco.tail_hb"
+    netlist.write_text(".subckt core_lb dp dn vg vb vss\n.ends\n")
+    with pytest.raises(ValueError):
+        model.tail_node(corner, 0)

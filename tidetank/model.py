@@ -34,7 +34,7 @@ MODES = {
 }
 
 # printed where the model has nothing to give
-FAILING = {"dbc": 99.0, "pct": 99.0, "ghz": 0.0}
+FAILING = {"dbc": 99.0, "pct": 99.0, "ghz": 0.0, "ratio": 99.0}
 
 # large-signal drive: differential peak of each level at the active port, in V
 LEVELS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5)
@@ -47,10 +47,17 @@ AGREEMENT_STOPS_S = {0: (11e-9, 22e-9), 1: (22e-9, 44e-9)}
 AGREEMENT_CYCLES = 10
 # the transients of each mode are shared among this many ngspice runs at once, which keeps
 # the bench's wall time within its time-out; the cpu time is the same
-AGREEMENT_PROCESSES = 4
+AGREEMENT_PROCESSES = 2
 # a largest step of 4 ps moved lb 0 at tt by 0.28%
 AGREEMENT_STEP_S = 2e-12
 START_EDGE_S = 10e-12
+
+# the pushing pair moves the frequency by about 0.06%, so each of its transients settles to
+# 0.005% over two windows, with the agreement's fixed largest step and the sign-off's reltol in
+# both, since reltol 1e-3 was measured at lb 0 only
+PUSHING_STOPS_S = (33e-9, 66e-9)
+PUSHING_CYCLES = 20
+PUSHING_TOLERANCE = 5e-5
 FREQUENCY_TOLERANCE, SWING_TOLERANCE = 1e-3, 1e-2
 
 # the transients run at reltol 1e-3, which takes less cpu time than the sign-off's 1e-4 and
@@ -61,6 +68,11 @@ TRANSIENT_OPTIONS = ".options reltol=1e-3"
 # banks, and large-signal for vvar, whose window the swing sweeps
 SENSE_STEP_V = 0.01
 VVAR_STEP_V = 0.02
+
+# the active core's tail current is stepped by this fraction of its dc value, up and down, for
+# the tail's large-signal sensitivity df/dI; the pushing pair of transients uses the same step
+TAIL_STEP_FRACTION = 0.05
+TAIL_SUFFIX = {0: "", 1: "_tail_up", -1: "_tail_down"}
 
 
 # equations
@@ -180,10 +192,13 @@ def run_deck(deck, folder):
                                    stderr=subprocess.STDOUT)
         RUNNING.add(process)
         try:
-            code = process.wait()
+            _, status, usage = os.wait4(process.pid, 0)
+            code = process.returncode = os.waitstatus_to_exitcode(status)
         finally:
             RUNNING.discard(process)
     text = log.read_text(errors="replace")
+    with open(log, "a") as stream:
+        stream.write(f"\ncpu time of the deck: {usage.ru_utime + usage.ru_stime:.1f} s\n")
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) or "simulation(s) aborted" in line]
     if code != 0 or errors:
@@ -209,22 +224,38 @@ class Corner:
 
 # decks
 
-def fixture(name, mode, lb, hb):
-    """bias and gate_bias of one setting, with both cores on their own driven ports."""
+def bias_instance(name, mode, lb, hb):
+    """bias of one setting from its own iref, with en high and its mode and codes at the pins."""
     high, low = "vdd", "0"
     code = " ".join(high if b else low for b in bits(lb, 4) + bits(hb, 3))
     mode_pin = high if mode else low
     n = name
-    return [
-        f"i{n}_ref 0 {n}_iref 50u",
-        f"r{n}_ref {n}_iref 0 1meg",
-        f"x{n}_bias vdd 0 {n}_iref vdd {mode_pin} {n}_vb_lb {n}_vb_hb {n}_vb_buf {n}_vb_div "
-        f"{n}_vbp {n}_hb_on {code} bias",
-        f"x{n}_gate vdd 0 {n}_vbp {n}_hb_on {n}_vg_lb {n}_vg_hb {n}_tail_lb {n}_tail_hb "
-        f"{n}_vmid {n}_vvar gate_bias",
-        *driven(f"{n}_clb", f"x{n}_clb {{p}} {{n}} {n}_vg_lb {n}_vb_lb {n}_tail_lb 0 core_lb"),
-        *driven(f"{n}_chb", f"x{n}_chb {{p}} {{n}} {n}_vg_hb {n}_vb_hb {n}_tail_hb 0 core_hb"),
-    ]
+    return [f"i{n}_ref 0 {n}_iref 50u", f"r{n}_ref {n}_iref 0 1meg",
+            f"x{n}_bias vdd 0 {n}_iref vdd {mode_pin} {n}_vb_lb {n}_vb_hb {n}_vb_buf {n}_vb_div "
+            f"{n}_vbp {n}_hb_on {code} bias"]
+
+
+def gate_bias_instance(name, nets):
+    """gate_bias as x{name}_gate; nets maps its ports other than the supplies to their nodes."""
+    order = ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")
+    return f"x{name}_gate vdd 0 " + " ".join(nets[port] for port in order) + " gate_bias"
+
+
+def core_instance(instance, cell, dp, dn, nets):
+    """core_lb or core_hb on its tank ports; nets maps vg, vb and tail to their nodes."""
+    return f"{instance} {dp} {dn} {nets['vg']} {nets['vb']} {nets['tail']} 0 {cell}"
+
+
+def fixture(name, mode, lb, hb):
+    """bias and gate_bias of one setting, with both cores on their own driven ports."""
+    n = name
+    lines = bias_instance(n, mode, lb, hb)
+    lines.append(gate_bias_instance(n, {port: f"{n}_{port}" for port in
+                                        ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")}))
+    for core in ("lb", "hb"):
+        nets = {"vg": f"{n}_vg_{core}", "vb": f"{n}_vb_{core}", "tail": f"{n}_tail_{core}"}
+        lines += driven(f"{n}_c{core}", core_instance(f"x{n}_c{core}", f"core_{core}", "{p}", "{n}", nets))
+    return lines
 
 
 def driven(name, instance):
@@ -398,9 +429,10 @@ class Blocks:
 class Setting:
     """One mode, code and vtune: block admittances at p1 and p3 and the resonance they give."""
 
-    def __init__(self, mode, code, vtune, vvar_stepped=False):
+    def __init__(self, mode, code, vtune, vvar_stepped=False, tail_step=0):
         self.mode, self.code, self.vtune = mode, code, vtune
         self.vvar_stepped = vvar_stepped
+        self.tail_step = tail_step
         self.lb = code if mode == 0 else MODES[mode]["held"]
         self.hb = MODES[mode]["held"] if mode == 0 else code
         self.active = MODES[mode]["port"]
@@ -485,9 +517,9 @@ def modal_loss(setting, blocks, large, frequency, amplitudes, vector):
 class Large:
     """Cores and varactor driven by sines that step through LEVELS, read level by level."""
 
-    def __init__(self, plan, folder):
-        self.plan = plan
-        data = read_table(Path(folder) / "large", ["amp"] + list(plan))
+    def __init__(self, plan, folder, stem="large"):
+        self.plan = dict(plan)
+        data = read_table(Path(folder) / stem, ["amp"] + list(plan))
         time = waves.column(data, "time")
         self.levels, self.tables = {}, {}
         for name, (frequency, scale) in plan.items():
@@ -501,6 +533,15 @@ class Large:
             self.levels[name] = np.array(LEVELS) * scale
             self.tables[name] = np.array(rows)
 
+    def add(self, other):
+        """Take in the tables of another large-signal run, such as the stepped copies."""
+        clash = set(self.plan) & set(other.plan)
+        if clash:
+            raise ValueError(f"large-signal tables {', '.join(sorted(clash))} were measured twice")
+        self.plan.update(other.plan)
+        self.levels.update(other.levels)
+        self.tables.update(other.tables)
+
     def admittance(self, name, amplitude, frequency):
         """Half-circuit admittance at a differential peak, interpolated over the levels.
 
@@ -513,24 +554,33 @@ class Large:
 
     def cores(self, setting, amplitudes, frequency):
         """core_lb at p1 and core_hb at p3."""
-        active = f"core{setting.mode}_{setting.code}"
+        active = f"core{setting.mode}_{setting.code}" + TAIL_SUFFIX[setting.tail_step]
         idle = f"idle{setting.mode}"
         if setting.mode == 0:
             return [self.admittance(active, amplitudes[0], frequency), self.admittance(idle, amplitudes[1], frequency)]
         return [self.admittance(idle, amplitudes[0], frequency), self.admittance(active, amplitudes[1], frequency)]
 
     def varactor(self, setting, amplitudes, frequency):
+        """The varactor at the setting's vtune, from the grid points that were measured.
+
+        The stepped copies exist only at the grid points on either side of a judged vtune."""
         suffix = "_stepped" if setting.vvar_stepped else ""
-        values = [self.admittance(f"var{setting.mode}_{index}{suffix}", amplitudes[1], frequency)
-                  for index in range(len(VTUNE_GRID))]
-        return complex(np.interp(setting.vtune, VTUNE_GRID, np.real(values)),
-                       np.interp(setting.vtune, VTUNE_GRID, np.imag(values)))
+        grid, values = [], []
+        for index, vtune in enumerate(VTUNE_GRID):
+            name = f"var{setting.mode}_{index}{suffix}"
+            if name in self.tables:
+                grid.append(vtune)
+                values.append(self.admittance(name, amplitudes[1], frequency))
+        if not grid or not grid[0] <= setting.vtune <= grid[-1]:
+            raise ValueError(f"{setting.label()}: no large-signal varactor{suffix} on both sides of its vtune")
+        return complex(np.interp(setting.vtune, grid, np.real(values)),
+                       np.interp(setting.vtune, grid, np.imag(values)))
 
     def swing(self, setting, loss):
         """Swing at which the active core's large-signal conductance meets the tank's loss.
 
         0 where the core cannot start, the top level where it still gains there."""
-        name = f"core{setting.mode}_{setting.code}"
+        name = f"core{setting.mode}_{setting.code}" + TAIL_SUFFIX[setting.tail_step]
         levels, gain = self.levels[name], -self.tables[name].real
         if gain[0] < loss:
             return 0.0
@@ -543,58 +593,127 @@ class Large:
         return float(levels[lower] + fraction * (levels[upper] - levels[lower]))
 
 
-def large_deck(corner, blocks, small):
-    """Transient deck of the active core of every code, each idle core and the varactor at every
-    vtune, each driven at its setting's frequency by a sine stepping through LEVELS."""
-    lines = corner.preamble("tidetank model: large-signal capacitance and core current")
-    stop = RAMP_S + len(LEVELS) * LEVEL_S
+def large_ramp():
     amp = ["0 0", f"{RAMP_S:.4e} {LEVELS[0]}"]
     for index, level in enumerate(LEVELS[:-1]):
         end = RAMP_S + (index + 1) * LEVEL_S
         amp += [f"{end - EDGE_S:.4e} {level}", f"{end:.4e} {LEVELS[index + 1]}"]
-    lines.append("vamp amp 0 pwl(" + " ".join(amp) + ")")
-    op = blocks.op
-    plan = {}
+    return "vamp amp 0 pwl(" + " ".join(amp) + ")"
 
-    def core(name, fixture, cell, frequency, scale):
-        """One core with its own gate_bias, whose other tail port is held at its operating point."""
-        other = "hb" if cell == "core_lb" else "lb"
-        own = "lb" if cell == "core_lb" else "hb"
-        nodes = {line: f"{name}_{line}" for line in ("vbp", "hb_on", f"vb_{own}", f"tail_{other}")}
-        body = [f"v{node} {node} 0 {op[f'{fixture}_{line}']:.6g}" for line, node in nodes.items()]
-        body.append(f"x{name}_gate vdd 0 {name}_vbp {name}_hb_on {name}_vg_lb {name}_vg_hb "
-                    f"{name}_tail_lb {name}_tail_hb {name}_vmid {name}_vvar gate_bias")
-        body += sine(name, frequency, scale, corner.vdd)
-        body.append(f"x{name} {name}_p {name}_n {name}_vg_{own} {name}_vb_{own} {name}_tail_{own} 0 {cell}")
-        plan[name] = (frequency, scale)
-        return body
 
-    for mode, spec in MODES.items():
-        codes = [small[(mode, code)] for code in range(spec["codes"])]
-        active = spec["port"]
-        ratio = float(np.mean([abs(r["vector"][1 - active] / r["vector"][active]) for r in codes]))
-        middle = float(np.mean([r["frequency"] for r in codes]))
-        cells = ("core_lb", "core_hb") if mode == 0 else ("core_hb", "core_lb")
-        for code, result in enumerate(codes):
-            lines += core(f"core{mode}_{code}", f"f{mode}_{code}", cells[0], result["frequency"], 1.0)
-        lines += core(f"idle{mode}", f"f{mode}_0", cells[1], middle, ratio)
-        p3 = ratio if mode == 0 else 1.0
-        for index, vtune in enumerate(VTUNE_GRID):
-            for suffix, step in (("", 0.0), ("_stepped", VVAR_STEP_V)):
-                name = f"var{mode}_{index}{suffix}"
-                lines += [f"v{name}_tune {name}_tune 0 {vtune}",
-                          f"v{name}_ref {name}_ref 0 {op[f'f{mode}_0_vvar'] + step:.6g}"]
-                lines += sine(name, middle, p3, corner.vdd)
-                lines.append(f"x{name} {name}_p {name}_n {name}_tune {name}_ref 0 varactor")
-                plan[name] = (middle, p3)
+def large_core(corner, op, name, fixture, cell, frequency, scale, draw=0.0):
+    """One core with its own gate_bias, whose other tail port is held at its operating point.
 
-    lines.append(TRANSIENT_OPTIONS)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p"]
+    draw is a dc current taken from the core's tail node to vss, which adds to the pair's current."""
+    other = "hb" if cell == "core_lb" else "lb"
+    own = "lb" if cell == "core_lb" else "hb"
+    held = {line: f"{name}_{line}" for line in ("vbp", "hb_on", f"vb_{own}", f"tail_{other}")}
+    lines = [f"v{node} {node} 0 {op[f'{fixture}_{line}']:.6g}" for line, node in held.items()]
+    lines.append(gate_bias_instance(name, {port: f"{name}_{port}" for port in
+                                           ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")}))
+    lines += sine(name, frequency, scale, corner.vdd)
+    nets = {"vg": f"{name}_vg_{own}", "vb": f"{name}_vb_{own}", "tail": f"{name}_tail_{own}"}
+    lines.append(core_instance(f"x{name}", cell, f"{name}_p", f"{name}_n", nets))
+    if draw:
+        lines.append(f"i{name}_draw {name}_tail_{own} 0 dc {draw:.6e}")
+    return lines
+
+
+def large_varactor(corner, name, vtune, vvar, frequency, scale):
+    lines = [f"v{name}_tune {name}_tune 0 {vtune}", f"v{name}_ref {name}_ref 0 {vvar:.6g}"]
+    lines += sine(name, frequency, scale, corner.vdd)
+    lines.append(f"x{name} {name}_p {name}_n {name}_tune {name}_ref 0 varactor")
+    return lines
+
+
+def large_control(plan, stem):
+    stop = RAMP_S + len(LEVELS) * LEVEL_S
+    control = [TRANSIENT_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 2p"]
     control += [f"let {name} = i(vm{name}_p) - i(vm{name}_n)" for name in plan]
     control.append("let amp = v(amp)")
-    control += wrdata("large", ["amp"] + list(plan))
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n", plan
+    control += wrdata(stem, ["amp"] + list(plan))
+    return control + [".endc", ".end"]
+
+
+def mode_drive(mode, small):
+    """Mean swing ratio of the idle port to the active one, and mean frequency, over a mode's codes."""
+    codes = [small[(mode, code)] for code in range(MODES[mode]["codes"])]
+    active = MODES[mode]["port"]
+    ratio = float(np.mean([abs(r["vector"][1 - active] / r["vector"][active]) for r in codes]))
+    middle = float(np.mean([r["frequency"] for r in codes]))
+    return ratio, middle
+
+
+def active_cell(mode):
+    return "core_lb" if MODES[mode]["port"] == 0 else "core_hb"
+
+
+def large_deck(corner, blocks, small):
+    """Transient deck of the active core of every code, each idle core and the varactor at every
+    vtune, each driven at its setting's frequency by a sine stepping through LEVELS."""
+    lines = corner.preamble("tidetank model: large-signal capacitance and core current")
+    lines.append(large_ramp())
+    op = blocks.op
+    plan = {}
+    for mode, spec in MODES.items():
+        ratio, middle = mode_drive(mode, small)
+        cell = active_cell(mode)
+        idle = "core_hb" if cell == "core_lb" else "core_lb"
+        for code in range(spec["codes"]):
+            name = f"core{mode}_{code}"
+            lines += large_core(corner, op, name, f"f{mode}_{code}", cell, small[(mode, code)]["frequency"], 1.0)
+            plan[name] = (small[(mode, code)]["frequency"], 1.0)
+        lines += large_core(corner, op, f"idle{mode}", f"f{mode}_0", idle, middle, ratio)
+        plan[f"idle{mode}"] = (middle, ratio)
+        p3 = ratio if mode == 0 else 1.0
+        for index, vtune in enumerate(VTUNE_GRID):
+            name = f"var{mode}_{index}"
+            lines += large_varactor(corner, name, vtune, op[f"f{mode}_0_vvar"], middle, p3)
+            plan[name] = (middle, p3)
+    return "\n".join(lines + large_control(plan, "large")) + "\n", plan
+
+
+def tail_step_current(blocks, setting):
+    """Step of the active core's tail current for its sensitivity: a fraction of its dc current."""
+    core = "clb" if setting.active == 0 else "chb"
+    return TAIL_STEP_FRACTION * blocks.op[f"{setting.fixture}_{core}_i"]
+
+
+def stepped_deck(corner, blocks, large, candidates):
+    """Large-signal copies for the judged settings: the active core with its tail current stepped
+    up and down, and the varactor with vvar stepped at the grid points on either side of vtune.
+
+    Each copy is driven as its unstepped table was, so a difference holds only the step."""
+    lines = corner.preamble("tidetank model: large-signal copies with a bias stepped")
+    lines.append(large_ramp())
+    op = blocks.op
+    plan = {}
+    for setting, _ in candidates:
+        mode, code = setting.mode, setting.code
+        base = f"core{mode}_{code}"
+        step = tail_step_current(blocks, setting)
+        for sign, suffix in ((1, TAIL_SUFFIX[1]), (-1, TAIL_SUFFIX[-1])):
+            lines += large_core(corner, op, base + suffix, setting.fixture, active_cell(mode),
+                                *large.plan[base], draw=sign * step)
+            plan[base + suffix] = large.plan[base]
+        for index in bracket(VTUNE_GRID, setting.vtune):
+            name = f"var{mode}_{index}_stepped"
+            if name not in plan:
+                lines += large_varactor(corner, name, VTUNE_GRID[index], op[f"f{mode}_0_vvar"] + VVAR_STEP_V,
+                                        *large.plan[f"var{mode}_{index}"])
+                plan[name] = large.plan[f"var{mode}_{index}"]
+    return "\n".join(lines + large_control(plan, "stepped")) + "\n", plan
+
+
+def bracket(grid, value):
+    """Indices of the grid points on either side of value, or the one it falls on."""
+    grid = list(grid)
+    if not grid[0] <= value <= grid[-1]:
+        raise ValueError(f"{value} lies outside the grid {grid[0]} to {grid[-1]}")
+    upper = next(index for index, point in enumerate(grid) if point >= value)
+    if grid[upper] == value or upper == 0:
+        return [upper]
+    return [upper - 1, upper]
 
 
 def sine(name, frequency, scale, vdd):
@@ -715,7 +834,8 @@ def noise_deck(corner, blocks, candidates, facing):
     lines = corner.preamble("tidetank model: bias-line noise, core noise and tuning sensitivity")
     lines += ["vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
     lines += div2_lines()
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "op"]
+    head = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "op"]
+    control, op_control, op_columns = [], [], []
     step = SENSE_STEP_V
     for index, (setting, result) in enumerate(candidates):
         n = f"n{index}"
@@ -740,10 +860,12 @@ def noise_deck(corner, blocks, candidates, facing):
                           f"v{s}_vg0_{core} {s}_vg0_{core} 0 {op[f'vg_{core}']:.6g}",
                           f"v{s}_vb_{core} {s}_vb_{core} 0 {op[f'vb_{core}'] + delta:.6g}",
                           f"v{s}_vb0_{core} {s}_vb0_{core} 0 {op[f'vb_{core}']:.6g}"]
-                lines += driven(f"{s}_vg_{core}", f"x{s}_vg_{core} {{p}} {{n}} {s}_vg_{core} {s}_vb0_{core} "
-                                                  f"{s}_tail_vg_{core} 0 core_{core}")
-                lines += driven(f"{s}_vb_{core}", f"x{s}_vb_{core} {{p}} {{n}} {s}_vg0_{core} {s}_vb_{core} "
-                                                  f"{s}_tail_vb_{core} 0 core_{core}")
+                nets = {"vg": f"{s}_vg_{core}", "vb": f"{s}_vb0_{core}", "tail": f"{s}_tail_vg_{core}"}
+                lines += driven(f"{s}_vg_{core}", core_instance(f"x{s}_vg_{core}", f"core_{core}", "{p}", "{n}", nets))
+                nets = {"vg": f"{s}_vg0_{core}", "vb": f"{s}_vb_{core}", "tail": f"{s}_tail_vb_{core}"}
+                lines += driven(f"{s}_vb_{core}", core_instance(f"x{s}_vb_{core}", f"core_{core}", "{p}", "{n}", nets))
+                op_columns.append(f"{s}_vb_{core}_i")
+                op_control.append(f"let {s}_vb_{core}_i = -i(v{s}_vb_{core}_p) - i(v{s}_vb_{core}_n)")
             lines += [f"v{s}_vmid {s}_vmid 0 {op['vmid'] + delta:.6g}"]
             lines += driven(f"{s}_vmid_lb", f"x{s}_vmid_lb {{p}} {{n}} {lb_bits} {s}_vmid vdd 0 bank_lb")
             lines += driven(f"{s}_vmid_hb", f"x{s}_vmid_hb {{p}} {{n}} {hb_bits} {s}_vmid vdd 0 bank_hb")
@@ -759,6 +881,17 @@ def noise_deck(corner, blocks, candidates, facing):
                         "setplot previous", f"write {n}_{label}.raw"]
         control += [f"noise v({n}_sense) vnoise_in lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1", f"write {n}_core.raw"]
 
+        # the active core with its gate and tail gate on quiet sources: the current that its
+        # ports take in common is the tail device's drain noise, which the pair passes on
+        core = MODES[setting.mode]["name"]
+        t = f"{n}_tn"
+        lines += [f"v{t}_vg {t}_vg 0 {op[f'vg_{core}']:.6g}", f"v{t}_vb {t}_vb 0 {op[f'vb_{core}']:.6g}"]
+        nets = {"vg": f"{t}_vg", "vb": f"{t}_vb", "tail": f"{t}_tail"}
+        lines += driven(t, core_instance(f"x{t}", f"core_{core}", "{p}", "{n}", nets))
+        lines += [f"b{t}_sense {t}_sense 0 v = i(v{t}_p) + i(v{t}_n)"]
+        control += [f"noise v({t}_sense) vnoise_in dec {OFFSETS_PER_DECADE} {OFFSETS_HZ[0]:g} {OFFSETS_HZ[-1]:g} 1",
+                    "setplot previous", f"write {n}_tail_device.raw"]
+
     control.append("ac lin 3 {0:g} {1:g}".format(0.99 * TARGET_HZ, 1.01 * TARGET_HZ))
     columns = []
     for index, _ in enumerate(candidates):
@@ -769,7 +902,9 @@ def noise_deck(corner, blocks, candidates, facing):
                 columns.append(f"{name}_c")
     control += wrdata("sense", columns)
     control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    # the tails' dc currents are read from the operating point, before any noise run
+    head += op_control + wrdata("tailop", op_columns)
+    return "\n".join(lines + head + control) + "\n"
 
 
 def port_sensitivity(setting, blocks, large, result, step=1e-15):
@@ -787,14 +922,60 @@ def port_sensitivity(setting, blocks, large, result, step=1e-15):
     return slopes
 
 
+def white_term(conductance, swing, q, core_density, temperature, offset=OFFSET_HZ, f0=TARGET_HZ):
+    """Leeson's white term of the tank at the active port.
+
+    conductance is the half-circuit parallel conductance G, so the differential one is G_d = G / 2,
+    swing the differential peak A, and core_density the active core's differential short-circuit
+    noise current in A/sqrt(Hz). P_s = A^2 G_d / 2 and F = 1 + S^2 / (4 k T G_d).
+    Returns F, P_s in W and the term in dBc/Hz."""
+    values = {"conductance": conductance, "swing": swing, "q": q, "core density": core_density,
+              "temperature": temperature, "offset": offset, "carrier": f0}
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"white term: the {name} is {value!r}, not a number of at least 0")
+        if value == 0 and name != "core density":
+            raise ValueError(f"white term: the {name} is 0")
+    differential = conductance / 2
+    factor = 1 + core_density ** 2 / (4 * BOLTZMANN * temperature * differential)
+    signal_power = swing ** 2 * differential / 2
+    return factor, signal_power, leeson_dbc(factor, signal_power, f0, q, offset, temperature)
+
+
+def tail_sensitivity(higher, lower, step):
+    """df/dI of the tail in Hz/A from the frequencies solved with the pair's current step higher
+    and step lower."""
+    for name, value in (("higher", higher), ("lower", lower), ("step", step)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"tail sensitivity: {name} is {value!r}, not a number")
+    if step <= 0:
+        raise ValueError("tail sensitivity: the current step must be positive")
+    return (higher - lower) / (2 * step)
+
+
+def tail_terms(dfdi, gm, line_density, device_density, offset=OFFSET_HZ):
+    """FM terms of the active tail in dBc/Hz: its gate line (V/sqrt(Hz)) through the tail's gm,
+    and the tail device's own drain noise current (A/sqrt(Hz))."""
+    for name, value in (("df/dI", dfdi), ("gm", gm), ("line density", line_density),
+                        ("device density", device_density)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"tail terms: {name} is {value!r}, not a number")
+    if gm <= 0 or line_density < 0 or device_density < 0:
+        raise ValueError("tail terms: gm must be positive and the densities at least 0")
+    return fm_dbc(dfdi * gm, line_density, offset), fm_dbc(dfdi, device_density, offset)
+
+
 def phase_noise(corner, blocks, large, candidates, facing):
     """Phase noise of each candidate setting: the white Leeson term and each line's FM term."""
     folder = corner.folder
     sense = read_table(folder / "sense", [f"n{index}_{sign}_{what}_c" for index in range(len(candidates))
                                           for sign in ("up", "down") for what in SENSED])
+    tail_op = read_table(folder / "tailop", [f"n{index}_{sign}_vb_{core}_i" for index in range(len(candidates))
+                                             for sign in ("up", "down") for core in ("lb", "hb")])
     estimates = []
     for index, (setting, result) in enumerate(candidates):
         n = f"n{index}"
+        name = MODES[setting.mode]["name"]
 
         def slope(what):
             up, down = sense[f"{n}_up_{what}_c"], sense[f"{n}_down_{what}_c"]
@@ -810,6 +991,17 @@ def phase_noise(corner, blocks, large, candidates, facing):
             "vb_hb": df_dc[1] * slope("vb_hb"),
             "vmid": df_dc[0] * slope("vmid_lb") + df_dc[1] * slope("vmid_hb"),
         }
+
+        # the active tail moves the frequency through the swing: solved with its current stepped,
+        # and carried to its gate line by the tail's gm at the operating point
+        step = tail_step_current(blocks, setting)
+        higher = solve(Setting(setting.mode, setting.code, setting.vtune, tail_step=1), blocks, large)
+        lower = solve(Setting(setting.mode, setting.code, setting.vtune, tail_step=-1), blocks, large)
+        dfdi = tail_sensitivity(higher["frequency"], lower["frequency"], step)
+        currents = [float(tail_op[f"{n}_{sign}_vb_{name}_i"][0]) for sign in ("up", "down")]
+        gm = (currents[0] - currents[1]) / (2 * SENSE_STEP_V)
+        sensitivity[f"vb_{name}"] = dfdi * gm
+        tail = {"dfdi": dfdi, "gm": gm, "step": step, "swing_up": higher["swing"], "swing_down": lower["swing"]}
 
         # a line is read at the gates it feeds, after their own filter, and its gates' own
         # resistors are terms of their own
@@ -835,22 +1027,26 @@ def phase_noise(corner, blocks, large, candidates, facing):
                     density = math.sqrt(sum(value ** 2 for value in at_gates) / len(at_gates))
                 gains[label] = sensitivity[line]
                 densities[label] = density
-            spectrum[offset] = {term: fm_dbc(gains[term], densities[term], offset) for term in densities}
+            device, _ = noise_file(folder / f"{n}_tail_device.raw", offset)
+            terms = {term: fm_dbc(gains[term], densities[term], offset) for term in densities}
+            terms[f"tail_{name}"], terms[f"tail_device_{name}"] = tail_terms(dfdi, gm, densities[f"tail_{name}"],
+                                                                             device, offset)
+            densities[f"tail_device_{name}"] = device
+            spectrum[offset] = terms
             if offset == OFFSET_HZ:
-                terms, judged = dict(spectrum[offset]), densities
+                judged_terms, judged = dict(terms), densities
 
         core_density, _ = noise_file(folder / f"{n}_core.raw")
-        differential = result["loss"] / 2
-        tank_density = 4 * BOLTZMANN * corner.temperature * differential
-        factor = 1 + core_density ** 2 / tank_density
-        signal_power = result["swing"] ** 2 * differential / 2
-        white = leeson_dbc(factor, signal_power, TARGET_HZ, result["q"], OFFSET_HZ, corner.temperature)
-        total = power_sum_dbc(white, *terms.values())
+        factor, signal_power, white = white_term(result["loss"], result["swing"], result["q"], core_density,
+                                                 corner.temperature)
+        total = power_sum_dbc(white, *judged_terms.values())
         for offset, fm in spectrum.items():
-            fm["white"] = leeson_dbc(factor, signal_power, TARGET_HZ, result["q"], offset, corner.temperature)
+            fm["white"] = white_term(result["loss"], result["swing"], result["q"], core_density,
+                                     corner.temperature, offset)[2]
             fm["total"] = power_sum_dbc(*fm.values())
-        estimates.append({"setting": setting, "result": result, "white": white, "terms": terms,
-                          "total": total, "factor": factor, "densities": judged, "spectrum": spectrum,
+        estimates.append({"setting": setting, "result": result, "white": white, "terms": judged_terms,
+                          "total": total, "factor": factor, "signal_power": signal_power,
+                          "densities": judged, "spectrum": spectrum, "tail": tail,
                           "sensitivity": {{"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line): value
                                           for line, value in sensitivity.items()}})
     return estimates
@@ -858,13 +1054,16 @@ def phase_noise(corner, blocks, large, candidates, facing):
 
 # transistor transients for the agreement
 
-def agreement_deck(corner, mode, starts, stop):
+def agreement_deck(corner, mode, starts, stop, vtune=VTUNE_MID, stem=None, cycles=AGREEMENT_CYCLES, draw=None,
+                   options=TRANSIENT_OPTIONS):
     """VCO with its buffer, the buffer loaded by the clock inputs of two latches as in div2.
 
     Each code of starts (code: start current in A, predicted frequency in Hz) runs to stop
-    and writes its last two windows with a margin."""
+    and writes its last two windows of cycles with a margin to stem_code. draw, a node and a
+    current, takes that dc current from the node to vss. options replace the sign-off's own."""
     root = corner.root
-    lines = corner.preamble(f"tidetank model: vco and buffer at vtune {VTUNE_MID} V, mode {mode}")
+    stem = stem or f"agree{mode}"
+    lines = corner.preamble(f"tidetank model: vco and buffer at vtune {vtune:.4g} V, mode {mode}")
     for name in ("tank", "vco"):
         lines.append(f".include {root / 'spice' / (name + '.spice')}")
     lines += [line for line in agreement_top(root) if line]
@@ -882,19 +1081,84 @@ def agreement_deck(corner, mode, starts, stop):
 
     # the start current flows through the spiral at the operating point and steps off, which
     # leaves the tank at its peak current with the bias lines at their operating point
-    lines += [f"vvt vtune_s 0 {VTUNE_MID}", "rvt vtune_s vtune 1k",
+    lines += [f"vvt vtune_s 0 {vtune:.6g}", "rvt vtune_s vtune 1k",
               "xdut vdd 0 en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref tidetank_vco",
               f"istart xdut.{ports[0]} xdut.{ports[1]} pwl(0 {{start}} {START_EDGE_S:.3e} 0)",
-              f".save v(xdut.{ports[0]}) v(xdut.{ports[1]})", TRANSIENT_OPTIONS]
+              f".save v(xdut.{ports[0]}) v(xdut.{ports[1]})", options]
+    if draw is not None:
+        lines.append(f"idraw {draw[0]} 0 dc {draw[1]:.6e}")
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code, (current, frequency) in starts.items():
-        begin = max(0.0, stop - (2 * AGREEMENT_CYCLES + 2) / (0.9 * frequency))
+        begin = max(0.0, stop - (2 * cycles + 2) / (0.9 * frequency))
         control += [f"alterparam code={code}", f"alterparam start={current:.6e}", "reset",
                     f"tran 1p {stop:.4e} {begin:.4e} {AGREEMENT_STEP_S:.1e}",
                     f"let vtank = v(xdut.{ports[0]}) - v(xdut.{ports[1]})",
-                    f"wrdata agree{mode}_{code} vtank"]
+                    f"wrdata {stem}_{code} vtank"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def tail_node(corner, mode):
+    """Node of the active core's tail inside the agreement's xdut, found from the netlists."""
+    cell = active_cell(mode)
+    ports, _ = subcircuit(corner.netlist, cell)
+    if "tail" not in ports:
+        raise ValueError(f"{cell} has no port tail")
+    top = [line.lower().split() for line in agreement_top(corner.root)]
+    vco = [words for words in top if words and words[0].startswith("x") and words[-1] == "vco"]
+    if len(vco) != 1:
+        raise ValueError("spice/tidetank.spice: tidetank holds no single vco instance")
+    text = (corner.root / "spice/vco.spice").read_text().lower()
+    cores = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == cell]
+    if len(cores) != 1 or len(cores[0]) != len(ports) + 2:
+        raise ValueError(f"spice/vco.spice: no single instance of {cell} with its {len(ports)} ports")
+    return f"xdut.{vco[0][0]}.{cores[0][1 + ports.index('tail')]}"
+
+
+def settled_frequency(time, signal, cycles, tolerance):
+    """Frequency over the last window of cycles once it holds within tolerance of the window
+    before; None otherwise, or for a record of fewer than two windows."""
+    edges = measure.crossings(time, signal)
+    if len(edges) < 2 * cycles + 1 or np.abs(signal).max() < 0.01:
+        return None
+    late = cycles / (edges[-1] - edges[-1 - cycles])
+    early = cycles / (edges[-1 - cycles] - edges[-1 - 2 * cycles])
+    return late if abs(late - early) <= tolerance * late else None
+
+
+def pushing_pair(corner, blocks, large, estimate):
+    """df/dI of the transistors at the judged setting, in Hz/A: two transients started at the
+    predicted swing, one with the tail current step drawn from the active tail node and one with
+    it pushed in, each rerun for twice as long until its frequency settles; None if one never does."""
+    setting, result = estimate["setting"], estimate["result"]
+    step = estimate["tail"]["step"]
+    node = tail_node(corner, setting.mode)
+    start = {setting.code: (start_current(setting, blocks, large, result), result["frequency"])}
+    names = {1: "push_draw", -1: "push_feed"}
+    found, waiting = {}, [1, -1]
+    for stop in PUSHING_STOPS_S:
+        runs = []
+        for sign in waiting:
+            deck = corner.folder / f"{names[sign]}_{stop * 1e9:.0f}ns.sp"
+            deck.write_text(agreement_deck(corner, setting.mode, start, stop, setting.vtune, names[sign],
+                                           PUSHING_CYCLES, (node, sign * step), options=""))
+            runs.append((sign, deck))
+        with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+            for future in [pool.submit(run_deck, deck, corner.folder) for _, deck in runs]:
+                future.result()
+        for sign, _ in runs:
+            path = corner.folder / f"{names[sign]}_{setting.code}"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing: the pushing deck did not write it")
+            data = waves.read(path)
+            frequency = settled_frequency(data["time"], waves.column(data, "vtank"), PUSHING_CYCLES,
+                                          PUSHING_TOLERANCE)
+            if frequency is not None:
+                found[sign] = frequency
+        waiting = [sign for sign in waiting if sign not in found]
+        if not waiting:
+            return (found[1] - found[-1]) / (2 * step)
+    return None
 
 
 def agreement_top(root):
@@ -1076,6 +1340,10 @@ def predict(corner):
 
     estimates = []
     if candidates:
+        deck, plan = stepped_deck(corner, blocks, large, candidates)
+        (folder / "stepped.sp").write_text(deck)
+        run_deck(folder / "stepped.sp", folder)
+        large.add(Large(plan, folder, "stepped"))
         facing = {cell: gate_resistors(corner.netlist, cell) for cell in ("varactor", "core_lb", "core_hb")}
         (folder / "noise.sp").write_text(noise_deck(corner, blocks, candidates, facing))
         run_deck(folder / "noise.sp", folder)
@@ -1102,19 +1370,34 @@ def predict(corner):
         for line, value in estimate["sensitivity"].items():
             figures[f"pn_k_{line}_mhz_per_v"] = value / 1e6
         for term, value in estimate["densities"].items():
-            figures[f"pn_s_{term}_nv"] = value * 1e9
+            if term.startswith("tail_device"):
+                figures[f"pn_s_{term}_pa"] = value * 1e12
+            else:
+                figures[f"pn_s_{term}_nv"] = value * 1e9
+        tail = estimate["tail"]
+        figures["pn_tail_dfdi_mhz_per_ma"] = tail["dfdi"] / 1e9
+        figures["pn_tail_gm_ms"] = tail["gm"] * 1e3
+        figures["pn_tail_swing_mv_per_ma"] = (tail["swing_up"] - tail["swing_down"]) / (2 * tail["step"])
         figures["pn_noise_factor"] = estimate["factor"]
+        figures["pn_signal_power_mw"] = estimate["signal_power"] * 1e3
+        figures["pn_conductance_ms"] = result["loss"] * 1e3
         figures["pn_q"] = result["q"]
         figures["pn_swing_v"] = result["swing"]
         figures["pn_code"] = setting.code
         figures["pn_mode"] = setting.mode
         figures["pn_vtune_v"] = setting.vtune
         figures["pn_tuning_gain_mhz_per_v"] = tuning[(setting.mode, setting.code)] / 1e6
+        core = "clb" if setting.mode == 0 else "chb"
+        power = corner.vdd * blocks.op[f"{setting.fixture}_{core}_i"]
+        estimate["core_power"] = power
+        figures["core_power_mw"] = power * 1e3
         if corner.name == "tt":
-            core = "clb" if setting.mode == 0 else "chb"
-            power = corner.vdd * blocks.op[f"{setting.fixture}_{core}_i"]
-            figures["core_power_mw"] = power * 1e3
             figures["fomt_dbc"] = fomt_dbc(estimate["total"], TARGET_HZ, OFFSET_HZ, TUNING_RANGE_PCT, power)
+
+            # the pushing pair: transistors with the same tail current step, against the model's df/dI
+            pushed = pushing_pair(corner, blocks, large, estimate)
+            figures["pushing_dfdi_mhz_per_ma"] = FAILING["ratio"] if pushed is None else pushed / 1e9
+            figures["pushing_ratio"] = FAILING["ratio"] if not pushed else tail["dfdi"] / pushed
 
     # transients start at the predicted swing, so they follow the curves
     transients = None
@@ -1186,8 +1469,14 @@ def write_curves(corner, curves, transients, estimate, candidates):
         setting = estimate["setting"]
         spectrum = estimate["spectrum"]
         terms = sorted({term for values in spectrum.values() for term in values} - {"total"})
+        result = estimate["result"]
         data["phase_noise"] = {"mode": MODES[setting.mode]["name"], "code": setting.code,
                                "vtune_v": setting.vtune, "carrier_ghz": TARGET_HZ / 1e9,
+                               "core_power_mw": estimate["core_power"] * 1e3, "white_dbc": estimate["white"],
+                               "noise_factor": estimate["factor"], "q": result["q"], "swing_v": result["swing"],
+                               "conductance_ms": result["loss"] * 1e3,
+                               "signal_power_mw": estimate["signal_power"] * 1e3,
+                               "tail_dfdi_mhz_per_ma": estimate["tail"]["dfdi"] / 1e9,
                                "offset_hz": list(spectrum), "total_dbc": [values["total"] for values in spectrum.values()],
                                "terms_dbc": {term: [None if values[term] == -math.inf else values[term]
                                                              for values in spectrum.values()] for term in terms}}

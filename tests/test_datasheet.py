@@ -132,3 +132,42 @@ def test_extracted_cells_name_the_source():
     assert datasheet.source_text({}, {"schematic"}, ["core_lb"]) == "tank core extracted"
     assert datasheet.source_text({"figure": "model.x"}, {"schematic"}, ["core_lb"]) == "model (tank core extracted)"
     assert datasheet.source_text({}, {"schematic"}) == "schematic"
+
+
+def phase_noise_curve(**changes):
+    noise = {"mode": "hb", "code": 6, "vtune_v": 0.689, "offset_hz": [1e5, 1e6, 1e7],
+             "total_dbc": [-80.0, -100.0, -120.0], "terms_dbc": {"white": [-100.0, -120.0, -140.0]},
+             "core_power_mw": 9.7, "white_dbc": -119.65, "noise_factor": 2.877, "q": 7.524, "swing_v": 0.7389,
+             "conductance_ms": 13.79, "tail_dfdi_mhz_per_ma": -8.4}
+    noise.update(changes)
+    return {"phase_noise": noise}
+
+
+def test_phase_noise_table_gives_what_fomt_needs():
+    [row] = datasheet.phase_noise_rows({"tt": phase_noise_curve()})
+    assert row[:4] == ["tt", "hb 6", "0.689", "-100"]
+    assert row[4:] == ["9.7", "-119.7", "2.877", "7.524", "0.7389", "13.79", "-8.4"]
+    # -100 - 20 log10(4400 x 6.67) + 10 log10(9.7)
+    assert datasheet.fomt(-100.0, 9.7) == pytest.approx(-179.48, abs=0.01)
+
+
+def test_phase_noise_table_without_a_figure_fails():
+    with pytest.raises(datasheet.InputError):
+        datasheet.phase_noise_rows({"tt": phase_noise_curve(noise_factor=None)})
+    with pytest.raises(datasheet.InputError):
+        datasheet.phase_noise_rows({"tt": phase_noise_curve(offset_hz=[1e5, 2e6, 1e7])})
+
+
+def test_each_phase_noise_curve_has_its_own_colour():
+    names = ["tt: total", "ss_hot: total", "tt: white", "tt: vvar", "tt: varactor_rp", "tt: tail_hb",
+             "tt: tail_device_hb", "tt: core_hb_rp", "tt: core_hb_rn"]
+    styles = datasheet.term_styles(names)
+    assert len({style["color"] for style in styles.values()}) == len(names)
+    assert styles["tt: tail_device_hb"]["linestyle"] != styles["tt: vvar"]["linestyle"]
+    with pytest.raises(datasheet.InputError):
+        datasheet.term_styles([f"tt: term{index}" for index in range(21)])
+
+
+def test_power_up_time_is_not_invented():
+    text = datasheet.power_up_text([])
+    assert text.startswith("Not stated yet") and datasheet.POWER_UP_ROW in text

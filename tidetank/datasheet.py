@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import sys
@@ -20,6 +21,11 @@ POWER_NAMES = ("lb_power_mw", "hb_power_mw", "lb_largest_power_mw", "hb_largest_
 VOLTAGE_ROWS = ("device_voltage", "junction_voltage")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+POWER_UP_ROW = "tail_power_up"
+LEFT_OUT = ("the flicker noise of the cores' pair devices, upconverted by the oscillation",
+            "the varactor's conversion of the tank's own amplitude noise to phase noise",
+            "the noise factor F of the active core linearised at its dc operating point, not weighted "
+            "by its conduction over the cycle")
 MODE_TITLES = {"lb": "mode 0 (low band, lb code, hb 7)", "hb": "mode 1 (high band, hb code, lb 0)"}
 
 
@@ -357,26 +363,94 @@ def plot_frequency(curves, path, quantity, label):
     plt.close(figure)
 
 
+def term_styles(names):
+    """A colour and a line style of its own for each curve of the phase-noise plot."""
+    palette = [plt.get_cmap("tab20")(index) for index in range(20)]
+    if len(names) > len(palette):
+        raise InputError(f"{len(names)} phase-noise curves, more than the {len(palette)} colours")
+    styles = {}
+    for index, name in enumerate(names):
+        term = name.split(": ", 1)[-1]
+        if term.startswith("total"):
+            style, width = "-", 2.2
+        elif term == "white":
+            style, width = "-", 1.2
+        elif term.startswith("tail"):
+            style, width = "-.", 1.2
+        elif "_r" in term:
+            style, width = ":", 1.4
+        else:
+            style, width = "--", 1.2
+        styles[name] = {"color": palette[index], "linestyle": style, "linewidth": width}
+    return styles
+
+
 def plot_phase_noise(curves, path):
-    figure, axis = plt.subplots(figsize=(6, 3.6))
+    figure, axis = plt.subplots(figsize=(7.5, 4.2))
+    shown = {}
     for corner, data in curves.items():
         noise = data["phase_noise"]
-        offsets = noise["offset_hz"]
-        line, = axis.semilogx(offsets, noise["total_dbc"], linewidth=2,
-                              label=f"{corner}: total, {noise['mode']} {noise['code']}, vtune {noise['vtune_v']:.2f} V")
+        label = f"{corner}: total, {noise['mode']} {noise['code']}, vtune {noise['vtune_v']:.2f} V"
+        shown[label] = (noise["offset_hz"], noise["total_dbc"])
+    for corner, data in curves.items():
         if corner == "tt" or len(curves) == 1:
-            for term, values in noise["terms_dbc"].items():
-                shown = [(offset, value) for offset, value in zip(offsets, values) if value is not None]
-                if shown:
-                    axis.semilogx(*zip(*shown), linewidth=0.8, linestyle="--", label=f"{corner}: {term}")
+            noise = data["phase_noise"]
+            for term, values in sorted(noise["terms_dbc"].items(), key=lambda item: item[0] != "white"):
+                points = [(offset, value) for offset, value in zip(noise["offset_hz"], values) if value is not None]
+                if points:
+                    shown[f"{corner}: {term}"] = tuple(zip(*points))
+    styles = term_styles(list(shown))
+    for label, (offsets, values) in shown.items():
+        axis.semilogx(offsets, values, label=label, **styles[label])
     axis.set_xlabel("offset from 4.4 GHz (Hz)")
     axis.set_ylabel("dBc/Hz")
-    axis.set_title("phase noise, model estimate (Leeson and bias-line FM terms)", fontsize=9)
+    axis.set_title("phase noise, model estimate (Leeson and FM terms)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    figure.savefig(path, dpi=150, bbox_inches="tight")
     plt.close(figure)
+
+
+PHASE_NOISE_COLUMNS = (("core_power_mw", "core power (mW)"), ("white_dbc", "white term (dBc/Hz)"),
+                       ("noise_factor", "F"), ("q", "Q"), ("swing_v", "swing (V)"),
+                       ("conductance_ms", "G (mS)"), ("tail_dfdi_mhz_per_ma", "tail df/dI (MHz/mA)"))
+
+
+def phase_noise_rows(curves):
+    """The phase-noise table: per corner the judged setting, the total at 1 MHz and the figures
+    that the white term and FoM_T are made from."""
+    table = []
+    for corner, data in curves.items():
+        estimate = data["phase_noise"]
+        offsets = estimate["offset_hz"]
+        nearest = offsets.index(min(offsets, key=lambda offset: abs(offset - 1e6)))
+        if abs(offsets[nearest] / 1e6 - 1) > 1e-3:
+            raise InputError(f"{corner}: the phase-noise curve has no point at 1 MHz")
+        missing = [key for key, _ in PHASE_NOISE_COLUMNS if not isinstance(estimate.get(key), (int, float))]
+        if missing:
+            raise InputError(f"{corner}: the phase-noise curve lacks {', '.join(missing)}")
+        table.append([corner, f"{estimate['mode']} {estimate['code']}", f"{estimate['vtune_v']:.3f}",
+                      number(estimate["total_dbc"][nearest]),
+                      *(number(estimate[key]) for key, _ in PHASE_NOISE_COLUMNS)])
+    return table
+
+
+def fomt(total_dbc, power_mw, carrier_hz=4.4e9, offset_hz=1e6, tuning_range_pct=66.7):
+    return total_dbc - 20 * math.log10(carrier_hz / offset_hz * tuning_range_pct / 10) + 10 * math.log10(power_mw)
+
+
+def power_up_text(tables):
+    """The power-up time of the filtered tail lines, from the row POWER_UP_ROW of a run."""
+    for table in tables:
+        for entry in table["rows"]:
+            if entry["name"] == POWER_UP_ROW and entry["judged"] is not None:
+                value, corner = entry["judged"]
+                unit = entry["row"].get("unit", "")
+                return (f"The filtered tail lines settle {number(value)} {unit} after en rises at {corner} "
+                        f"({source_text(entry['row'], entry['netlists'], entry['extracted'])}, "
+                        f"{', '.join(entry['runs'])}; {status_cell(entry)}).").replace("  ", " ")
+    return (f"Not stated yet: no run holds the row {POWER_UP_ROW}, the time from en rising until the "
+            "filtered tail lines hold their operating point.")
 
 
 def plot_tuning_gain(curves, path):
@@ -546,13 +620,18 @@ def write(runs, out, corners, command):
               "of the active core, and the FM term of each bias line and gate resistor, at the setting "
               "that the phase_noise row judges.", "",
               f"![phase noise against offset]({plots['noise']})", ""]
-    rows = []
-    for corner, data in curves.items():
-        noise = data["phase_noise"]
+    header = ["corner", "setting", "vtune (V)", "at 1 MHz (dBc/Hz)", *(label for _, label in PHASE_NOISE_COLUMNS)]
+    lines += markdown_table(header, phase_noise_rows(curves))
+    lines += ["", "The white term is Leeson's with P_s = A² G / 4 from the swing A and the half-circuit "
+              "parallel conductance G at the active port. FoM_T is the total at 1 MHz minus "
+              "20 log10(f0 / df × 66.7 / 10) plus 10 log10 of the core power in mW."]
+    if tt:
+        noise = tt["phase_noise"]
         at = noise["offset_hz"].index(min(noise["offset_hz"], key=lambda offset: abs(offset - 1e6)))
-        rows.append([corner, f"{noise['mode']} {noise['code']}", f"{noise['vtune_v']:.3f}",
-                     number(noise["total_dbc"][at])])
-    lines += markdown_table(["corner", "setting", "vtune (V)", "at 1 MHz (dBc/Hz)"], rows)
+        lines[-1] += f" At tt that gives {fomt(noise['total_dbc'][at], noise['core_power_mw']):.1f} dBc/Hz."
+    lines += ["", "The estimate leaves out:", ""]
+    lines += [f"- {item}" for item in LEFT_OUT]
+    lines += ["", "#### Power-up time of the filtered tail lines", "", power_up_text(tables), ""]
     lines += ["", "### Tuning gain", "",
               "The model's tuning gain between adjacent points of its vtune grid, for the code that reaches "
               "4.4 GHz nearest vtune 0.55 V in each mode.", "",

@@ -438,3 +438,39 @@ def test_tail_node_follows_the_netlists(tmp_path, monkeypatch):
     netlist.write_text(".subckt core_lb dp dn vg vb vss\n.ends\n")
     with pytest.raises(ValueError):
         model.tail_node(corner, 0)
+
+
+SEGMENTED = {
+    "spice/tidetank.spice": "* top\n.subckt tidetank vdd vss en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref div_p div_n\n"
+                            "xbias vdd vss iref en mode vb_lb vb_hb vbq_hb vbp on_lb sl1 sl0 on_hb sh0\n"
+                            "+ lb3 lb2 lb1 lb0 hb2 hb1 hb0 bias\n"
+                            "xvco p1 p2 p3 p4 vb_lb vb_hb vbq_hb vbp on_lb sl1 sl0 on_hb sh0 vdd vss vco\n"
+                            ".ends tidetank\n",
+    "spice/vco.spice": ".subckt vco p1 p2 p3 p4 vb_lb vb_hb vbq_hb vbp on_lb sl1 sl0 on_hb sh0 vdd vss\n"
+                       "xcore_lb p1 p2 vg_lb vb_lb tail_lb on_lb sl1 sl0 vss core_lb\n"
+                       "xcore_hb p3 p4 vg_hb vb_hb vbq_hb tail_hb on_hb sh0 vss core_hb\n"
+                       "xgate vdd vss vbp on_hb vg_lb vg_hb tail_lb tail_hb vmid vvar gate_bias\n.ends vco\n",
+    "cells.spice": ".subckt core_lb dp dn vg vb tail on s1 s0 vss\n.ends\n"
+                   ".subckt core_hb dp dn vg vb vbq tail on s0 vss\n.ends\n"
+                   ".subckt gate_bias vdd vss vbp hb_on vg_lb vg_hb tail_lb tail_hb vmid vvar\n.ends\n",
+}
+
+
+def test_wiring_follows_segmented_cores(tmp_path):
+    for name, text in SEGMENTED.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    wiring = model.Wiring(tmp_path, tmp_path / "cells.spice")
+    assert wiring.held("core_hb") == ["vbq_hb", "on_hb", "sh0"]
+    assert wiring.net("core_lb", "tail") == "tail_lb"
+    assert "on_lb" in wiring.lines and "p1" not in wiring.lines and "en" not in wiring.lines
+    [_, _, bias] = wiring.bias_lines("f1_6", 1, 0, 6)
+    assert bias.split()[1:6] == ["vdd", "0", "f1_6_iref", "vdd", "vdd"]
+    assert bias.split()[-8:] == ["0", "0", "0", "0", "vdd", "vdd", "0", "bias"]
+    line = wiring.core_line("xc", "core_hb", "a", "b", lambda port, net: f"k_{net}")
+    assert line == "xc a b k_vg_hb k_vb_hb k_vbq_hb k_tail_hb k_on_hb k_sh0 0 core_hb"
+    assert wiring.gate_line("k", lambda net: f"k_{net}").split()[1:5] == ["vdd", "0", "k_vbp", "k_on_hb"]
+    # a core instance with a node short of its cell's ports fails
+    (tmp_path / "cells.spice").write_text(SEGMENTED["cells.spice"].replace("tail on s0 vss", "tail on s0 s9 vss"))
+    with pytest.raises(ValueError):
+        model.Wiring(tmp_path, tmp_path / "cells.spice")

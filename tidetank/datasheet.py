@@ -365,7 +365,8 @@ def plot_frequency(curves, path, quantity, label):
 
 def term_styles(names):
     """A colour and a line style of its own for each curve of the phase-noise plot."""
-    palette = [plt.get_cmap("tab20")(index) for index in range(20)]
+    # the dark half of tab20 first, so neighbouring curves differ in hue
+    palette = [plt.get_cmap("tab20")(index) for index in (*range(0, 20, 2), *range(1, 20, 2))]
     if len(names) > len(palette):
         raise InputError(f"{len(names)} phase-noise curves, more than the {len(palette)} colours")
     styles = {}
@@ -617,8 +618,9 @@ def write(runs, out, corners, command):
               f"![swing against code]({plots['swing']})", ""]
     lines += ["### Phase noise", "",
               "The model's estimate, not a simulation of phase noise: Leeson's white term with the noise factor "
-              "of the active core, and the FM term of each bias line and gate resistor, at the setting "
-              "that the phase_noise row judges.", "",
+              "of the active core, the FM term of each bias line and gate resistor, and the active tail's two "
+              "terms through the swing (its gate line and its own drain noise), at the setting that the "
+              "phase_noise row judges.", "",
               f"![phase noise against offset]({plots['noise']})", ""]
     header = ["corner", "setting", "vtune (V)", "at 1 MHz (dBc/Hz)", *(label for _, label in PHASE_NOISE_COLUMNS)]
     lines += markdown_table(header, phase_noise_rows(curves))

@@ -215,6 +215,13 @@ class Corner:
         self.header = Path(environ["SIGNOFF_HEADER"])
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.root = Path.cwd()
+        self._wiring = None
+
+    @property
+    def wiring(self):
+        if self._wiring is None:
+            self._wiring = Wiring(self.root, self.netlist)
+        return self._wiring
 
     def preamble(self, title):
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
@@ -224,37 +231,85 @@ class Corner:
 
 # decks
 
-def bias_instance(name, mode, lb, hb):
-    """bias of one setting from its own iref, with en high and its mode and codes at the pins."""
-    high, low = "vdd", "0"
-    code = " ".join(high if b else low for b in bits(lb, 4) + bits(hb, 3))
-    mode_pin = high if mode else low
-    n = name
-    return [f"i{n}_ref 0 {n}_iref 50u", f"r{n}_ref {n}_iref 0 1meg",
-            f"x{n}_bias vdd 0 {n}_iref vdd {mode_pin} {n}_vb_lb {n}_vb_hb {n}_vb_buf {n}_vb_div "
-            f"{n}_vbp {n}_hb_on {code} bias"]
+class Wiring:
+    """How bias, gate_bias and the two cores are joined, read from spice/tidetank.spice,
+    spice/vco.spice and the cells' ports in the netlist, so that a change of their ports follows.
+
+    Nets are named as in tidetank where they are ports of the vco, and as in the vco otherwise."""
+
+    PINS = {"vdd", "vss", "en", "mode", "iref", *(f"lb{bit}" for bit in range(4)), *(f"hb{bit}" for bit in range(3))}
+
+    def __init__(self, root, netlist):
+        _, top = subcircuit(Path(root) / "spice/tidetank.spice", "tidetank")
+        vco_ports, vco = subcircuit(Path(root) / "spice/vco.spice", "vco")
+        self.bias = self.one(top, "bias")
+        lift = dict(zip(vco_ports, self.one(top, "vco")))
+        self.gate = [lift.get(net, net) for net in self.one(vco, "gate_bias")]
+        self.cores, self.ports = {}, {}
+        for cell in ("core_lb", "core_hb"):
+            self.ports[cell], _ = subcircuit(netlist, cell)
+            nets = [lift.get(net, net) for net in self.one(vco, cell)]
+            if len(nets) != len(self.ports[cell]):
+                raise ValueError(f"spice/vco.spice: {cell} has {len(nets)} nodes for {len(self.ports[cell])} ports")
+            self.cores[cell] = dict(zip(self.ports[cell], nets))
+            for port in ("dp", "dn", "vg", "vb", "tail", "vss"):
+                if port not in self.cores[cell]:
+                    raise ValueError(f"{cell} has no port {port}")
+        gate_ports, _ = subcircuit(netlist, "gate_bias")
+        if len(gate_ports) != len(self.gate):
+            raise ValueError(f"spice/vco.spice: gate_bias has {len(self.gate)} nodes for {len(gate_ports)} ports")
+        self.outputs = [net for net in self.bias if net not in self.PINS]
+        tank = {self.cores[cell][port] for cell in self.cores for port in ("dp", "dn")}
+        lines = self.outputs + self.gate + [net for cell in self.cores for net in self.cores[cell].values()]
+        self.lines = list(dict.fromkeys(net for net in lines if net not in self.PINS and net not in tank))
+
+    @staticmethod
+    def one(devices, model):
+        found = [nodes for _, nodes, each in devices if each == model]
+        if len(found) != 1:
+            raise ValueError(f"no single instance of {model}")
+        return found[0]
+
+    def net(self, cell, port):
+        return self.cores[cell][port]
+
+    def bias_lines(self, name, mode, lb, hb):
+        """bias of one setting from its own iref, with en high and its mode and codes at the pins."""
+        n = name
+        pins = {"vdd": "vdd", "vss": "0", "en": "vdd", "mode": "vdd" if mode else "0", "iref": f"{n}_iref"}
+        pins.update({f"lb{bit}": "vdd" if (lb >> bit) & 1 else "0" for bit in range(4)})
+        pins.update({f"hb{bit}": "vdd" if (hb >> bit) & 1 else "0" for bit in range(3)})
+        nodes = [pins.get(net, f"{n}_{net}") for net in self.bias]
+        return [f"i{n}_ref 0 {n}_iref 50u", f"r{n}_ref {n}_iref 0 1meg",
+                f"x{n}_bias {' '.join(nodes)} bias"]
+
+    def gate_line(self, name, node):
+        """gate_bias as x{name}_gate; node(net) names the node of each net but the supplies."""
+        nodes = [{"vdd": "vdd", "vss": "0"}.get(net) or node(net) for net in self.gate]
+        return f"x{name}_gate {' '.join(nodes)} gate_bias"
+
+    def core_line(self, instance, cell, dp, dn, node):
+        """core_lb or core_hb on the tank ports dp, dn; node(port, net) names every other port's node."""
+        nodes = []
+        for port, net in self.cores[cell].items():
+            nodes.append({"dp": dp, "dn": dn, "vss": "0"}.get(port) or node(port, net))
+        return f"{instance} {' '.join(nodes)} {cell}"
+
+    def held(self, cell):
+        """The bias block's lines that reach a core other than through its vg and vb, such as
+        segment switch gates, held at their operating point wherever a core is measured alone."""
+        return [net for port, net in self.cores[cell].items()
+                if port not in ("dp", "dn", "vg", "vb", "tail", "vss")]
 
 
-def gate_bias_instance(name, nets):
-    """gate_bias as x{name}_gate; nets maps its ports other than the supplies to their nodes."""
-    order = ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")
-    return f"x{name}_gate vdd 0 " + " ".join(nets[port] for port in order) + " gate_bias"
-
-
-def core_instance(instance, cell, dp, dn, nets):
-    """core_lb or core_hb on its tank ports; nets maps vg, vb and tail to their nodes."""
-    return f"{instance} {dp} {dn} {nets['vg']} {nets['vb']} {nets['tail']} 0 {cell}"
-
-
-def fixture(name, mode, lb, hb):
+def fixture(corner, name, mode, lb, hb):
     """bias and gate_bias of one setting, with both cores on their own driven ports."""
-    n = name
-    lines = bias_instance(n, mode, lb, hb)
-    lines.append(gate_bias_instance(n, {port: f"{n}_{port}" for port in
-                                        ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")}))
+    n, wiring = name, corner.wiring
+    lines = wiring.bias_lines(n, mode, lb, hb)
+    lines.append(wiring.gate_line(n, lambda net: f"{n}_{net}"))
     for core in ("lb", "hb"):
-        nets = {"vg": f"{n}_vg_{core}", "vb": f"{n}_vb_{core}", "tail": f"{n}_tail_{core}"}
-        lines += driven(f"{n}_c{core}", core_instance(f"x{n}_c{core}", f"core_{core}", "{p}", "{n}", nets))
+        line = wiring.core_line(f"x{n}_c{core}", f"core_{core}", "{p}", "{n}", lambda port, net: f"{n}_{net}")
+        lines += driven(f"{n}_c{core}", line)
     return lines
 
 
@@ -281,8 +336,6 @@ def settings():
                 yield mode, spec["held"], code, code
 
 
-OP_LINES = ("vb_lb", "vb_hb", "vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar",
-            "vb_buf", "vb_div")
 
 
 def blocks_deck(corner):
@@ -291,7 +344,7 @@ def blocks_deck(corner):
     ac_names, op_names = [], []
     for mode, lb, hb, code in settings():
         name = f"f{mode}_{code}"
-        lines += fixture(name, mode, lb, hb)
+        lines += fixture(corner, name, mode, lb, hb)
         ac_names += [f"{name}_clb", f"{name}_chb"]
         op_names.append(name)
 
@@ -331,7 +384,7 @@ def blocks_deck(corner):
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
     columns = []
     for name in op_names:
-        for line in OP_LINES:
+        for line in corner.wiring.lines:
             control.append(f"let {name}_{line} = v({name}_{line})")
             columns.append(f"{name}_{line}")
         for core in ("clb", "chb"):
@@ -385,7 +438,7 @@ def wrdata(stem, columns, size=60):
 class Blocks:
     """Admittances of every block over frequency and the operating point of every setting."""
 
-    def __init__(self, folder, ac_names, op_names):
+    def __init__(self, folder, ac_names, op_names, op_lines):
         columns = [f"{name}_{part}" for name in ac_names for part in ("re", "im")]
         columns += [f"z{c}{p}_{part}" for c in "ab" for p in ("12", "34") for part in ("re", "im")]
         ac = read_table(Path(folder) / "ac", columns)
@@ -398,7 +451,7 @@ class Blocks:
         differential = np.stack([np.stack([z11, z13], -1), np.stack([z31, z33], -1)], -2)
         # half-circuit admittance of the spiral is twice the inverse of its differential impedance
         self.y_spiral = 2 * np.linalg.inv(differential)
-        columns = [f"{name}_{line}" for name in op_names for line in OP_LINES]
+        columns = [f"{name}_{line}" for name in op_names for line in op_lines]
         columns += [f"{name}_{core}_i" for name in op_names for core in ("clb", "chb")]
         op = read_table(Path(folder) / "op", columns)
         self.op = {name: float(values[0]) for name, values in op.items()}
@@ -605,17 +658,16 @@ def large_core(corner, op, name, fixture, cell, frequency, scale, draw=0.0):
     """One core with its own gate_bias, whose other tail port is held at its operating point.
 
     draw is a dc current taken from the core's tail node to vss, which adds to the pair's current."""
-    other = "hb" if cell == "core_lb" else "lb"
-    own = "lb" if cell == "core_lb" else "hb"
-    held = {line: f"{name}_{line}" for line in ("vbp", "hb_on", f"vb_{own}", f"tail_{other}")}
-    lines = [f"v{node} {node} 0 {op[f'{fixture}_{line}']:.6g}" for line, node in held.items()]
-    lines.append(gate_bias_instance(name, {port: f"{name}_{port}" for port in
-                                           ("vbp", "hb_on", "vg_lb", "vg_hb", "tail_lb", "tail_hb", "vmid", "vvar")}))
+    wiring = corner.wiring
+    other = "core_hb" if cell == "core_lb" else "core_lb"
+    held = [net for net in wiring.gate + list(wiring.cores[cell].values()) if net in wiring.outputs]
+    held = list(dict.fromkeys(held + [wiring.net(other, "tail")]))
+    lines = [f"v{name}_{net} {name}_{net} 0 {op[f'{fixture}_{net}']:.6g}" for net in held]
+    lines.append(wiring.gate_line(name, lambda net: f"{name}_{net}"))
     lines += sine(name, frequency, scale, corner.vdd)
-    nets = {"vg": f"{name}_vg_{own}", "vb": f"{name}_vb_{own}", "tail": f"{name}_tail_{own}"}
-    lines.append(core_instance(f"x{name}", cell, f"{name}_p", f"{name}_n", nets))
+    lines.append(wiring.core_line(f"x{name}", cell, f"{name}_p", f"{name}_n", lambda port, net: f"{name}_{net}"))
     if draw:
-        lines.append(f"i{name}_draw {name}_tail_{own} 0 dc {draw:.6e}")
+        lines.append(f"i{name}_draw {name}_{wiring.net(cell, 'tail')} 0 dc {draw:.6e}")
     return lines
 
 
@@ -839,7 +891,7 @@ def noise_deck(corner, blocks, candidates, facing):
     step = SENSE_STEP_V
     for index, (setting, result) in enumerate(candidates):
         n = f"n{index}"
-        lines += fixture(n, setting.mode, setting.lb, setting.hb)
+        lines += fixture(corner, n, setting.mode, setting.lb, setting.hb)
         lb_bits = " ".join("vdd" if b else "0" for b in bits(setting.lb, 4))
         hb_bits = " ".join("vdd" if b else "0" for b in bits(setting.hb, 3))
         lines += driven(f"{n}_blb", f"x{n}_blb {{p}} {{n}} {lb_bits} {n}_vmid vdd 0 bank_lb")
@@ -852,18 +904,35 @@ def noise_deck(corner, blocks, candidates, facing):
         lines += [f"b{n}_sense {n}_sense 0 v = (i(v{n}_{own}_p) - i(v{n}_{own}_n)) / 2"]
 
         # copies on dc sources at the operating point, each line stepped up and down
-        op = {line: blocks.op[f"{setting.fixture}_{line}"] for line in OP_LINES}
+        wiring = corner.wiring
+        op = {line: blocks.op[f"{setting.fixture}_{line}"] for line in wiring.lines}
+        quiet = set()
+
+        def held(prefix, cell):
+            """dc sources at the operating point for the lines that the cell's copy holds"""
+            found = []
+            for net in wiring.held(cell):
+                if (prefix, net) not in quiet:
+                    quiet.add((prefix, net))
+                    found.append(f"v{prefix}_{net} {prefix}_{net} 0 {op[net]:.6g}")
+            return found
+
         for sign, delta in (("up", step), ("down", -step)):
             s = f"{n}_{sign}"
             for core in ("lb", "hb"):
-                lines += [f"v{s}_vg_{core} {s}_vg_{core} 0 {op[f'vg_{core}'] + delta:.6g}",
-                          f"v{s}_vg0_{core} {s}_vg0_{core} 0 {op[f'vg_{core}']:.6g}",
-                          f"v{s}_vb_{core} {s}_vb_{core} 0 {op[f'vb_{core}'] + delta:.6g}",
-                          f"v{s}_vb0_{core} {s}_vb0_{core} 0 {op[f'vb_{core}']:.6g}"]
-                nets = {"vg": f"{s}_vg_{core}", "vb": f"{s}_vb0_{core}", "tail": f"{s}_tail_vg_{core}"}
-                lines += driven(f"{s}_vg_{core}", core_instance(f"x{s}_vg_{core}", f"core_{core}", "{p}", "{n}", nets))
-                nets = {"vg": f"{s}_vg0_{core}", "vb": f"{s}_vb_{core}", "tail": f"{s}_tail_vb_{core}"}
-                lines += driven(f"{s}_vb_{core}", core_instance(f"x{s}_vb_{core}", f"core_{core}", "{p}", "{n}", nets))
+                cell = f"core_{core}"
+                vg, vb = op[wiring.net(cell, "vg")], op[wiring.net(cell, "vb")]
+                lines += [f"v{s}_vg_{core} {s}_vg_{core} 0 {vg + delta:.6g}",
+                          f"v{s}_vg0_{core} {s}_vg0_{core} 0 {vg:.6g}",
+                          f"v{s}_vb_{core} {s}_vb_{core} 0 {vb + delta:.6g}",
+                          f"v{s}_vb0_{core} {s}_vb0_{core} 0 {vb:.6g}"]
+                lines += held(s, cell)
+                for moved, still in (("vg", "vb"), ("vb", "vg")):
+                    nodes = {moved: f"{s}_{moved}_{core}", still: f"{s}_{still}0_{core}",
+                             "tail": f"{s}_tail_{moved}_{core}"}
+                    line = wiring.core_line(f"x{s}_{moved}_{core}", cell, "{p}", "{n}",
+                                            lambda port, net, nodes=nodes, s=s: nodes.get(port, f"{s}_{net}"))
+                    lines += driven(f"{s}_{moved}_{core}", line)
                 op_columns.append(f"{s}_vb_{core}_i")
                 op_control.append(f"let {s}_vb_{core}_i = -i(v{s}_vb_{core}_p) - i(v{s}_vb_{core}_n)")
             lines += [f"v{s}_vmid {s}_vmid 0 {op['vmid'] + delta:.6g}"]
@@ -883,11 +952,14 @@ def noise_deck(corner, blocks, candidates, facing):
 
         # the active core with its gate and tail gate on quiet sources: the current that its
         # ports take in common is the tail device's drain noise, which the pair passes on
-        core = MODES[setting.mode]["name"]
+        cell = active_cell(setting.mode)
         t = f"{n}_tn"
-        lines += [f"v{t}_vg {t}_vg 0 {op[f'vg_{core}']:.6g}", f"v{t}_vb {t}_vb 0 {op[f'vb_{core}']:.6g}"]
-        nets = {"vg": f"{t}_vg", "vb": f"{t}_vb", "tail": f"{t}_tail"}
-        lines += driven(t, core_instance(f"x{t}", f"core_{core}", "{p}", "{n}", nets))
+        lines += [f"v{t}_vg {t}_vg 0 {op[wiring.net(cell, 'vg')]:.6g}",
+                  f"v{t}_vb {t}_vb 0 {op[wiring.net(cell, 'vb')]:.6g}"]
+        lines += held(t, cell)
+        nodes = {"vg": f"{t}_vg", "vb": f"{t}_vb", "tail": f"{t}_tail"}
+        line = wiring.core_line(f"x{t}", cell, "{p}", "{n}", lambda port, net: nodes.get(port, f"{t}_{net}"))
+        lines += driven(t, line)
         lines += [f"b{t}_sense {t}_sense 0 v = i(v{t}_p) + i(v{t}_n)"]
         control += [f"noise v({t}_sense) vnoise_in dec {OFFSETS_PER_DECADE} {OFFSETS_HZ[0]:g} {OFFSETS_HZ[-1]:g} 1",
                     "setplot previous", f"write {n}_tail_device.raw"]
@@ -1292,7 +1364,7 @@ def predict(corner):
     deck, ac_names, op_names = blocks_deck(corner)
     (folder / "blocks.sp").write_text(deck)
     run_deck(folder / "blocks.sp", folder)
-    blocks = Blocks(folder, ac_names, op_names)
+    blocks = Blocks(folder, ac_names, op_names, corner.wiring.lines)
     small = small_signal(blocks)
     figures["hb_top_small_signal_ghz"] = solve(Setting(1, 0, VTUNE_HIGH), blocks)["frequency"] / 1e9
 

@@ -295,6 +295,10 @@ class Wiring:
             nodes.append({"dp": dp, "dn": dn, "vss": "0"}.get(port) or node(port, net))
         return f"{instance} {' '.join(nodes)} {cell}"
 
+    def extra_tails(self, cell):
+        """Ports and nets of tail gate lines beyond vb, such as the code segments' vbq."""
+        return [(port, net) for port, net in self.cores[cell].items() if port.startswith("vb") and port != "vb"]
+
     def held(self, cell):
         """The bias block's lines that reach a core other than through its vg and vb, such as
         segment switch gates, held at their operating point wherever a core is measured alone."""
@@ -935,12 +939,27 @@ def noise_deck(corner, blocks, candidates, facing):
                     lines += driven(f"{s}_{moved}_{core}", line)
                 op_columns.append(f"{s}_vb_{core}_i")
                 op_control.append(f"let {s}_vb_{core}_i = -i(v{s}_vb_{core}_p) - i(v{s}_vb_{core}_n)")
+
+            # each further tail line of the active core, stepped alone for its gm
+            cell = active_cell(setting.mode)
+            core = MODES[setting.mode]["name"]
+            for port, net in wiring.extra_tails(cell):
+                x = f"{s}_{port}_{core}"
+                lines.append(f"v{x} {x} 0 {op[net] + delta:.6g}")
+                nodes = {"vg": f"{s}_vg0_{core}", "vb": f"{s}_vb0_{core}", port: x, "tail": f"{x}_tail"}
+                line = wiring.core_line(f"x{x}", cell, "{p}", "{n}",
+                                        lambda port, net, nodes=nodes, s=s: nodes.get(port, f"{s}_{net}"))
+                lines += driven(x, line)
+                op_columns.append(f"{x}_i")
+                op_control.append(f"let {x}_i = -i(v{x}_p) - i(v{x}_n)")
             lines += [f"v{s}_vmid {s}_vmid 0 {op['vmid'] + delta:.6g}"]
             lines += driven(f"{s}_vmid_lb", f"x{s}_vmid_lb {{p}} {{n}} {lb_bits} {s}_vmid vdd 0 bank_lb")
             lines += driven(f"{s}_vmid_hb", f"x{s}_vmid_hb {{p}} {{n}} {hb_bits} {s}_vmid vdd 0 bank_hb")
 
         outputs = {"vvar": f"{n}_vvar", "vg_lb": f"{n}_vg_lb", "vg_hb": f"{n}_vg_hb", "vmid": f"{n}_vmid",
                    "vb_lb": f"{n}_vb_lb", "vb_hb": f"{n}_vb_hb"}
+        for _, net in wiring.extra_tails(active_cell(setting.mode)):
+            outputs[net] = f"{n}_{net}"
         for cell, instance in (("varactor", f"x{n}_var"), ("core_lb", f"x{n}_clb"), ("core_hb", f"x{n}_chb")):
             for gate in facing[cell]:
                 outputs[f"{cell}_{gate}"] = f"{instance}.{gate}"
@@ -1042,8 +1061,13 @@ def phase_noise(corner, blocks, large, candidates, facing):
     folder = corner.folder
     sense = read_table(folder / "sense", [f"n{index}_{sign}_{what}_c" for index in range(len(candidates))
                                           for sign in ("up", "down") for what in SENSED])
-    tail_op = read_table(folder / "tailop", [f"n{index}_{sign}_vb_{core}_i" for index in range(len(candidates))
-                                             for sign in ("up", "down") for core in ("lb", "hb")])
+    wiring = corner.wiring
+    columns = [f"n{index}_{sign}_vb_{core}_i" for index in range(len(candidates))
+               for sign in ("up", "down") for core in ("lb", "hb")]
+    columns += [f"n{index}_{sign}_{port}_{MODES[setting.mode]['name']}_i"
+                for index, (setting, _) in enumerate(candidates) for sign in ("up", "down")
+                for port, _ in wiring.extra_tails(active_cell(setting.mode))]
+    tail_op = read_table(folder / "tailop", columns)
     estimates = []
     for index, (setting, result) in enumerate(candidates):
         n = f"n{index}"
@@ -1074,6 +1098,11 @@ def phase_noise(corner, blocks, large, candidates, facing):
         gm = (currents[0] - currents[1]) / (2 * SENSE_STEP_V)
         sensitivity[f"vb_{name}"] = dfdi * gm
         tail = {"dfdi": dfdi, "gm": gm, "step": step, "swing_up": higher["swing"], "swing_down": lower["swing"]}
+        extra = {}
+        for port, net in wiring.extra_tails(active_cell(setting.mode)):
+            currents = [float(tail_op[f"{n}_{sign}_{port}_{name}_i"][0]) for sign in ("up", "down")]
+            extra[net] = (currents[0] - currents[1]) / (2 * SENSE_STEP_V)
+            sensitivity[net] = dfdi * extra[net]
 
         # a line is read at the gates it feeds, after their own filter, and its gates' own
         # resistors are terms of their own
@@ -1104,6 +1133,9 @@ def phase_noise(corner, blocks, large, candidates, facing):
             terms[f"tail_{name}"], terms[f"tail_device_{name}"] = tail_terms(dfdi, gm, densities[f"tail_{name}"],
                                                                              device, offset)
             densities[f"tail_device_{name}"] = device
+            for net, line_gm in extra.items():
+                densities[f"tail_{net}"], _ = noise_file(folder / f"{n}_{net}.raw", offset)
+                terms[f"tail_{net}"] = tail_terms(dfdi, line_gm, densities[f"tail_{net}"], 0.0, offset)[0]
             spectrum[offset] = terms
             if offset == OFFSET_HZ:
                 judged_terms, judged = dict(terms), densities
@@ -1119,7 +1151,8 @@ def phase_noise(corner, blocks, large, candidates, facing):
         estimates.append({"setting": setting, "result": result, "white": white, "terms": judged_terms,
                           "total": total, "factor": factor, "signal_power": signal_power,
                           "densities": judged, "spectrum": spectrum, "tail": tail,
-                          "sensitivity": {{"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line): value
+                          "sensitivity": {{"vb_lb": "tail_lb", "vb_hb": "tail_hb"}.get(line, line if line not in extra
+                                                                                       else f"tail_{line}"): value
                                           for line, value in sensitivity.items()}})
     return estimates
 
@@ -1176,15 +1209,14 @@ def tail_node(corner, mode):
     ports, _ = subcircuit(corner.netlist, cell)
     if "tail" not in ports:
         raise ValueError(f"{cell} has no port tail")
-    top = [line.lower().split() for line in agreement_top(corner.root)]
-    vco = [words for words in top if words and words[0].startswith("x") and words[-1] == "vco"]
-    if len(vco) != 1:
-        raise ValueError("spice/tidetank.spice: tidetank holds no single vco instance")
-    text = (corner.root / "spice/vco.spice").read_text().lower()
-    cores = [line.split() for line in text.splitlines() if line.split() and line.split()[-1] == cell]
-    if len(cores) != 1 or len(cores[0]) != len(ports) + 2:
-        raise ValueError(f"spice/vco.spice: no single instance of {cell} with its {len(ports)} ports")
-    return f"xdut.{vco[0][0]}.{cores[0][1 + ports.index('tail')]}"
+    _, top = subcircuit(corner.root / "spice/tidetank.spice", "tidetank")
+    _, vco = subcircuit(corner.root / "spice/vco.spice", "vco")
+    tops = [name for name, _, model in top if model == "vco"]
+    cores = [nodes for _, nodes, model in vco if model == cell]
+    if len(tops) != 1 or len(cores) != 1 or len(cores[0]) != len(ports):
+        raise ValueError(f"spice/tidetank.spice and spice/vco.spice hold no single vco with one {cell} "
+                         f"on its {len(ports)} ports")
+    return f"xdut.{tops[0]}.{cores[0][ports.index('tail')]}"
 
 
 def settled_frequency(time, signal, cycles, tolerance):

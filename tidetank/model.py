@@ -944,7 +944,7 @@ def noise_deck(corner, blocks, candidates, facing):
             cell = active_cell(setting.mode)
             core = MODES[setting.mode]["name"]
             for port, net in wiring.extra_tails(cell):
-                x = f"{s}_{port}_{core}"
+                x = f"{s}_moved_{port}_{core}"
                 lines.append(f"v{x} {x} 0 {op[net] + delta:.6g}")
                 nodes = {"vg": f"{s}_vg0_{core}", "vb": f"{s}_vb0_{core}", port: x, "tail": f"{x}_tail"}
                 line = wiring.core_line(f"x{x}", cell, "{p}", "{n}",
@@ -1064,7 +1064,7 @@ def phase_noise(corner, blocks, large, candidates, facing):
     wiring = corner.wiring
     columns = [f"n{index}_{sign}_vb_{core}_i" for index in range(len(candidates))
                for sign in ("up", "down") for core in ("lb", "hb")]
-    columns += [f"n{index}_{sign}_{port}_{MODES[setting.mode]['name']}_i"
+    columns += [f"n{index}_{sign}_moved_{port}_{MODES[setting.mode]['name']}_i"
                 for index, (setting, _) in enumerate(candidates) for sign in ("up", "down")
                 for port, _ in wiring.extra_tails(active_cell(setting.mode))]
     tail_op = read_table(folder / "tailop", columns)
@@ -1100,7 +1100,7 @@ def phase_noise(corner, blocks, large, candidates, facing):
         tail = {"dfdi": dfdi, "gm": gm, "step": step, "swing_up": higher["swing"], "swing_down": lower["swing"]}
         extra = {}
         for port, net in wiring.extra_tails(active_cell(setting.mode)):
-            currents = [float(tail_op[f"{n}_{sign}_{port}_{name}_i"][0]) for sign in ("up", "down")]
+            currents = [float(tail_op[f"{n}_{sign}_moved_{port}_{name}_i"][0]) for sign in ("up", "down")]
             extra[net] = (currents[0] - currents[1]) / (2 * SENSE_STEP_V)
             sensitivity[net] = dfdi * extra[net]
 

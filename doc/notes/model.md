@@ -160,6 +160,10 @@ Model figures from `signoff sim signoff/tidetank.toml model --corner CORNER --ou
 
 With the tail's path through the swing counted, the tail line sets the phase noise at tt: -101.1 dBc/Hz against a white term of -119.65, so phase_noise misses -108 dBc/Hz by 7 dB at tt and fomt_stretch gives -181.8 dBc/Hz. The line's 32.4 nV/√Hz at 1 MHz is the summed tail line of this circuit, which en, mode and the bank bits move and which therefore carries no filter. The cure is in the circuit, not in the model: fixed, filtered tail lines with switched tail segments (the quiet tail lines note), which bring that density to about 0.6 nV/√Hz, 35 dB lower. The tail device's own drain noise, flicker included, is 12 dB under the white term at tt.
 
+### Quiet tail lines, schematic
+
+After the quiet tail lines and switched tail segments were merged, the drawn cores no longer match their schematics, so the model was run with `--schematic` (build/work/merged_ss_hot, build/work/merged_tt). These figures are from the schematic and are not comparable with the extracted ones above. At ss_hot the judged setting is hb 6 at vtune 0.466 V, and pn_4g4_dbc is -115.6 dBc/Hz against a white term of -116.9. The tail lines are now 0.68 nV/√Hz at 1 MHz, and their terms are -154.3 dBc/Hz (vb_hb) and -152.8 dBc/Hz (vbq_hb, the code segments' line, counted with its own gm). The tail device's drain noise gives -142.2 dBc/Hz, and vvar (-125.6) and vg_hb (-126.8) are now the largest FM terms. The model took 344 s of user time there.
+
 ### Pushing pair
 
 At tt, hb 6, vtune 0.689 V, the pair of transients with 299 uA drawn from and fed into the tail node of core_hb settled at 4.41014 and 4.41516 GHz (the last two windows of 20 cycles within 0.6 and 0.1 ppm), and their swings were 0.752 and 0.676 V. That is -8.40 MHz/mA and 126 mV/mA. The model gives -5.91 MHz/mA and 81.5 mV/mA, so pushing_ratio is 0.704 and the row tail_pushing misses its 0.75.
@@ -176,7 +180,7 @@ User CPU time from `/usr/bin/time` around `signoff sim`, and each deck's own fro
 
 | run | before | after |
 |---|---|---|
-| model at tt | BEFORE_TT | 4130 s (68.8 min) |
+| model at tt | 2806 s (46.8 min) without one 22 ns rerun of a low-band code (125 s in after_tt), before_tt | 4130 s (68.8 min), of which 591 s is the pushing pair |
 | model at ss_hot | 657 s (11.0 min), before_ss_hot | 491 s (8.2 min) |
 | MSB fault | 124.8 min, its model at four corners with tt's transients | 540 s of decks at ss_hot |
 
@@ -189,6 +193,6 @@ User CPU time from `/usr/bin/time` around `signoff sim`, and each deck's own fro
 | pushing pair (push_draw_33ns.sp, push_feed_33ns.sp) | 296 s and 295 s |
 | agreement transients (agree0_11ns_*.sp, agree0_22ns_0.sp, agree1_22ns_*.sp) | 2270 s |
 
-The agreement transients are 55% of the tt run and the pushing pair 14%. Dropping the varactor copies stepped in vvar from large.sp took it from 36 to 18 varactor copies, and it left every figure of the ss_hot run unchanged. The largest step stays 2 ps: no coarser step was measured code by code here. Both pushing runs settled within 0.6 ppm at 33 ns, so a stop near 25 ns would very likely hold 0.005% as well, but that was not run.
+The agreement transients are 55% of the tt run and the pushing pair 14%. The baseline at tt stopped with an error at its last rerun, whose deck was written after the cores' ports had changed in the worktree, so its figure lacks that one transient. Dropping the varactor copies stepped in vvar from large.sp took it from 36 to 18 varactor copies, and it left every figure of the ss_hot run unchanged. The largest step stays 2 ps: no coarser step was measured code by code here. Both pushing runs settled within 0.6 ppm at 33 ns, so a stop near 25 ns would very likely hold 0.005% as well, but that was not run.
 
 The model alone is still far over its 25 CPU-minute aim in the CI budget. The fault now costs one model run at ss_hot instead of four corners with tt's transients.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second review of the
-plan added four cases. A review of the first circuit added ten more, and a review of the drawn core thirteen. Each finding below is listed with its failing
+plan added four cases. A review of the first circuit added ten more, a review of the drawn core thirteen, and a review of the model landing and of the revised plan after it fourteen. Each finding below is listed with its failing
 case, its severity, the fix taken and the test or run that covers it. A run
 named here is one of the benches in ``benches/``, judged by ``signoff run``
 unless it is marked as a block bench. Entries marked *later* are covered by a
@@ -401,3 +401,153 @@ them (doc/runs.md).
        windows, and each oscillating bench prints its bias-line slopes.
      - The slopes printed by ends, function and core stay under 0.08 mV/ns;
        ``model_agreement`` 0.625% at tt.
+
+
+Review of the model landing
+---------------------------
+
+The model landing was read from its netlists, layout scripts, model code and
+notes, with a clean-clone CI run, the loop-gain bench on the resistance
+extraction at ss_hot and two tail-pushing transients. A review of the revised
+plan followed (P1 to P5). Figures are from the extracted tank core unless
+they say schematic or model, and name the run that made them (doc/runs.md,
+doc/notes/).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The tail current moves the frequency through the swing (-8.4 MHz/mA
+       at tt, hb 6), which the model's small-signal tail term left out, so
+       the summed tail line at 32.4 nV/√Hz set the phase noise near
+       -98 dBc/Hz against the -113.4 printed.
+     - high
+     - The model takes the tail's df/dI from its large-signal solve with
+       the tail current stepped 5% each way and counts the tail device's
+       drain noise as a term. The circuit gets quiet tail lines: fixed
+       vb_lb, vb_hb and vbq_hb lines, biased whatever en, mode and the
+       bits are and filtered at the tail gates, with the mode and code
+       steps made by switched tail segments (doc/notes/quiet-tail.md,
+       doc/notes/tail-segments.md).
+     - The model's pn_fm_tail_* and pn_tail_dfdi_mhz_per_ma figures,
+       ``phase_noise`` at every corner, and the project row
+       ``tail_pushing`` (the pushing pair at tt against the model's
+       df/dI). The bias_noise block bench gives 0.49 to 0.69 nV/√Hz at the
+       tail gates at 1 MHz (schematic).
+   * - M2
+     - Each core's vss bus reached its rails through one via cut at each
+       end and only one rail was a pin. With resistance extracted the loop
+       gain at ss_hot was 1.112 (lb) and 0.967 (hb).
+     - high
+     - Via walls along each vss bus, rail and tap strip, both rails pinned,
+       the bottom tail row joined through wide columns, long via areas
+       painted in pieces, and the segmented tails drawn row over switch row
+       (doc/notes/core-vss-path.md).
+     - signoff/loopgain-rc.toml with the project rows
+       ``loop_gain_lb_rc`` and ``loop_gain_hb_rc``: 1.399 and 1.333 on the
+       drawing with the banks' via areas in pieces, unmet and in
+       signoff/pending. The tail path to vss reads 0.45 and 0.46 ohm in the
+       resistance network.
+   * - M3
+     - The top's pending reason held only for a uniform inductor trim, and
+       its femtofarad figures were wrong.
+     - high
+     - The ladder priced on the model is the next step's work. The pending
+       reason was restated from a run of this revision.
+     - ``hb_top`` and ``core_top``, pending.
+   * - M4
+     - A conduction of 0.40 of the period cannot hold beside start-up at
+       1.08 V, and neither can a pair saturated at its current peak.
+     - medium
+     - Class C kept as the topology. The largest gate-over-drain voltage of
+       the active pair at every end and corner (ends) and the conduction
+       fraction at tt (conduction block bench, schematic) are printed and
+       stated in the datasheet, not judged (doc/notes/core-conduction.md).
+     - ``ends`` prints lb_low_gate_over_drain_v and the other three ends at
+       every corner; ``make conduction``.
+   * - M5
+     - CI's recorded cost did not add up, and the doubled-MSB fault reran
+       the model at four corners with tt's 24 transients.
+     - medium
+     - The fault is aimed at the project row ``code_overlap_lb_ss_hot``,
+       the coupling fault at ``hb_starts_tt`` (an ac bench); ends,
+       function, core and the divider stop once settled, the tanks of the
+       settled benches start near their swing, the code and mode steps run
+       shorter, and the large-signal deck lost its unread varactor copies.
+       CI prints its children's CPU time.
+     - The per-bench table in doc/runs.md (CI cost) and the CPU time that
+       ``.ci/run`` prints.
+   * - M6
+     - Pending reasons that were not what a run showed.
+     - medium
+     - Each restated from a run of this revision.
+     - signoff/pending, README, doc/runs.md.
+   * - M7
+     - The white term's assembly and the half-circuit admittance were
+       untested.
+     - medium
+     - white_term is a function of its own, tested on the tt figures of
+       the review, and a parallel RLC of known f, G and Q passes through
+       the two-node solver.
+     - pytest (tests/test_model.py).
+   * - M8
+     - The phase-noise plot repeated colours and hid curves, and the
+       datasheet gave no figures to check FoM_T.
+     - low
+     - One colour and style per term, the legend outside, 150 dpi, and a
+       table of core power, white term, F, Q and swing.
+     - The datasheet.
+   * - M9
+     - With resistance, the varactor seemed to add 3.7 mS at p3.
+     - medium
+     - The 3.7 mS came from two runs of an earlier drawing. On this drawing
+       the varactor adds about 0.11 mS, from its gate via rows, which
+       Magic's resistance extraction joins at one point. They are painted
+       in pieces (doc/notes/varactor-rc-loss.md).
+     - The loss block bench on both extractions, and the loop-gain rows on
+       the resistance extraction.
+   * - P1
+     - One fixed tail line would lose the high band's steeper trim.
+     - high
+     - One filtered line for each trim: vb_lb and vb_hb from vbp, vbq_hb
+       from vbq for core_hb's code segments.
+     - bias_op block bench (schematic), tail currents within -4% to +6%
+       of the summed lines at every code and corner; ``ends`` at every
+       corner.
+   * - P2
+     - A segment turning on takes its channel charge from the filter, and a
+       small filter capacitor would starve the tail for tens of
+       microseconds.
+     - high
+     - Filter capacitors of 92 to 115 pF (thin-oxide nmos) for at most 5 mV
+       of droop; the lines' power-up time is stated in the datasheet.
+     - ``startup`` prints the droop of each line at the en edge (3.1 to
+       4.7 mV, schematic), ``modestep`` at the mode edges; the powerup
+       block bench gives 72 to 96 us to within 1 mV (schematic).
+   * - P3
+     - The restated class-C duty fails at ss_hot and ff_cold, and meeting
+       it takes the tail out of saturation.
+     - high
+     - As M4: printed, not judged.
+     - As M4.
+   * - P4
+     - The top's levers were priced on gm that is not spare, and bank_hb's
+       on-capacitance was left out.
+     - high
+     - The next step's ladder counts both.
+     - Open, with ``hb_top`` in signoff/pending.
+   * - P5
+     - The CI aims were below the benches' cost, the resistance-extraction
+       configuration included the locked limits, and the pushing pair was
+       smaller than the settle test.
+     - medium
+     - Costs from one metric (the user CPU time that ``.ci/run`` prints),
+       signoff/loopgain-rc.toml standalone with its own rows, and the
+       pushing pair settled to 0.005% with the same 2 ps step in both runs.
+     - doc/runs.md (CI cost); the model's pushing_dfdi_mhz_per_ma.

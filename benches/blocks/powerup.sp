@@ -60,6 +60,13 @@ echo "vb_lb_us = $&lb_us"
 echo "vb_hb_us = $&hb_us"
 echo "vbq_hb_us = $&q_us"
 
+* slowest line, or a failing value when one never settled
+let lines_us = 999
+if lb_us > 0 and hb_us > 0 and q_us > 0
+  let lines_us = max(lb_us, max(hb_us, q_us))
+end
+echo "lines_us = $&lines_us"
+
 * supply current with en low once every line has settled
 meas tran idle avg i(vsupply) from=390u to=400u
 let idle_ua = -idle * 1e6

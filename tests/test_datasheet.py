@@ -171,3 +171,51 @@ def test_each_phase_noise_curve_has_its_own_colour():
 def test_power_up_time_is_not_invented():
     text = datasheet.power_up_text([])
     assert text.startswith("Not stated yet") and datasheet.POWER_UP_ROW in text
+
+
+class EndsRun:
+    """A run folder that holds the ends bench's post.log at each corner given."""
+
+    def __init__(self, folder, printed):
+        self.folder = folder
+        for corner, text in printed.items():
+            (folder / "spec/ends" / corner).mkdir(parents=True)
+            (folder / "spec/ends" / corner / "post.log").write_text(text)
+
+    def bench(self, name, corner):
+        path = self.folder / "spec" / name / corner
+        if not path.is_dir():
+            raise datasheet.InputError(f"{path} is missing")
+        return path
+
+
+def gate_over_drain(values):
+    return "".join(f"{end}_gate_over_drain_v = {value}\n" for end, value in zip(datasheet.ENDS, values))
+
+
+def test_class_c_rows_keep_each_corner_and_end(tmp_path):
+    run = EndsRun(tmp_path, {"tt": gate_over_drain([0.818, 0.771, 0.493, 0.411]),
+                             "ff_cold": gate_over_drain([0.729, 0.582, 0.12, 0.1225])})
+    rows = datasheet.class_c_rows(run, ["ff_cold", "tt"])
+    assert rows == [["ff_cold", "0.729", "0.582", "0.120", "0.122"], ["tt", "0.818", "0.771", "0.493", "0.411"]]
+
+
+def test_class_c_rows_without_a_corner_or_an_end_fail(tmp_path):
+    run = EndsRun(tmp_path, {"tt": gate_over_drain([0.818, 0.771, 0.493])})
+    with pytest.raises(datasheet.InputError):
+        datasheet.class_c_rows(run, ["tt"])
+    with pytest.raises(datasheet.InputError):
+        datasheet.class_c_rows(run, ["ss_hot"])
+
+
+def test_conduction_is_stated_only_from_a_run(tmp_path):
+    text = datasheet.conduction_text(tmp_path)
+    assert "was not run" in text
+    shares = {"lb_low": (0.548, 0.549), "lb_high": (0.577, 0.579), "hb_low": (0.579, 0.58), "hb_high": (0.418, 0.415)}
+    (tmp_path / "post.log").write_text("".join(f"{end}_m1_fraction = {m1}\n{end}_m2_fraction = {m2}\n"
+                                               for end, (m1, m2) in shares.items()))
+    text = datasheet.conduction_text(tmp_path)
+    assert "0.418 and 0.415 at hb_high" in text and "0.548 and 0.549 at lb_low" in text
+    (tmp_path / "post.log").write_text("lb_low_m1_fraction = 0.5\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.conduction_text(tmp_path)

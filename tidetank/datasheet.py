@@ -22,6 +22,8 @@ VOLTAGE_ROWS = ("device_voltage", "junction_voltage")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 POWER_UP_ROW = "tail_power_up"
+ENDS = ("lb_low", "lb_high", "hb_low", "hb_high")
+CONDUCTION_RUN = Path("build/run/conduction/spec/conduction/tt")
 LEFT_OUT = ("the flicker noise of the cores' pair devices, upconverted by the oscillation",
             "the varactor's conversion of the tank's own amplitude noise to phase noise",
             "the noise factor F of the active core linearised at its dc operating point, not weighted "
@@ -454,6 +456,29 @@ def power_up_text(tables):
             "filtered tail lines hold their operating point.")
 
 
+def class_c_rows(run, corners):
+    """The active pair's largest gate-over-drain voltage at each end and corner, from the ends bench."""
+    names = [f"{end}_gate_over_drain_v" for end in ENDS]
+    rows = []
+    for corner in corners:
+        printed = read_printed(run.bench("ends", corner) / "post.log", names)
+        rows.append([corner, *(f"{printed[name]:.3f}" for name in names)])
+    return rows
+
+
+def conduction_text(folder=CONDUCTION_RUN):
+    """The conduction fraction of each pair device at tt, or a plain statement that it was not run."""
+    names = [f"{end}_{device}_fraction" for end in ENDS for device in ("m1", "m2")]
+    if not (folder / "post.log").is_file():
+        return (f"The conduction block bench was not run for this datasheet ({folder} is missing; "
+                "`make conduction` runs it on the schematic at tt).")
+    printed = read_printed(folder / "post.log", names)
+    shares = ", ".join(f"{printed[f'{end}_m1_fraction']:.3f} and {printed[f'{end}_m2_fraction']:.3f} at {end}"
+                       for end in ENDS)
+    return (f"The conduction block bench at tt (schematic, {folder}) gives each pair device conducting "
+            f"over more than a tenth of its peak current for {shares} of the period.")
+
+
 def plot_tuning_gain(curves, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, data in curves.items():
@@ -634,6 +659,17 @@ def write(runs, out, corners, command):
     lines += ["", "The estimate leaves out:", ""]
     lines += [f"- {item}" for item in LEFT_OUT]
     lines += ["", "#### Power-up time of the filtered tail lines", "", power_up_text(tables), ""]
+    lines += ["### Class C", "",
+              "Each core is built for class C, with its gates coupled through capacitors and biased below "
+              "its drains and a tail capacitor on its common source. At 1.08 V neither a conduction of 0.40 "
+              "of the period nor a pair saturated at its current peak can be had beside the start-up and "
+              "swing rows, so both figures are printed and not judged. The conducting device stays "
+              "saturated at its peak while its gate sits less than a threshold (about 0.4 V) above its "
+              "drain.", "",
+              f"Largest gate-over-drain voltage of the active pair over the settled window, in V (ends bench, "
+              f"{main.folder}):", ""]
+    lines += markdown_table(["corner", *ENDS], class_c_rows(main, [corner["name"] for corner in limits]))
+    lines += ["", conduction_text(), ""]
     lines += ["", "### Tuning gain", "",
               "The model's tuning gain between adjacent points of its vtune grid, for the code that reaches "
               "4.4 GHz nearest vtune 0.55 V in each mode.", "",

@@ -16,4 +16,4 @@ Attempt 2 gains 29 MHz, about 8 fF referred to p1, and raises the bias chain's n
 
 ## Why the top is missed
 
-The top needs 6.496 GHz at ss_hot for 1.5% of margin, 8.8% above the present figure, or roughly 250 fF referred to p1 at 3.6 MHz a femtofarad. The attempts above reach about 12 fF. The inner inductance has no room, because lb_bottom is 3.149 GHz at ff_cold (build/work/top/ends1_ff_cold), only 1.6% under its limit. The row stays unmet in signoff/pending.
+The top needs 6.496 GHz at ss_hot for 1.5% of margin, 8.9% above the present figure. At about 3.5 MHz a femtofarad referred to p1 (half the top over C_min, 5.99 GHz over 851.6 fF in the cmin block bench at tt on the drawing with the switched tails) that is about 150 fF. The same slope puts the loss since the landing before the merge (6.327 to 5.963 GHz) at about 100 fF, not the 220 fF once written here. The attempts above reach about 12 fF. A uniform trim of the inner inductance has no room, because lb_bottom is 3.149 GHz at ff_cold (build/work/top/ends1_ff_cold), only 1.6% under its limit. Moving inductance between the inner half-turns and the outer segments, and the other levers of the capacitance ladder, have not been priced yet. The row stays unmet in signoff/pending.

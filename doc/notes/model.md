@@ -164,11 +164,13 @@ With the tail's path through the swing counted, the tail line sets the phase noi
 
 After the quiet tail lines and switched tail segments were merged, the drawn cores no longer match their schematics, so the model was run with `--schematic` (build/work/merged_ss_hot, build/work/merged_tt). These figures are from the schematic and are not comparable with the extracted ones above. At ss_hot the judged setting is hb 6 at vtune 0.466 V, and pn_4g4_dbc is -115.6 dBc/Hz against a white term of -116.9. The tail lines are now 0.68 nV/√Hz at 1 MHz, and their terms are -154.3 dBc/Hz (vb_hb) and -152.8 dBc/Hz (vbq_hb, the code segments' line, counted with its own gm). The tail device's drain noise gives -142.2 dBc/Hz, and vvar (-125.6) and vg_hb (-126.8) are now the largest FM terms. The model took 344 s of user time there.
 
+At tt both modes reach 4.4 GHz on the schematic, and the low band is the worse: lb 0 at vtune 0.513 V gives -114.7 dBc/Hz (hb -115.0), with a white term of -119.2, vg_lb at -118.2 as the largest FM term, the tail line at -143.5 and the tail device at -137.1 dBc/Hz. fomt_dbc is -196.8 with 5.31 mW of core power, and freq_error_pct is 0.94%. The pushing pair at lb 0 (221 uA drawn and fed) gives -4.35 MHz/mA against the model's -4.10, so pushing_ratio is 0.943 and tail_pushing is met there. The run took 2643 s of user time, of which the pair took 326 s and the agreement transients 1697 s.
+
 ### Pushing pair
 
 At tt, hb 6, vtune 0.689 V, the pair of transients with 299 uA drawn from and fed into the tail node of core_hb settled at 4.41014 and 4.41516 GHz (the last two windows of 20 cycles within 0.6 and 0.1 ppm), and their swings were 0.752 and 0.676 V. That is -8.40 MHz/mA and 126 mV/mA. The model gives -5.91 MHz/mA and 81.5 mV/mA, so pushing_ratio is 0.704 and the row tail_pushing misses its 0.75.
 
-The model's df/dA is close to the transistors', and the shortfall is in its swing. With the loss held fixed, the model's core tables alone move the swing by about 130 mV/mA, as the transistors do. The model's loss at the active port, however, rises with the swing by about 8.4 mS/V (13.58 to 13.99 mS over the pair's step), and nearly all of that comes from the idle core_lb, whose large-signal conductance at p1 goes from -0.06 mS at 0.87 V to 0.76 mS at 1.16 V as its pair starts to conduct (p1 swings 1.43 times p3 in mode 1). That step lies between two levels of the idle core's table, which is read by straight lines, and at the mode's mean swing ratio, so the onset is placed only coarsely. A finer level grid for the idle cores around 1 V at p1, or the idle core's table at the judged setting's own swing ratio, is the next thing to try. Until then the tail terms are understated by about 3 dB: with the pair's df/dI the tail line term at tt would be -98.0 dBc/Hz.
+The model's df/dA is close to the transistors', and the shortfall is in its swing, which the low band at lb 0 on the schematic with the quiet tail lines does not show (ratio 0.943). With the loss held fixed, the model's core tables alone move the swing by about 130 mV/mA, as the transistors do. The model's loss at the active port, however, rises with the swing by about 8.4 mS/V (13.58 to 13.99 mS over the pair's step), and nearly all of that comes from the idle core_lb, whose large-signal conductance at p1 goes from -0.06 mS at 0.87 V to 0.76 mS at 1.16 V as its pair starts to conduct (p1 swings 1.43 times p3 in mode 1). That step lies between two levels of the idle core's table, which is read by straight lines, and at the mode's mean swing ratio, so the onset is placed only coarsely. A finer level grid for the idle cores around 1 V at p1, or the idle core's table at the judged setting's own swing ratio, is the next thing to try. Until then the tail terms are understated by about 3 dB: with the pair's df/dI the tail line term at tt would be -98.0 dBc/Hz.
 
 ### Doubled MSB
 

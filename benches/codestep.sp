@@ -10,10 +10,11 @@
 set wr_singlescale
 set wr_vecnames
 
-* en high from the operating point with the tank started near its swing; 40 ns after each step
+* en high from the operating point with the tank started near its swing, settled by 6 ns;
+* 25 ns after each step
 alterparam held=1
-alterparam tstep=20n
-alterparam tback=60n
+alterparam tstep=10n
+alterparam tback=35n
 
 * low band, lb 7 to 8 and back: every low-band bit changes
 alterparam mode=0
@@ -24,7 +25,7 @@ alterparam hbcode=7
 alterparam stephb=7
 alterparam start=30m
 reset
-tran 1p 100n 0 2p
+tran 1p 60n 0 2p
 let vtank = v(xdut.p1) - v(xdut.p2)
 let vdiv = v(div_p) - v(div_n)
 let vpin = v(lb3)
@@ -39,7 +40,7 @@ alterparam hbcode=3
 alterparam stephb=4
 alterparam start=32m
 reset
-tran 1p 100n 0 2p
+tran 1p 60n 0 2p
 let vtank = v(xdut.p3) - v(xdut.p4)
 let vdiv = v(div_p) - v(div_n)
 let vpin = v(hb2)

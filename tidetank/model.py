@@ -47,7 +47,7 @@ AGREEMENT_STOPS_S = {0: (11e-9, 22e-9), 1: (22e-9, 44e-9)}
 AGREEMENT_CYCLES = 10
 # the transients of each mode are shared among this many ngspice runs at once, which keeps
 # the bench's wall time within its time-out; the cpu time is the same
-AGREEMENT_PROCESSES = 2
+AGREEMENT_PROCESSES = 4
 # a largest step of 4 ps moved lb 0 at tt by 0.28%
 AGREEMENT_STEP_S = 2e-12
 START_EDGE_S = 10e-12

@@ -104,7 +104,20 @@ rc/tidetank-rc.toml has Magic extract the five drawn cells with resistance (`par
 | present | banks | 1.412 | 1.422 | 6.02 mS | 8.77 mS | 2.22 mS | 3.06 mS | build/work/banks/rc4-banks |
 | present | all five | 0.963 | 0.694 | 7.04 mS | 12.58 mS | 2.22 mS | 3.06 mS | build/work/banks/rc4 |
 
-With all five cells extracted with resistance the varactor adds 3.7 mS at p3 and each core loses about a fifth of its negative conductance (8.50 to 6.78 mS in core_lb, 12.47 to 8.74 mS in core_hb), mostly through its vss net (doc/notes/layout-rf-paths.md). Magic's resistance extraction ran on every cell, the varactor included.
+The "present" rows are the drawing of the model landing. With all five cells extracted with resistance each core lost about a fifth of its negative conductance through its vss net, and the 3.7 mS that the varactor seemed to add came from comparing two runs of an earlier drawing; on the later drawing it adds about 0.11 mS (doc/notes/varactor-rc-loss.md).
+
+The cores' vss paths were then rebuilt as via walls with both rails pinned (doc/notes/core-vss-path.md), the tails split into switched segments (doc/notes/tail-segments.md), and the long via areas of the cores, the varactor and the banks painted in pieces, which Magic's resistance extraction otherwise joins at one point (doc/notes/bank-rc-loss.md). signoff/loopgain-rc.toml now runs the loop-gain bench on the resistance extraction in CI, with the project rows loop_gain_lb_rc and loop_gain_hb_rc. Loopgain block bench at ss_hot, g_core and g_load as the bench prints them:
+
+| drawing | extraction | lb gain | g_core lb | g_load lb | hb gain | g_core hb | g_load hb | run |
+|---|---|---|---|---|---|---|---|---|
+| model landing | c | 1.536 | -8.49 mS | 5.53 mS | 1.563 | -12.38 mS | 7.92 mS | build/work/vss/before-c |
+| model landing | rc | 1.112 | -6.78 mS | 6.09 mS | 0.967 | -8.73 mS | 9.03 mS | build/work/vss/before-rc |
+| vss walls, varactor vias in pieces | c | 1.536 | -8.49 mS | 5.53 mS | 1.563 | -12.38 mS | 7.92 mS | build/work/vss/after4-c |
+| vss walls, varactor vias in pieces | rc | 1.351 | -8.21 mS | 6.08 mS | 1.281 | -11.51 mS | 8.98 mS | build/work/vss/after4-rc |
+| switched tails, bank vias in pieces | c | 1.559 | | | 1.577 | | | build/work/tails/lg-c |
+| switched tails, bank vias in pieces | rc | 1.399 | | 5.95 mS | 1.333 | | 8.73 mS | build/work/tails/lg-rc-1 |
+
+Shorting every core resistor of the resistance extraction gave 1.405 and 1.396 (build/work/vss/short), so what is left lies in the banks: bank_lb reads 1.89 mS with capacitance only and 2.14 mS with resistance, bank_hb 2.19 and 2.76 mS (loss block bench at ss_hot, build/work/tails/loss-c and loss-rc). Both rows stay in signoff/pending.
 
 ## Capacitance of the present drawing
 
@@ -123,14 +136,15 @@ The bank_lb drawing with the landed spines in place of the via walls (build/work
 
 ## What the sign-off does not see
 
-The sign-off extracts capacitance only and trusts the kit's models, so four effects are covered by the project's own benches.
+The sign-off extracts capacitance only and trusts the kit's models, so these effects are covered by the project's own benches.
 
 | effect | covered by |
 |---|---|
-| resistance of the drawing | each layout script prints the cut count and series resistance of its RF paths; rc/tidetank-rc.toml runs the loss and loop-gain block benches on a resistance-and-capacitance extraction (table above) |
+| resistance of the drawing | each layout script prints the cut count and series resistance of its RF paths and of each tail segment's path to vss; signoff/loopgain-rc.toml judges the loop gain on Magic's resistance-and-capacitance extraction in every CI run (table above) |
 | the models at 4 to 7 GHz | benches/blocks/varactor_cv.sp sets the quasi-static varactor against the kit's non-quasi-static model with its gate terms taken out; the pairs' error was bounded the same way on the loop-gain bench (doc/notes/varactor-sizing.md) |
-| noise of the bias lines | benches/blocks/bias_noise.sp, and the model's FM term for every line and gate resistor that faces the tank (pn_fm_* figures) |
-| settling of the bias lines | ends, function and core print the slope of vvar, vmid and the active gate and tail lines over their judged window; the model's transients start at the operating point |
+| noise of the bias lines | benches/blocks/bias_noise.sp (0.49 to 0.69 nV/√Hz at 1 MHz at the tail gates, schematic, doc/notes/quiet-tail.md), and the model's FM term for every line and gate resistor that faces the tank |
+| settling of the bias lines | the powerup bench and its row tail_power_up (the filtered tail lines within 1 mV 74 to 97 us after the supply rises, schematic); startup and modestep print each line's droop at the edges; ends, function and core print the slopes of vvar, vmid and the active gate and tail lines over their judged window |
+| the tail current's path to the frequency through the swing | the model's tail terms from its large-signal solve with the tail current stepped 5% each way, the tail device's drain noise as a term of its own, and the pushing pair of transistor transients at tt against the model's df/dI (row tail_pushing, doc/notes/model.md) |
 
 ## Model
 

@@ -1,6 +1,6 @@
 # tidetank
 
-tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local-oscillator path of a multi-band transceiver, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). One 5-port tapped inductor carries both modes. Its outer three-turn path (p1, p2) is driven by a core biased for class C for the low band and its inner two-turn path (p3, p4) by a second such core for the high band. A mode is chosen by enabling the tail of one core, so no switch touches the inductor. A 4-bit bank on the outer ports, a 3-bit bank on the inner ports and one MOS varactor tune the frequency, and a CML buffer on the inner ports drives the divider. The target is gapless coverage from 3.2 to 6.4 GHz at every corner.
+tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local-oscillator path of a multi-band transceiver, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). One 5-port tapped inductor carries both modes. Its outer three-turn path (p1, p2) is driven by a core biased for class C for the low band and its inner two-turn path (p3, p4) by a second such core for the high band. A mode is chosen by switching on the tail segments of one core, so no switch touches the inductor. A 4-bit bank on the outer ports, a 3-bit bank on the inner ports and one MOS varactor tune the frequency, and a CML buffer on the inner ports drives the divider. The target is gapless coverage from 3.2 to 6.4 GHz at every corner.
 
 ```
             vdd -- ct
@@ -12,7 +12,7 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
           |                                        |
  gate_bias (replica gate bias, tail caps, vmid, vvar)
                                                    +- buffer -- div2 -- div_p, div_n
- bias (iref mirror, en and mode decode) -- tails of core_lb, core_hb, buffer, div2
+ bias (iref mirror, filtered tail lines, segment switch drivers) -- tails of core_lb, core_hb, buffer, div2
 ```
 
 ## Results
@@ -70,7 +70,7 @@ make sim         # the whole IP at typical in both modes, with its figures
 make datasheet   # doc/datasheet.md and its curves from the folders that signoff run leaves
 ```
 
-Outside CI, `make crossings` runs each block's shortest bench with the passives against the transistors, `make codestep-phases` runs the code steps at three more phases of the tank, and `rc/tidetank-rc.toml` runs the loss and loop-gain block benches on a resistance-and-capacitance extraction.
+Outside CI, `make crossings` runs each block's shortest bench with the passives against the transistors, `make codestep-phases` runs the code steps at three more phases of the tank, `make conduction` prints each pair device's conduction fraction at tt on the schematic, and `rc/tidetank-rc.toml` runs the loss and loop-gain block benches on a resistance-and-capacitance extraction. `tools/deck_times.py build/signoff/NAME` adds up the minutes of each bench of a sign-off run from its run folders.
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/tidetank.toml BENCH --corner CORNER --out build/work/NAME` runs one bench at one corner by hand.
 
@@ -87,7 +87,7 @@ Outside CI, `make crossings` runs each block's shortest bench with the passives 
 | iref | input | 50 uA into the pin |
 | div_p, div_n | output | CML divider output at half the tank frequency |
 
-Logic pins switch between vss and vdd. The testbenches drive every logic pin through 1 kohm. en rises with a 50 ps edge, and the code-step and mode-step benches move the mode and bank pins with 50 ps edges. iref comes from a current source with 1 Mohm in parallel, and div_p, div_n are loaded with a latch input that has its own bias.
+Logic pins switch between vss and vdd. The testbenches drive every logic pin through 1 kohm. en rises with a 50 ps edge, and the code-step and mode-step benches move the mode and bank pins with 50 ps edges. iref comes from a current source with 1 Mohm in parallel, and div_p, div_n are loaded with a latch input that has its own bias. The tail lines are filtered and stay biased while en is low (0.51 mA of idle current at tt, schematic), so they must be given about 100 us after the supply rises before en is asserted; the row tail_power_up judges that time at every corner.
 
 ## Layout of the sources
 
@@ -97,6 +97,6 @@ Logic pins switch between vss and vdd. The testbenches drive every logic pin thr
 | spice/ | ind5 (the lumped inductor model), div2, tank, vco and tidetank |
 | layout/ | the Magic scripts of the five drawn tank-core cells |
 | benches/ | the sign-off decks (ends, function, startup, divider, codestep, modestep, core) and block benches in benches/blocks/ |
-| tidetank/ | waveform measurement, the seeded start-up noise and the finger merge of the extraction |
-| signoff/ | the two configurations (the whole IP, the drawn tank core), the locked limits and the pending list |
+| tidetank/ | waveform measurement, the seeded start-up noise, the finger merge of the extraction, the model and the datasheet generator |
+| signoff/ | the three configurations (the whole IP, the drawn tank core, the loop gain on the resistance extraction), the locked limits and the pending list |
 | doc/ | design review, budget, run records and design notes |

@@ -62,19 +62,19 @@ foreach run 1 2 3 4
   end
   reset
   delete all
-  let next = 8n
+  let next = 12n
   stop when time > $&next
   tran 1p 35n 0 2p
 
-  * settled stop: tank and lines over two windows of 2 ns; post judges the last 20 cycles again
+  * settled stop: tank and lines over two windows of 4 ns, which hold the last 20 cycles that post judges again
   dowhile 1
     let vtank = v($pos) - v($neg)
     let now = time[length(time) - 1]
     if now gt 34.9n
       break
     end
-    let middle = now - 2n
-    let first = now - 4n
+    let middle = now - 4n
+    let first = now - 8n
     let settle_early = 0
     let settle_late = 0
     let settle_t0 = 0

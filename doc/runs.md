@@ -77,8 +77,10 @@ The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb 
 | 3 | as 2, bank_hb's hold resistors back at 10 kohm | 0.221 V, 0.048 V | 2 |
 | 4 | a driver in each bit, pull-downs of 0.5 um (bank_lb) and 1.5 um (bank_hb) a unit, schematic (build/work/banks/cs-sch1) | 0.322 V, 0.169 V | 2 |
 | 5 | as 4 with bank_hb's pull-downs at 4.5 um a unit, drawn, extracted core (build/work/banks/codestep-x) | 0.364 V, 0.342 V | 2 |
+| 6 | as 5, with the switched tail segments and filtered tail lines, the tank started near its swing, 20 ns before the first step and 40 ns after each (build/work/codestep-short) | 0.370 V, 0.328 V | 2 |
+| 7 | as 6 with 10 ns before the first step and 25 ns after each, the code-step bench of CI (build/work/codestep-short2) | 0.361 V, 0.346 V | 2 |
 
-The step from hb 3 to 4 switches four sevenths of bank_hb at once, and the tank loses most of its energy into the units that change state, whatever their bias path does. Attempts 1 to 3 ran without the pull-downs in the layouts, and on the extracted core of that revision the tank stopped at both up steps. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back.
+The step from hb 3 to 4 changes the state of all seven units of bank_hb at once (bits 0 and 1 off, bit 2 on), and the tank loses most of its energy into the units that change state, whatever their bias path does. The old summed tail lines give the same swings as the switched segments on the schematic (0.332 and 0.282 V against 0.332 and 0.283 V, doc/notes/quiet-tail.md), so the tail is not the cause. Attempts 6 and 7 differ only in the phase at which the steps meet the tank. Attempts 1 to 3 ran without the pull-downs in the layouts, and on the extracted core of that revision the tank stopped at both up steps. The mode-step bench at ss_hot on the schematic with the pull-downs reached 0.5 V and divided 22.2 ns after the change to mode 1 and 10.6 ns after the change back. With the switched tail segments on their filtered lines the new core's current is there within a nanosecond: on the extracted core at ss_hot, with 30 ns in each mode, the mode-step bench reaches 0.5 V and divides 0.36 ns after the change to mode 1 and 1.25 ns after the change back (build/work/modestep-short2).
 
 The loss at a step depends on the phase of the tank at the pin edge (doc/notes/bank-code-step.md). A copy of the code-step deck with both steps delayed by a shift and the bank nodes saved (build/work/banks/exp/codestep_phase.sp, run through a configuration that adds it as a bench, `--at shift=...`) gave on the extracted core at ss_hot:
 

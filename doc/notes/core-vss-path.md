@@ -21,7 +21,7 @@ Magic's resistance extraction joins each via area to its metals at one point, so
 | bottom row drains to the pair's sources | 4.63 ohm | 0.70 ohm | 4.97 ohm | 0.49 ohm |
 | p sources to n sources | 1.59 ohm | 1.01 ohm | 1.92 ohm | 0.77 ohm |
 
-The figures are solved from Magic's resistance network of each core (build/work/vss/before-rc and build/work/vss/after4-rc, cells/CELL/rc/flat.spice), with the right rail as the extraction's port. The layout scripts print the same paths from the kit's tables as `rf path tail to vss` and `rf path tail row drains`, 0.12 ohm and 0.42 to 0.55 ohm. The extraction reads more than the scripts because only one rail is its port and because it puts each finger's source at the far end of its stripe.
+The figures are solved from Magic's resistance network of each core (build/work/vss/before-rc and build/work/vss/after4-rc, cells/CELL/rc/flat.spice), with the right rail as the extraction's port. The layout scripts of this drawing printed the same paths from the kit's tables as 0.12 ohm and 0.42 to 0.55 ohm; since the tails were split into switched segments they print each segment's path as `tail SEGMENT to vss` (doc/notes/tail-segments.md). The extraction reads more than the scripts because only one rail is its port and because it puts each finger's source at the far end of its stripe.
 
 ## Checks
 

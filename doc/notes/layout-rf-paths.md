@@ -30,8 +30,8 @@ The sn contacts of a bank bit are one stripe more than the sp contacts. Every ba
 
 With the banks alone extracted with resistance, the loop gains at ss_hot are 1.412 and 1.422, 8% and 10% under the capacitance-only figures of the same drawing, where the landed banks gave 0.886 and 0.848. The rest of the bank loss lies in the switch fingers, contacts and top-plate strips rather than the vias. With all five cells extracted with resistance, two losses remain that the bank walls cannot reach:
 
-- The varactor adds 3.7 mS at p3 in the high band.
-- The cores lose about a fifth of their negative conductance. Shorting the resistors of each core net in turn in the extracted core netlists (configurations under build/work/banks/short) showed that the core's vss net carries most of it: with the vss resistors shorted the loop gains were 1.461 and 1.404 instead of 1.206 and 1.075, while the tail, drain and gate nets moved them by 0.01 to 0.07 each. The pair's bodies reach vss through the 0.3 um tap strip under the pair, whose first metal runs the whole width of the cell and meets the ground rails through single-cut stacks at its two ends.
+- The varactor seemed to add 3.7 mS at p3 in the high band. That figure compared two runs of an earlier drawing; on the later one it adds about 0.11 mS, from gate via rows that Magic's resistance extraction joined at one point (doc/notes/varactor-rc-loss.md).
+- The cores lose about a fifth of their negative conductance. Shorting the resistors of each core net in turn in the extracted core netlists (configurations under build/work/banks/short) showed that the core's vss net carries most of it: with the vss resistors shorted the loop gains were 1.461 and 1.404 instead of 1.206 and 1.075, while the tail, drain and gate nets moved them by 0.01 to 0.07 each. The pair's bodies reach vss through the 0.3 um tap strip under the pair, whose first metal runs the whole width of the cell and meets the ground rails through single-cut stacks at its two ends. The vss buses and rails were rebuilt as via walls afterwards (doc/notes/core-vss-path.md), and signoff/loopgain-rc.toml now judges the loop gain on this extraction in CI.
 
 ## Capacitance
 

@@ -17,44 +17,48 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from `signoff run signoff/tidetank.toml` and `signoff run signoff/tankcore.toml` in one run of `.ci/run` on a clean clone of the revision that merged the via walls, the bank drivers and the 0.4 um varactor (the model bench included). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout with capacitance only, merged by finger and by bias-chain segment (doc/notes/merged-extraction.md); the rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. doc/datasheet.md gives every row by corner with the curves; it was generated from a copy of that run's build/signoff folders (build/ci/).
+These figures come from two clean-clone runs of `.ci/run` in the step that added the switched tail segments and filtered tail lines (`signoff run` on signoff/tidetank.toml, signoff/tankcore.toml and signoff/loopgain-rc.toml). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, with capacitance only and merged by finger and by bias-chain segment (doc/notes/merged-extraction.md), except in signoff/loopgain-rc.toml, which extracts them with resistance too. The rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. The model rows at tt come from the first clean-clone run of this step and the rest from the second, whose model had not ended when this table was written; the code overlaps at tt were not read from either. doc/datasheet.md still holds the previous revision's run: `.ci/run` writes this revision's datasheet to build/datasheet, and the committed copy has not been regenerated from it.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
 | lb_bottom (lb 15, hb 7, vtune 0.2 V) | at most 3.2 GHz | 3.003 GHz | 3.148 GHz at ff_cold | met |
 | hb_top (hb 0, lb 0, vtune 0.9 V) | at least 6.4 GHz | 6.019 GHz | 5.963 GHz at ss_hot | missed, pending |
 | core_top (tank core configuration) | at least 6.4 GHz | 6.019 GHz | 5.963 GHz at ss_hot | missed, pending |
-| band_overlap | at least 1 MHz | 233 MHz | 211 MHz at ss_cold | met |
-| swing_lb_low, lb 15 | at least 0.5 V | 1.092 V | 0.825 V at ss_hot | met |
-| swing_lb_high, lb 0 | at least 0.5 V | 1.046 V | 0.861 V at ss_hot | met |
-| swing_hb_low, hb 7 | at least 0.5 V | 0.714 V | 0.537 V at ff_cold | met |
-| swing_hb_high, hb 0 | at least 0.5 V | 0.634 V | 0.567 V at ss_cold | met |
-| startup_lb, ss_cold, 12 samples | at most 40 ns | | 12.2 to 14.1 ns | met |
-| startup_hb, ss_cold, 12 samples | at most 40 ns | | 18.2 to 21.1 ns | met |
+| band_overlap | at least 1 MHz | 233 MHz | 208 MHz at ss_cold | met |
+| swing_lb_low, lb 15 | at least 0.5 V | 1.103 V | 0.850 V at ss_hot | met |
+| swing_lb_high, lb 0 | at least 0.5 V | 1.026 V | 0.858 V at ss_hot | met |
+| swing_hb_low, hb 7 | at least 0.5 V | 0.717 V | 0.526 V at ff_cold | met |
+| swing_hb_high, hb 0 | at least 0.5 V | 0.619 V | 0.539 V at ff_cold | met |
+| startup_lb, ss_cold, 12 samples | at most 40 ns | | 7.3 to 10.0 ns | met |
+| startup_hb, ss_cold, 12 samples | at most 40 ns | | 6.8 to 7.9 ns | met |
 | divider_ratio, ss_hot | 2 | | 2.000 | met |
-| divider_swing, ss_hot | at least 0.3 V | | 0.373 V | met |
+| divider_swing, ss_hot | at least 0.3 V | | 0.372 V | met |
 | function_lb, function_hb | 2 | 2.000, 2.000 | 2.000 at every corner | met |
-| power | at most 20 mW | 16.4 mW | | met |
-| code_overlap_lb (model) | at least 1 MHz | 33.3 MHz | 25.2 MHz at ss_hot | met |
-| code_overlap_hb (model) | at least 1 MHz | 85.9 MHz | 53.8 MHz at ss_hot | met |
-| phase_noise, 1 MHz from 4.4 GHz (model estimate) | at most -108 dBc/Hz | -113.4 dBc/Hz | -111.3 dBc/Hz at ff_cold | met |
-| model_agreement (model against transistors) | at most 2% | 0.65% | | met |
-| phase_noise_stretch (model estimate) | at most -114 dBc/Hz | -113.4 dBc/Hz | -111.3 dBc/Hz at ff_cold | stretch, missed |
-| fomt_stretch (model) | at most -200 dBc/Hz | -194.2 dBc/Hz | | stretch, missed |
-| device_voltage (own row, every corner) | at most 1.5 V | 1.421 V | 1.452 V at ff_cold | met |
-| junction_voltage (own row, every corner) | at most 12 V | 1.708 V | 1.878 V at ff_cold | met |
+| power | at most 20 mW | 16.7 mW | | met |
+| code_overlap_lb (model) | at least 1 MHz | | 25.0 MHz at ss_hot | met |
+| code_overlap_hb (model) | at least 1 MHz | | 54.7 MHz at ss_hot | met |
+| phase_noise, 1 MHz from 4.4 GHz (model estimate, every term) | at most -108 dBc/Hz | -116.7 dBc/Hz | -116.0 dBc/Hz at ss_hot | met |
+| model_agreement (model against transistors) | at most 2% | 0.60% | | met |
+| phase_noise_stretch (model estimate) | at most -114 dBc/Hz | -116.7 dBc/Hz | -116.0 dBc/Hz at ss_hot | stretch, met |
+| fomt_stretch (model) | at most -200 dBc/Hz | -197.5 dBc/Hz | | stretch, missed |
+| tail_pushing (own row, tt) | 0.75 to 1.25 | 0.590 | | missed, pending |
+| device_voltage (own row, every corner) | at most 1.5 V | 1.434 V | 1.443 V at ff_cold | met |
+| junction_voltage (own row, every corner) | at most 12 V | 1.714 V | 1.872 V at ff_cold | met |
 | divider ratio at all four ends (own rows) | 2 | 2.000 | 2.000 at every corner | met |
 | divider_mismatch (own row, ss_hot, 12 samples) | 2 | | 2.000 in every sample | met |
-| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.536 and 1.563 | missed, pending |
-| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 27.2 and 12.3 ns | met |
-| codestep swing (own rows, ss_hot) | at least 0.4 V | | 0.355 V (lb), 0.327 V (hb) | missed, pending |
+| hb_starts_tt (own row) | at least 1 | 1.789 | | met |
+| loop_gain_lb, loop_gain_hb (own rows, ss_hot) | at least 1.6 | | 1.559 and 1.577 | missed, pending |
+| loop_gain_lb_rc, loop_gain_hb_rc (own rows, ss_hot, resistance extracted) | at least 1.6 | | 1.399 and 1.333 | missed, pending |
+| modestep_to_hb, modestep_to_lb (own rows, ss_hot) | at most 40 ns | | 0.36 and 1.25 ns | met |
+| codestep swing (own rows, ss_hot) | at least 0.4 V | | 0.361 V (lb), 0.346 V (hb) | missed, pending |
 | codestep ratios (own rows, ss_hot) | 2 | | 2.000 after every step | met |
+| tail_power_up (own row, every corner) | at most 150 us | 84 us | 97 us at ss_hot | met |
 
-The high-band top misses by 6.8% at ss_hot. The varactor with a channel short enough for its loss at 4 to 7 GHz, its 10 pF coupling and the via walls that keep resistance out of the RF paths added about 220 fF referred to p1, and lb_bottom keeps only 1.6% at ff_cold, so the inductor has no room (doc/notes/high-band-top.md, doc/budget.md). With resistance extracted in all five cells the loop gain at ss_hot is 0.963 and 0.694, so the cores' vss path and the varactor are still open work for silicon (doc/runs.md). The cores are biased for class C, but the conduction block bench at tt shows each device conducting for 0.47 to 0.56 of the period. The reasons and the open work stand in `signoff/pending`.
+The high-band top misses by 6.8% at ss_hot, and lb_bottom keeps only 1.6% at ff_cold, so the two ends form one capacitance ratio that a uniform inductor trim cannot move; pricing the levers of the capacitance ladder is the next step's work (doc/notes/high-band-top.md). With resistance extracted in all five cells the loop gain at ss_hot is 1.399 and 1.333. The cores' tail paths read under 0.5 ohm and what is left lies in the banks (doc/runs.md). The tail lines are fixed and filtered at 0.5 to 0.7 nV/√Hz at 1 MHz, and the mode and code steps are made by switched tail segments, so the tail's path to the frequency through the swing no longer sets the phase noise. The cores are built for class C but conduct for 0.45 to 0.54 of the period at tt, and core_lb runs into triode at its peak (doc/notes/core-conduction.md). The reasons and the open work stand in `signoff/pending`.
 
 ![Tank and divider waveforms at tt in both modes](doc/function_tt.png)
 
-The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted, from the same CI run, drawn by `tools/plot_function.py` from that run's function/tt folder.
+The plot shows the last 2 ns of the `function` bench at tt with the tank core extracted, from the previous revision's CI run, drawn by `tools/plot_function.py` from that run's function/tt folder; it has not been redrawn with the switched tails.
 
 ![The five drawn tank-core cells](doc/layout.png)
 

@@ -150,33 +150,36 @@ The sign-off extracts capacitance only and trusts the kit's models, so these eff
 
 ## Model
 
-The model bench in the clean-clone CI run, on the merged cells (tank core extracted for the block benches and the transients):
+The model bench on the drawing with the switched tails and filtered tail lines, tank core extracted for the block benches, the agreement transients and the pushing pair. tt, ss_cold and ff_cold are from the first clean-clone CI run of this step, ss_hot from the second (the two differ only in the settled stop of ends, function and core). The code overlaps at ss_cold and ff_cold are from `signoff sim` runs of the same revision (build/work/int-model-ss_cold, build/work/int-model-ff_cold), which printed the same phase noise.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lb_code_overlap_mhz | 33.3 | 25.2 | 26.3 | 31.2 |
-| hb_code_overlap_mhz | 85.9 | 53.8 | 61.8 | 100.8 |
-| pn_4g4_dbc (estimate) | -113.4 | -114.0 | -115.8 | -111.3 |
-| freq_error_pct | 0.65 | | | |
-| CPU time | 66.8 min | 12.1 min | 17.9 min | 12.2 min |
+| lb_code_overlap_mhz | | 25.0 | 25.4 | 31.7 |
+| hb_code_overlap_mhz | | 54.7 | 61.9 | 102.7 |
+| pn_4g4_dbc (estimate) | -116.7 | -116.0 | -118.4 | -116.2 |
+| pn_white_dbc | -119.3 | -117.0 | | |
+| pn_tail_dfdi_mhz_per_ma | -4.99 | -1.21 | | |
+| pn_fm_tail_hb_dbc, pn_fm_tail_device_hb_dbc | | -157.3, -145.8 | | |
+| fomt_dbc | -197.5 | | | |
+| freq_error_pct | 0.60 | | | |
+| pushing_dfdi_mhz_per_ma, pushing_ratio | -8.45, 0.590 | | | |
 
-Before the bias lines were filtered and the varactor replaced, the same bench gave -85.7 dBc/Hz at tt and -98.4 at ss_hot, set by the flicker noise of vvar's mirror. At tt the 24 agreement transients took 50 CPU-minutes of the 66.8, because each high-band code needs 22 ns before its swing holds within 1%, and the block and large-signal decks took 11 minutes. The transients run four at a time, so the bench ends within its time-out while the rest of CI shares the cores.
+Every corner meets phase_noise with the tail counted. Before the quiet tail the same bench gave -101.0 dBc/Hz at tt, set by the summed tail line through the swing (doc/notes/model.md). The largest FM terms are now vvar's and vg_hb's, about 9 to 10 dB under the white term at ss_hot. The pushing pair at tt moves -8.45 MHz/mA while the model predicts -4.99 MHz/mA, so the project row tail_pushing misses; on the schematic the same pair gave 0.943.
 
 ## CI cost
 
-The plan's budget for one whole CI run is 150 CPU-minutes. A clean-clone `.ci/run` under `/usr/bin/time` (empty HOME, 8 cores) took 18893 s of user time (315 CPU-minutes) and 63 minutes of wall time, with the doubled-MSB fault failing to apply, so its model rerun is not in that figure. The rebased fault, run by `signoff run signoff/tidetank.toml --only faults` on the final revision, took 124.8 CPU-minutes for its model at four corners and took lb_code_overlap_mhz to -419 MHz at tt and -427 to -428 MHz at the other corners. The bench columns below add up each run's deck times from its folder, with one ngspice thread a run.
+The plan's budget for one whole CI run is 150 CPU-minutes, and `.ci/run` now prints the user and system time of its children (the `times` line) at its end. The first clean-clone run of this step (empty HOME, 8 cores) was stopped during the doubled-MSB fault's model rerun, after its settled stop had failed at ss_cold. By the kernel's accounting of that run, signoff/tidetank.toml had spent 12976 s (216 CPU-minutes) of its children's user time on its rows, and the whole run about 240 CPU-minutes with the other two configurations and the fault. The fault's model rerun at ss_hot took 540 s of decks in an earlier run (doc/notes/model.md), against 124.8 CPU-minutes when it reran the model at four corners.
 
-| bench | what it needs | aim, CPU-minutes | measured, CPU-minutes |
-|---|---|---|---|
-| ends | four transients at four corners, stopped once settled | 30 | 61.2 |
-| function | mid codes at four corners, the power codes at tt only | 25 | 38.0 |
-| startup | 12 samples, each stopped just after its 0.4 V crossing | 25 | 41.7 |
-| divider and its 12 samples | | 12 | 12.6 |
-| codestep, modestep | one phase each in CI | 15 | 32.6 |
-| model | block benches at four corners and 24 short transients at tt | 15 | 109.0 |
-| faults | the MSB fault's model rerun, the coupling fault's function run at tt | 18 | 15.0 and 124.8 |
-| core_top, loop gain, the rest | | 10 | 13.2 |
-| total | | 150 | about 440 |
+The table gives, for the second clean-clone run, the minutes each bench's run folders span (`tools/deck_times.py`). Each run is one ngspice thread, but up to eight runs and the model's four agreement decks shared the machine's eight hardware threads, so these spans overstate CPU time under load: the ends bench at tt took 718 s of user time alone on a quiet machine before the settled stop, 9.1 minutes with it, and its four corners span 29.6 minutes here.
 
-The whole run is far over its budget, and on a machine with two cores it would not end within 120 minutes. Every transient of the IP became two to three times dearer with the merged cells: the core bench at tt took 79 s on the previous cells and 182 s on these (doc/notes/merged-extraction.md), from the bank drivers and pull-downs and the varactor's extracted bias chain and wiring. The model's large-signal deck carries 36 varactor copies, and its agreement transients dominate. The cost stays an open item in signoff/pending.
+| bench | aim, CPU-minutes | span in the second clean-clone run, minutes |
+|---|---|---|
+| ends | 30 | 29.6 |
+| function | 25 | 18.3 |
+| startup | 25 | 26.5 |
+| divider and its 12 samples | 12 | 11.9 |
+| codestep, modestep | 15 | 15.7 and 8.2 |
+| model, four corners | 25 | 19 to 23 each for its block and large-signal decks alone; the tt decks print their CPU time in their logs |
+| core (tankcore), loop gain (both configurations), power-up | 8 | 7.8, 5.8, 1.1 |
 
+The settled stop cut the ends bench at tt from 12.0 CPU-minutes to a span of 9.1 minutes (before the start near the swing, which shortens it further), the function bench at tt took 8.4 CPU-minutes with it, the shorter code and mode steps cut them from 23.4 and 11.4 to 12.1 and 6.6 CPU-minutes at ss_hot (user time of single `signoff sim` runs), and the coupling fault now runs an ac bench. The model's block decks at every corner and the agreement transients at tt remain the largest items, so the whole stays well over 150 CPU-minutes, and `ci_cost` stands in signoff/pending.

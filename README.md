@@ -17,7 +17,7 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from two clean-clone runs of `.ci/run` in the step that added the switched tail segments and filtered tail lines (`signoff run` on signoff/tidetank.toml, signoff/tankcore.toml and signoff/loopgain-rc.toml). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, with capacitance only and merged by finger and by bias-chain segment (doc/notes/merged-extraction.md), except in signoff/loopgain-rc.toml, which extracts them with resistance too. The rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. The model rows at tt come from the first clean-clone run of this step and the rest from the second, whose model had not ended when this table was written; the code overlaps at tt were not read from either. doc/datasheet.md still holds the previous revision's run: `.ci/run` writes this revision's datasheet to build/datasheet, and the committed copy has not been regenerated from it.
+These figures come from two clean-clone runs of `.ci/run` in the step that added the switched tail segments and filtered tail lines (`signoff run` on signoff/tidetank.toml, signoff/tankcore.toml and signoff/loopgain-rc.toml). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, with capacitance only and merged by finger and by bias-chain segment (doc/notes/merged-extraction.md), except in signoff/loopgain-rc.toml, which extracts them with resistance too. The rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. The second run gave every figure of this table; its phase noise at ss_cold and ff_cold was read from the first run (-118.4 and -116.2 dBc/Hz), whose model is the same. doc/datasheet.md still holds the previous revision's run: `.ci/run` writes this revision's datasheet to build/datasheet, and the committed copy has not been regenerated from it.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -35,8 +35,8 @@ These figures come from two clean-clone runs of `.ci/run` in the step that added
 | divider_swing, ss_hot | at least 0.3 V | | 0.372 V | met |
 | function_lb, function_hb | 2 | 2.000, 2.000 | 2.000 at every corner | met |
 | power | at most 20 mW | 16.7 mW | | met |
-| code_overlap_lb (model) | at least 1 MHz | | 25.0 MHz at ss_hot | met |
-| code_overlap_hb (model) | at least 1 MHz | | 54.7 MHz at ss_hot | met |
+| code_overlap_lb (model) | at least 1 MHz | 33.4 MHz | 25.0 MHz at ss_hot | met |
+| code_overlap_hb (model) | at least 1 MHz | 87.0 MHz | 54.7 MHz at ss_hot | met |
 | phase_noise, 1 MHz from 4.4 GHz (model estimate, every term) | at most -108 dBc/Hz | -116.7 dBc/Hz | -116.0 dBc/Hz at ss_hot | met |
 | model_agreement (model against transistors) | at most 2% | 0.60% | | met |
 | phase_noise_stretch (model estimate) | at most -114 dBc/Hz | -116.7 dBc/Hz | -116.0 dBc/Hz at ss_hot | stretch, met |

@@ -150,16 +150,16 @@ The sign-off extracts capacitance only and trusts the kit's models, so these eff
 
 ## Model
 
-The model bench on the drawing with the switched tails and filtered tail lines, tank core extracted for the block benches, the agreement transients and the pushing pair. tt, ss_cold and ff_cold are from the first clean-clone CI run of this step, ss_hot from the second (the two differ only in the settled stop of ends, function and core). The code overlaps at ss_cold and ff_cold are from `signoff sim` runs of the same revision (build/work/int-model-ss_cold, build/work/int-model-ff_cold), which printed the same phase noise.
+The model bench on the drawing with the switched tails and filtered tail lines, tank core extracted for the block benches, the agreement transients and the pushing pair. tt and ss_hot are from the second clean-clone CI run of this step, ss_cold and ff_cold from the first (the two differ only in the settled stop of ends, function and core, and gave the same figures at tt). The code overlaps at ss_cold and ff_cold are from `signoff sim` runs of the same revision (build/work/int-model-ss_cold, build/work/int-model-ff_cold), which printed the same phase noise.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lb_code_overlap_mhz | | 25.0 | 25.4 | 31.7 |
-| hb_code_overlap_mhz | | 54.7 | 61.9 | 102.7 |
+| lb_code_overlap_mhz | 33.4 | 25.0 | 25.4 | 31.7 |
+| hb_code_overlap_mhz | 87.0 | 54.7 | 61.9 | 102.7 |
 | pn_4g4_dbc (estimate) | -116.7 | -116.0 | -118.4 | -116.2 |
 | pn_white_dbc | -119.3 | -117.0 | | |
 | pn_tail_dfdi_mhz_per_ma | -4.99 | -1.21 | | |
-| pn_fm_tail_hb_dbc, pn_fm_tail_device_hb_dbc | | -157.3, -145.8 | | |
+| pn_fm_tail_hb_dbc, pn_fm_tail_device_hb_dbc | -143.9, -133.9 | -157.3, -145.8 | | |
 | fomt_dbc | -197.5 | | | |
 | freq_error_pct | 0.60 | | | |
 | pushing_dfdi_mhz_per_ma, pushing_ratio | -8.45, 0.590 | | | |

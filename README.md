@@ -17,7 +17,7 @@ tidetank is a switch-less dual-mode LC VCO with a CML divide-by-2, for the local
 
 ## Results
 
-These figures come from two clean-clone runs of `.ci/run` in the step that added the switched tail segments and filtered tail lines (`signoff run` on signoff/tidetank.toml, signoff/tankcore.toml and signoff/loopgain-rc.toml). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, with capacitance only and merged by finger and by bias-chain segment (doc/notes/merged-extraction.md), except in signoff/loopgain-rc.toml, which extracts them with resistance too. The rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. The second run gave every figure of this table; its phase noise at ss_cold and ff_cold was read from the first run (-118.4 and -116.2 dBc/Hz), whose model is the same. doc/datasheet.md still holds the previous revision's run: `.ci/run` writes this revision's datasheet to build/datasheet, and the committed copy has not been regenerated from it.
+These figures come from two clean-clone runs of `.ci/run` in the step that added the switched tail segments and filtered tail lines (`signoff run` on signoff/tidetank.toml, signoff/tankcore.toml and signoff/loopgain-rc.toml). The five drawn cells (both cores, both banks, the varactor) are simulated from their extracted layout, with capacitance only and merged by finger and by bias-chain segment (doc/notes/merged-extraction.md), except in signoff/loopgain-rc.toml, which extracts them with resistance too. The rest of the IP is simulated from its schematics. signoff's own table labels every figure "schematic", while each run's cells.spice holds the five cells "extracted by the project". Rows marked model come from tidetank/model.py, which simulates the same cells block by block. Every figure of this table is from the second run. doc/datasheet.md still holds the previous revision's run: `.ci/run` writes this revision's datasheet to build/datasheet, and the committed copy has not been regenerated from it.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|

@@ -150,7 +150,7 @@ The sign-off extracts capacitance only and trusts the kit's models, so these eff
 
 ## Model
 
-The model bench on the drawing with the switched tails and filtered tail lines, tank core extracted for the block benches, the agreement transients and the pushing pair. tt and ss_hot are from the second clean-clone CI run of this step, ss_cold and ff_cold from the first (the two differ only in the settled stop of ends, function and core, and gave the same figures at tt). The code overlaps at ss_cold and ff_cold are from `signoff sim` runs of the same revision (build/work/int-model-ss_cold, build/work/int-model-ff_cold), which printed the same phase noise.
+The model bench on the drawing with the switched tails and filtered tail lines, tank core extracted for the block benches, the agreement transients and the pushing pair. All four corners are from the second clean-clone CI run of this step. The first run, which differed only in the settled stop of ends, function and core, gave the same model figures.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -170,7 +170,7 @@ Every corner meets phase_noise with the tail counted. Before the quiet tail the 
 
 The plan's budget for one whole CI run is 150 CPU-minutes, and `.ci/run` now prints the user and system time of its children (the `times` line) at its end. The first clean-clone run of this step (empty HOME, 8 cores) was stopped during the doubled-MSB fault's model rerun, after its settled stop had failed at ss_cold. By the kernel's accounting of that run, signoff/tidetank.toml had spent 12976 s (216 CPU-minutes) of its children's user time on its rows, and the whole run about 240 CPU-minutes with the other two configurations and the fault. The fault's model rerun at ss_hot took 540 s of decks in an earlier run (doc/notes/model.md), against 124.8 CPU-minutes when it reran the model at four corners.
 
-The table gives, for the second clean-clone run, the minutes each bench's run folders span (`tools/deck_times.py`). Each run is one ngspice thread, but up to eight runs and the model's four agreement decks shared the machine's eight hardware threads, so these spans overstate CPU time under load: the ends bench at tt took 718 s of user time alone on a quiet machine before the settled stop, 9.1 minutes with it, and its four corners span 29.6 minutes here.
+The second clean-clone run, read the same way while its doubled-MSB fault still ran, had used 15003 s (250 CPU-minutes) in signoff/tidetank.toml and 852 s in the other two configurations, with more runs sharing the machine at once than in the first; its own `times` line was not read. The table gives, for the second clean-clone run, the minutes each bench's run folders span (`tools/deck_times.py`). Each run is one ngspice thread, but up to eight runs and the model's four agreement decks shared the machine's eight hardware threads, so these spans overstate CPU time under load: the ends bench at tt took 718 s of user time alone on a quiet machine before the settled stop, 9.1 minutes with it, and its four corners span 29.6 minutes here.
 
 | bench | aim, CPU-minutes | span in the second clean-clone run, minutes |
 |---|---|---|

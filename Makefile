@@ -85,7 +85,7 @@ dead: all
 	@echo "dead: every figure at its failing value"
 
 # datasheet from the folders that signoff run leaves (figures, model curves, function power)
-DATASHEET_RUNS ?= build/signoff/tidetank build/signoff/tankcore
+DATASHEET_RUNS ?= build/signoff/tidetank build/signoff/tankcore build/signoff/swing
 DATASHEET_OUT ?= doc
 
 datasheet:

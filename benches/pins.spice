@@ -38,7 +38,9 @@ rhb1 hb1_s hb1 1k
 vhb0 hb0_s 0 pwl(0 {vdd*bit(hbcode, 0)} {tstep+shift} {vdd*bit(hbcode, 0)} {tstep+shift+50p} {vdd*bit(stephb, 0)}
 + {tback+shift} {vdd*bit(stephb, 0)} {tback+shift+50p} {vdd*bit(hbcode, 0)})
 rhb0 hb0_s hb0 1k
-vvt vtune_s 0 {vt}
+* mirror=1 takes vtune to the other end of its 0.2 to 0.9 V range, so a deck's ends hold over the whole range
+.param mirror=0
+vvt vtune_s 0 {mirror ? 1.1 - vt : vt}
 rvt vtune_s vtune 1k
 
 xdut vdd 0 en mode lb3 lb2 lb1 lb0 hb2 hb1 hb0 vtune iref div_p div_n tidetank

@@ -219,3 +219,23 @@ def test_conduction_is_stated_only_from_a_run(tmp_path):
     (tmp_path / "post.log").write_text("lb_low_m1_fraction = 0.5\n")
     with pytest.raises(datasheet.InputError):
         datasheet.conduction_text(tmp_path)
+
+
+def test_further_corners_once_each_and_a_clash_fails():
+    class Stub:
+        def __init__(self, path, corners):
+            self.config = {"path": path, "corners": corners}
+
+    tt = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    hot = {"name": "ff_hot", "process": "ff", "vdd": 1.32, "temp": 125, "res": "bcs", "cap": "bcs"}
+    low = {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 125, "res": "bcs", "cap": "bcs"}
+    runs = [Stub("signoff/tidetank.toml", [tt]), Stub("signoff/swing.toml", [tt, low, hot]),
+            Stub("crossings/swing.toml", [hot])]
+    further = datasheet.further_corners(runs, ["tt"])
+    assert [(corner["name"], path) for corner, path in further] == \
+        [("ff_hot_low", "signoff/swing.toml"), ("ff_hot", "signoff/swing.toml")]
+    assert datasheet.corner_cells(low) == ["ff_hot_low", "ff", "1.08", "125", "bcs", "bcs"]
+    assert datasheet.corner_cells(tt)[4:] == ["typical", "typical"]
+    runs.append(Stub("crossings/other.toml", [{**hot, "vdd": 1.2}]))
+    with pytest.raises(datasheet.InputError):
+        datasheet.further_corners(runs, ["tt"])

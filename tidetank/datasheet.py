@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import MaxNLocator
 
-DEFAULT_RUNS = ("build/signoff/tidetank", "build/signoff/tankcore")
+DEFAULT_RUNS = ("build/signoff/tidetank", "build/signoff/tankcore", "build/signoff/swing")
 POWER_NAMES = ("lb_power_mw", "hb_power_mw", "lb_largest_power_mw", "hb_largest_power_mw")
 VOLTAGE_ROWS = ("device_voltage", "junction_voltage")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -513,6 +513,26 @@ def plot_power(power, path):
 
 # document
 
+def further_corners(runs, known):
+    """Corners that some run's configuration adds to the sign-off ones, each once, with the first
+    configuration that holds it; a name that two configurations define differently fails."""
+    found = {}
+    for run in runs:
+        for corner in run.config["corners"]:
+            name = corner["name"]
+            if name in known:
+                continue
+            if name in found and found[name][0] != corner:
+                raise InputError(f"corner {name} differs between {found[name][1]} and {run.config['path']}")
+            found.setdefault(name, (corner, run.config["path"]))
+    return list(found.values())
+
+
+def corner_cells(corner):
+    return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+            corner.get("res", "typical"), corner.get("cap", "typical")]
+
+
 def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell).replace("|", "/") for cell in row) + " |" for row in rows]
@@ -583,10 +603,15 @@ def write(runs, out, corners, command):
 
     lines += ["## Operating conditions", "",
               "The sign-off corners of signoff/tidetank.limits.toml. Figures are given at each.", ""]
-    lines += markdown_table(["corner", "devices", "vdd (V)", "temperature (C)", "resistors", "capacitors"],
-                            [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                              corner.get("res", "typical"), corner.get("cap", "typical")] for corner in limits])
+    columns = ["corner", "devices", "vdd (V)", "temperature (C)", "resistors", "capacitors"]
+    lines += markdown_table(columns, [corner_cells(corner) for corner in limits])
     lines += [""]
+    further = further_corners(runs, known)
+    if further:
+        lines += ["Further corners, each judged only by the rows of the configuration named:", ""]
+        lines += markdown_table([*columns, "configuration"],
+                                [[*corner_cells(corner), str(path)] for corner, path in further])
+        lines += [""]
 
     lines += ["## Largest device voltages", ""]
     voltage_rows = []

@@ -102,5 +102,5 @@ Logic pins switch between vss and vdd. The testbenches drive every logic pin thr
 | layout/ | the Magic scripts of the five drawn tank-core cells |
 | benches/ | the sign-off decks (ends, function, startup, divider, codestep, modestep, core) and block benches in benches/blocks/ |
 | tidetank/ | waveform measurement, the seeded start-up noise, the finger merge of the extraction, the model and the datasheet generator |
-| signoff/ | the three configurations (the whole IP, the drawn tank core, the loop gain on the resistance extraction), the locked limits and the pending list |
+| signoff/ | the four configurations (the whole IP, the drawn tank core, the loop gain on the resistance extraction, the end-code swings at both ends of vtune), the locked limits and the pending list |
 | doc/ | design review, budget, run records and design notes |

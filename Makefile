@@ -134,6 +134,30 @@ divider-sweep: all
 	  END { if (run) row(); printf "%d points, %d missed\n", count, bad; exit (bad > 0 || count != 20) }' \
 	  $(SWEEP)/mode*/spec/divider/*/post.log > $(SWEEP)/table.txt; status=$$?; cat $(SWEEP)/table.txt; exit $$status
 
+# end-code swings at every crossing of supply and temperature with typical, slow and fast devices,
+# outside CI: the ends bench at vtune as it stands (mirror 0) and at the other end of its range
+# (mirror 1). Fails unless each of the 26 runs printed all four swings at 0.5 V or more; device_max_v
+# is printed and not judged here.
+SWING_CROSSINGS := build/run/swing-crossings
+SWING_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_hot_low,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,ss_cold_high,ss_hot_high,ff_cold_low
+
+.PHONY: swing-crossings
+swing-crossings: all
+	@rm -rf $(SWING_CROSSINGS) && mkdir -p $(SWING_CROSSINGS)
+	-signoff sim crossings/swing.toml ends --corner $(SWING_CORNERS) --at mirror=0,1 -j $$(nproc) \
+	  --out $(SWING_CROSSINGS) > $(SWING_CROSSINGS).log
+	@awk -F' = ' 'FNR == 1 { if (run) row(); run = FILENAME; sub(/\/post.log$$/, "", run); sub(/.*\//, "", run); \
+	    delete value } { value[$$1] = $$2 } \
+	  function row() { good = 1; line = sprintf("%-28s", run); \
+	    for (i = 1; i <= 4; i++) { name = ends[i] "_swing_v"; found = (name in value); \
+	      good = good && found && value[name] >= 0.5; line = line sprintf(" %8s", found ? value[name] : "none") } \
+	    bad += !good; count++; printf "%s %8s %s\n", line, value["device_max_v"], good ? "" : "MISS" } \
+	  BEGIN { split("lb_low lb_high hb_low hb_high", ends, " "); \
+	    printf "%-28s %8s %8s %8s %8s %8s\n", "run", "lb 15", "lb 0", "hb 7", "hb 0", "device" } \
+	  END { if (run) row(); printf "%d runs, %d missed\n", count, bad; exit (bad > 0 || count != 26) }' \
+	  $(SWING_CROSSINGS)/spec/ends/*/post.log > $(SWING_CROSSINGS)/table.txt; status=$$?; \
+	  cat $(SWING_CROSSINGS)/table.txt; exit $$status
+
 # tank core simulated from merged extraction: Magic's fingers of one device become
 # one kit instance with m copies, which ngspice runs several times faster
 MERGED := $(LAYOUT_CELLS:%=build/merged/%.spice)

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second review of the
-plan added four cases. A review of the first circuit added ten more, a review of the drawn core thirteen, and a review of the model landing and of the revised plan after it fourteen. Each finding below is listed with its failing
+plan added four cases. A review of the first circuit added ten more, a review of the drawn core thirteen, and a review of the model landing and of the revised plan after it fourteen, and a later
+run at the crossings one. Each finding below is listed with its failing
 case, its severity, the fix taken and the test or run that covers it. A run
 named here is one of the benches in ``benches/``, judged by ``signoff run``
 unless it is marked as a block bench. Entries marked *later* are covered by a
@@ -551,3 +552,9 @@ doc/notes/).
        signoff/loopgain-rc.toml standalone with its own rows, and the
        pushing pair settled to 0.005% with the same 2 ps step in both runs.
      - doc/runs.md (CI cost); the model's pushing_dfdi_mhz_per_ma.
+   * - M10
+     - hb 0 at vtune 0.2 V swung 0.453 V at ff, 1.32 V, 125 C.
+     - medium
+     - A trim copy gives vb_hb back part of its trim, and vbq's trim is
+       shallower.
+     - signoff/swing.toml, eight rows at six corners.

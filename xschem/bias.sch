@@ -71,8 +71,8 @@ C {lab_pin.sym} 1180 0 0 1 {name=l20 lab=trim}
 C {lab_pin.sym} 1220 30 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 1220 0 0 0 {name=l22 lab=vdd}
 
-T {steeper trim for the hb code segments, so that the swing at hb 7 holds from ss_hot to ff_cold} 1360 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M6 l=0.5u w=6.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steeper trim for the hb code segments, so that hb 7 holds its swing from ss_hot to fast and hot} 1360 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M6 l=0.5u w=5.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l23 lab=vbq}
 C {lab_pin.sym} 1380 0 0 1 {name=l24 lab=iref}
 C {lab_pin.sym} 1420 30 0 0 {name=l25 lab=vss}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=vbq}
 C {lab_pin.sym} 1620 30 0 0 {name=l29 lab=vbq}
 C {lab_pin.sym} 1620 0 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M8 l=0.5u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M8 l=0.5u w=6.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1780 0 0 1 {name=l32 lab=trim}
 C {lab_pin.sym} 1820 30 0 0 {name=l33 lab=vbq}
@@ -445,12 +445,18 @@ C {lab_pin.sym} 280 1500 0 1 {name=l294 lab=vb_lb}
 C {lab_pin.sym} 320 1530 0 0 {name=l295 lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l296 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M73 l=0.5u w=62.7u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {78 uA, 39 uA a tail finger at tt} 760 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M73 l=0.5u w=55u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {69 uA at tt} 760 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1170 0 0 {name=l297 lab=vdd}
 C {lab_pin.sym} 780 1200 0 1 {name=l298 lab=vbp_line}
 C {lab_pin.sym} 820 1230 0 0 {name=l299 lab=vb_hb_raw}
 C {lab_pin.sym} 820 1200 0 0 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M89 l=0.5u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {19 uA at tt, gives the base line back part of its trim, so hb 0 holds its swing at fast devices and high supply} 560 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1170 0 0 {name=l365 lab=vdd}
+C {lab_pin.sym} 580 1200 0 1 {name=l366 lab=trim}
+C {lab_pin.sym} 620 1230 0 0 {name=l367 lab=vb_hb_raw}
+C {lab_pin.sym} 620 1200 0 0 {name=l368 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=M74 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {two tail fingers} 760 1450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1370 0 0 {name=l301 lab=vb_hb_raw}
@@ -474,8 +480,8 @@ C {lab_pin.sym} 1080 1500 0 1 {name=l312 lab=vb_hb}
 C {lab_pin.sym} 1120 1530 0 0 {name=l313 lab=vss}
 C {lab_pin.sym} 1120 1500 0 0 {name=l314 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M77 l=0.5u w=57.4u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {71 uA, 36 uA a tail finger at tt, the legs' share of vbq} 1560 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=M77 l=0.5u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {64 uA, 32 uA a tail finger at tt, the legs' share of vbq} 1560 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1170 0 0 {name=l315 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 1 {name=l316 lab=vbq_line}
 C {lab_pin.sym} 1620 1230 0 0 {name=l317 lab=vbq_hb_raw}

@@ -46,7 +46,7 @@ C {lab_pin.sym} 1000 30 0 0 {name=l16 lab=gn}
 
 T {tail segments on one drain, each with its own source switch} -20 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {base, 80 fingers of 5 um on the vbp line, 2.9 mA at tt at hb 0} -40 350 0 0 0.2 0.2 {}
+T {base, 80 fingers of 5 um on the vb_hb line, 3.4 mA at tt at hb 0} -40 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 300 0 1 {name=l18 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=source_base}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l40 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=0.5u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hb0, 0.53 mA a code step at tt} 860 350 0 0 0.2 0.2 {}
+T {hb0, 0.44 mA a code step at tt} 860 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 270 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 880 300 0 1 {name=l42 lab=vbq}
 C {lab_pin.sym} 920 330 0 0 {name=l43 lab=source_s0}

@@ -74,7 +74,7 @@ make sim         # the whole IP at typical in both modes, with its figures
 make datasheet   # doc/datasheet.md and its curves from the folders that signoff run leaves
 ```
 
-Outside CI, `make crossings` runs each block's shortest bench with the passives against the transistors, `make codestep-phases` runs the code steps at three more phases of the tank, `make conduction` prints each pair device's conduction fraction at tt on the schematic, and `rc/tidetank-rc.toml` runs the loss and loop-gain block benches on a resistance-and-capacitance extraction. `tools/deck_times.py build/signoff/NAME` adds up the minutes of each bench of a sign-off run from its run folders.
+Outside CI, `make crossings` runs each block's shortest bench with the passives against the transistors, `make swing-crossings` runs the ends bench at both ends of vtune at every crossing of supply and temperature with typical, slow and fast devices, `make codestep-phases` runs the code steps at three more phases of the tank, `make conduction` prints each pair device's conduction fraction at tt on the schematic, and `rc/tidetank-rc.toml` runs the loss and loop-gain block benches on a resistance-and-capacitance extraction. `tools/deck_times.py build/signoff/NAME` adds up the minutes of each bench of a sign-off run from its run folders.
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/tidetank.toml BENCH --corner CORNER --out build/work/NAME` runs one bench at one corner by hand.
 

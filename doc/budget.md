@@ -2,16 +2,16 @@
 
 ## Current
 
-Each core's tail line steps with its own bank code. At tt the lines are sized for the currents below, and the vbp trim (doc/notes/swing-corner-spread.md) gives the slow corners more and ff_cold less.
+Each core's tail steps with its own bank code. The currents at tt are below, and the vbp trim (doc/notes/swing-corner-spread.md) gives the slow corners more and ff_cold less. The high band's lines keep more of their current at fast devices and high supply (doc/notes/hb-swing-fast-hot.md).
 
 | block | allowance | at tt |
 |---|---|---|
-| core_lb | 3.5 mA | 4.7 mA at lb 0 to 7.2 mA at lb 15 |
-| core_hb | 7.0 mA at hb 7 | 3.4 mA at hb 0 to 7.6 mA at hb 7 |
+| core_lb | 3.5 mA | 4.42 mA at lb 0 to 6.71 mA at lb 15 |
+| core_hb | 7.0 mA at hb 7 | 3.24 mA at hb 0 to 6.83 mA at hb 7 |
 | buffer | 2.5 mA | 2.34 mA |
 | div2 | 4.0 mA | 3.63 mA |
 
-The core figures are the line sizes (bias cell comments), which the bias_op block bench reproduces within 3% at the operating point (128 uA on the lb 15 line and 88 uA on the hb 7 line at tt). The buffer and div2 currents come from the divider bench at tt, schematic. The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1). It read 17.3 mW at tt on the schematic against the specification's 20 mW. The sign-off figures on the extracted core are in the README.
+The core figures are tail currents at the operating point from the bias_op block bench at tt (schematic). The buffer and div2 currents come from the divider bench at tt, schematic. The power row is judged by the `function` bench, which also runs the codes of the largest tail current (lb 15 in mode 0, hb 7 in mode 1). It read 17.3 mW at tt on the schematic against the specification's 20 mW. The sign-off figures on the extracted core are in the README.
 
 ## Capacitance at the high-band top
 

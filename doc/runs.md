@@ -66,6 +66,28 @@ The third crossing sets passives against transistors. crossings/tidetank.toml ad
 
 Every block works at both. The slow crossing leaves core_lb's tail at the edge of saturation in mode 0.
 
+## End-code swings at the crossings
+
+`make swing-crossings` runs the ends bench on the extracted core at every crossing of supply (1.08, 1.32 V) and temperature (-40, 125 C) with tt, ss and ff devices, the passives paired as the sign-off pairs them, plus tt at 1.2 V and 27 C. It runs once with each end code at its sign-off vtune (mirror 0: lb 15 and hb 7 at 0.2 V, lb 0 and hb 0 at 0.9 V) and once at the other end (mirror 1). The least swing of each run on the present circuit (build/run/swing-crossings, 197 CPU-minutes):
+
+| devices, supply, temperature | lb 15 | lb 0 | hb 7 | hb 0 | largest device voltage |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.103 V | 0.992 V | 0.719 V | 0.623 V | 1.441 V |
+| tt, 1.08 V, -40 C | 1.029 V | 0.947 V | 0.742 V | 0.585 V | 1.384 V |
+| tt, 1.32 V, -40 C | 1.191 V | 1.042 V | 0.664 V | 0.649 V | 1.486 V |
+| tt, 1.08 V, 125 C | 0.940 V | 0.886 V | 0.680 V | 0.585 V | 1.316 V |
+| tt, 1.32 V, 125 C | 1.056 V | 0.947 V | 0.605 V | 0.631 V | 1.382 V |
+| ss, 1.08 V, -40 C | 0.928 V | 0.877 V | 0.711 V | 0.567 V | 1.369 V |
+| ss, 1.32 V, -40 C | 1.128 V | 1.001 V | 0.700 V | 0.643 V | 1.554 V |
+| ss, 1.08 V, 125 C | 0.850 V | 0.833 V | 0.658 V | 0.588 V | 1.344 V |
+| ss, 1.32 V, 125 C | 1.005 V | 0.924 V | 0.638 V | 0.646 V | 1.471 V |
+| ff, 1.08 V, -40 C | 1.089 V | 0.983 V | 0.737 V | 0.591 V | 1.357 V |
+| ff, 1.32 V, -40 C | 1.208 V | 1.037 V | 0.570 V | 0.639 V | 1.457 V |
+| ff, 1.08 V, 125 C | 0.964 V | 0.886 V | 0.652 V | 0.560 V | 1.258 V |
+| ff, 1.32 V, 125 C | 1.034 V | 0.908 V | 0.535 V | 0.588 V | 1.412 V |
+
+Every end code holds 0.5 V over the whole vtune range at every crossing. On the circuit before the high band's lines were retrimmed, hb 0 fell to 0.453 V and hb 7 to 0.463 V at ff, 1.32 V, 125 C (doc/notes/hb-swing-fast-hot.md). The largest device voltage is over 1.5 V at ss, 1.32 V, -40 C: the active core_lb's gate to body at lb 15 reads 1.554 V in mode 0, where the low band is unchanged, and the largest in mode 1 there is 1.48 V. The row device_voltage judges only the four sign-off corners, so this stands in signoff/pending as crossing_device_voltage.
+
 ## Code and mode steps
 
 The code-step bench at ss_hot (schematic) steps lb from 7 to 8 and back, and hb from 3 to 4 and back, while oscillating.

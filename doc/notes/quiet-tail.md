@@ -9,8 +9,8 @@ bias holds three NMOS tail lines, vb_lb and vb_hb copied from vbp and vbq_hb cop
 | line | mirror | filter | capacitor | tail segments on it |
 |---|---|---|---|---|
 | vb_lb | 93 um pmos on vbp | 117 kohm | 115 pF, nmos 2500/4 um | core_lb base 82 fingers, lb3..lb0 24, 12, 6, 3 fingers |
-| vb_hb | 62.7 um pmos on vbp | 183 kohm | 92 pF, nmos 2000/4 um | core_hb base 80 fingers |
-| vbq_hb | 57.4 um pmos on vbq | 183 kohm | 92 pF, nmos 2000/4 um | hb2..hb0 60, 30, 15 fingers |
+| vb_hb | 55 um pmos on vbp and 2.8 um on the trim node (hb-swing-fast-hot.md) | 183 kohm | 92 pF, nmos 2000/4 um | core_hb base 80 fingers |
+| vbq_hb | 70 um pmos on vbq | 183 kohm | 92 pF, nmos 2000/4 um | hb2..hb0 60, 30, 15 fingers |
 
 Every tail finger is 5 um by 0.5 um, and every segment has its own source switch of the same finger count at 0.13 um, so the cores' ports are `dp dn vg vb tail on s3 s2 s1 s0 vss` (core_lb) and `dp dn vg vb vbq tail on s2 s1 s0 vss` (core_hb). bias drives the switch gates from a nand and an inverter each: on_lb is en and not mode, sl3..sl0 are on_lb and lb3..lb0, on_hb is en and mode, and sh2..sh0 are on_hb and hb2..hb0. The base switch gates rise in 0.18 ns and the lb0 gate in 0.15 ns at tt. The old code legs, the line switches and the line pull-downs are gone. The buffer and divider lines are unchanged.
 

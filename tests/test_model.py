@@ -349,6 +349,42 @@ def test_parallel_rlc_through_the_two_node_solver():
     assert abs(result["vector"][1]) < 1e-9
 
 
+class SwingLoadedTank:
+    """Large-signal stand-in whose loss at p3 grows with the swing three times as fast as the
+    core's gain falls, so half steps alone swing between 0.6 and -0.1 V for ever."""
+
+    def __init__(self, capacitance):
+        self.capacitance = capacitance
+
+    def cores(self, setting, amplitudes, frequency):
+        return [0j, 2j * math.pi * frequency * self.capacitance]
+
+    def varactor(self, setting, amplitudes, frequency):
+        return complex(2e-3 + 6e-3 * amplitudes[1], 0)
+
+    def swing(self, setting, loss):
+        return 2.0 - loss / 2e-3
+
+
+def test_swing_that_overshoots_still_converges():
+    frequencies = np.arange(2.5e9, 8.5e9 + 1, 1e6)
+    w = 2 * np.pi * frequencies
+    l1, l3, c1, c3, c_core = 0.5e-9, 0.5e-9, 0.2e-12, 1.5e-12, 0.5e-12
+    blocks = model.Blocks.__new__(model.Blocks)
+    blocks.frequency = frequencies
+    blocks.y = {"blb_held": 1j * w * c1, "bhb3": 1j * w * c3, "buf1": np.zeros_like(w, complex)}
+    spiral = np.zeros((len(w), 2, 2), complex)
+    spiral[:, 0, 0] = 1 / (1j * w * l1)
+    spiral[:, 1, 1] = 1 / (1j * w * l3)
+    blocks.y_spiral = spiral
+    blocks.op = {}
+    result = model.solve(model.Setting(1, 3, model.VTUNE_MID), blocks, SwingLoadedTank(c_core))
+    # swing = 2 - (2 mS + 6 mS/V * swing) / 2 mS holds at 0.25 V
+    assert result["swing"] == pytest.approx(0.25, abs=1e-6)
+    assert result["loss"] == pytest.approx(3.5e-3, rel=1e-4)
+    assert result["frequency"] == pytest.approx(1 / (2 * math.pi * math.sqrt(l3 * (c3 + c_core))), rel=1e-6)
+
+
 def test_tail_terms_against_hand_figures():
     # -8.4 MHz/mA, gm 65 mS, 32.4 nV/sqrt(Hz): K = 546 MHz/V, K^2 S^2 / (2 df^2) = 1.565e-10
     line, device = model.tail_terms(-8.4e9, 65e-3, 32.4e-9, 20e-12)

@@ -502,12 +502,17 @@ class Setting:
         return f"{MODES[self.mode]['name']} {self.code}, vtune {self.vtune:.2f} V"
 
 
+# the least fraction of the swing error that one step of the frequency solve takes
+MIN_SWING_STEP = 1 / 64
+
+
 def solve(setting, blocks, large=None, tolerance=1e-6):
     """Frequency, swing and loss of one setting.
 
     Every block is read at the setting's own frequency, and the cores and the varactor at
     the predicted swing when large-signal tables are given, until the frequency holds."""
     frequency, swing, amplitudes = 4.5e9, 0.6, (0.6, 0.6)
+    step, last = 0.5, 0.0
     for _ in range(200):
         admittances = port_admittances(setting, blocks, large, frequency, amplitudes)
         gamma = -2 * math.pi * frequency * blocks.spiral(frequency).imag
@@ -517,10 +522,15 @@ def solve(setting, blocks, large=None, tolerance=1e-6):
         loss, q = modal_loss(setting, blocks, large, new, amplitudes, vector)
         moved = abs(new - frequency) / frequency
         if large is not None:
-            target = large.swing(setting, loss)
-            moved = max(moved, abs(target - swing))
-            # half steps: the swing and the large-signal capacitance pull against each other
-            swing = (swing + target) / 2
+            error = large.swing(setting, loss) - swing
+            moved = max(moved, abs(error))
+            # half steps, because the swing and the large-signal capacitance pull against each
+            # other; a step that overshoots is halved again, or a swing that sits near a level
+            # of the large-signal table can swing about it for longer than the loop allows
+            if error * last < 0:
+                step = max(step / 2, MIN_SWING_STEP)
+            last = error
+            swing += step * error
             amplitudes = tuple(swing * np.abs(vector / vector[setting.active]))
         frequency = new
         if moved < tolerance:

@@ -134,6 +134,20 @@ foreach k $order {
         }
     }
 
+    # substrate ties at both ends of the switch, so that no part of its diffusion is
+    # much more than half the stack from one (LU.b asks for 20 um): a narrow one on the
+    # axis between the jog and the pull-downs, clear of their drain lines, and one above
+    # the top group's switch; below that, the tap under the pull-downs of the group
+    # above is the upper one
+    set ties [list [expr {$first - 1.3}]]
+    if {[lsearch $order $k] == 0} {
+        lappend ties [expr {$last + 0.75}]
+    }
+    foreach y $ties {
+        ptap -0.25 [expr {$y - 0.3}] 0.25 [expr {$y + 0.3}]
+        stack 0 $y 0.2 0.2 1 4
+    }
+
     # gate bar at the slot of the bit, on its own side
     set x [expr {$gs * [slot $k]}]
     rect poly [expr {$x - 0.15}] [expr {$first - 0.15}] [expr {$x + 0.15}] [expr {$last + 0.15}]
@@ -145,7 +159,7 @@ foreach k $order {
     set pull_k [expr {max(1, (int(($pull_w - 0.14 + 0.18) / 0.34 + 1e-6) + 1) / 2)}]
     set upper [contacts $pull_w $pull_k 1]
     set lower [contacts $pull_w $pull_k -1]
-    set pull_top [expr {$first - 0.15 - 1.0}]
+    set pull_top [expr {$first - 0.15 - 1.9}]
     set pull_y [expr {$pull_top - $pull_w / 2.0}]
     fingers x -0.51 $pull_y 2 $pull_w $pull_l $upper $lower 0.5 0.18
     set jog [expr {$first - 0.15 - 0.5}]
@@ -166,7 +180,7 @@ foreach k $order {
     set tap [expr {$bar - 0.55}]
     report "bit $k pull" {} $pull_k
 
-    # substrate tap under the switch
+    # substrate tap under the pull-downs
     ptap -1.2 [expr {$tap - 0.15}] 1.2 [expr {$tap + 0.15}]
     stack 0 $tap 0.2 0.2 1 4
     dict set switch_bottom $k [expr {$tap - 0.15}]

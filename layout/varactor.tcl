@@ -97,9 +97,16 @@ foreach side {1 -1} {
 set vref_x [expr {$chain_x + ($res_count - 1) * 1.4}]
 rect metal1 [expr {$vref_x - 0.23}] [expr {-$bar_mid - 0.14}] [expr {$vref_x + 0.23}] [expr {$bar_mid + 0.14}]
 
-# substrate tap at the start of the row
+# substrate ties: a tap at the start of the row, and a strip along each side 2 um
+# beyond the gate bar's first metal, joined to it, so that every part of the row's
+# diffusion is within 5 um of a tie (LU.b asks for 20 um); the strips add about
+# 0.6 fF to each gate in Magic's extraction
 set tap [expr {$first - 1.0}]
-ptap [expr {$tap - 0.6}] [expr {-$half}] $tap $half
+set tie_in [expr {$bar_mid + 0.72 + 2.0}]
+set tie_out [expr {$tie_in + 0.3}]
+ptap [expr {$tap - 0.6}] [expr {-$tie_out}] $tap $tie_out
+ptap $tap $tie_in [expr {$last + 0.3}] $tie_out
+ptap $tap [expr {-$tie_out}] [expr {$last + 0.3}] [expr {-$tie_in}]
 
 # ports in the schematic's order
 set gap [expr {($cap_y + $cap_far) / 2.0}]

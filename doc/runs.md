@@ -204,4 +204,4 @@ The second clean-clone run, read the same way while its doubled-MSB fault still 
 | model, four corners | 25 | 19 to 23 each for its block and large-signal decks alone; the tt decks print their CPU time in their logs |
 | core (tankcore), loop gain (both configurations), power-up | 8 | 7.8, 5.8, 1.1 |
 
-The settled stop cut the ends bench at tt from 12.0 CPU-minutes to a span of 9.1 minutes (before the start near the swing, which shortens it further), the function bench at tt took 8.4 CPU-minutes with it, the shorter code and mode steps cut them from 23.4 and 11.4 to 12.1 and 6.6 CPU-minutes at ss_hot (user time of single `signoff sim` runs), and the coupling fault now runs an ac bench. The model's block decks at every corner and the agreement transients at tt remain the largest items, so the whole stays well over 150 CPU-minutes, and `ci_cost` stands in signoff/pending.
+The settled stop cut the ends bench at tt from 12.0 CPU-minutes to a span of 9.1 minutes (before the start near the swing, which shortens it further), the function bench at tt took 8.4 CPU-minutes with it, the shorter code and mode steps cut them from 23.4 and 11.4 to 12.1 and 6.6 CPU-minutes at ss_hot (user time of single `signoff sim` runs), and the coupling fault now runs an ac bench. The model's block decks at every corner and the agreement transients at tt remain the largest items. The clean-clone run of the substrate ties (doc/notes/substrate-ties.md), with its four configurations, printed its `times` line: 8599 s of user and 100 s of system time in its children, 145 CPU-minutes, in 2209 s of wall time on 8 cores. That is 3% under the budget, against the kernel's reading of the second run above, so `ci_cost` stands in signoff/pending with both readings.
